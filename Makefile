@@ -1,0 +1,43 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/zebrabias.toml
+STAMP := build/.installed
+
+.PHONY: all install gds netlists views lvs pex drc signoff test bench clean
+
+all: gds
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
+	@mkdir -p build && touch $@
+
+install: $(STAMP)
+
+# every signed-off cell: GDS and report in build/gds, netlist in build/spice
+gds netlists: $(STAMP)
+	$(PYTHON) -m zebrabias.build
+
+# rewrite the committed netlists from the generators
+views: $(STAMP)
+	$(PYTHON) -m zebrabias.build --views
+
+lvs: gds
+	$(SIGNOFF) run $(CONFIG) --only lvs
+
+drc: gds
+	$(SIGNOFF) run $(CONFIG) --only drc
+
+pex: gds
+	$(SIGNOFF) extract $(CONFIG)
+
+signoff: gds
+	$(SIGNOFF) run $(CONFIG)
+
+test: $(STAMP)
+	$(PYTHON) -m pytest -q
+
+bench: $(STAMP)
+	$(PYTHON) tools/bench_backends.py
+
+clean:
+	rm -rf build

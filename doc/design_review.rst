@@ -1,0 +1,212 @@
+=============
+Design review
+=============
+
+This is our own record of the faults found in the plan of zebrabias. Every
+fault has a row with the fix that went into the plan, or the reason why there
+is none, and the test or run that covers it. The first review was held
+before any design work by three reviewers who saw only the requirements and
+the plan. They recomputed the numbers with single-device ngspice operating
+points on the kit's HV models and with hand arithmetic. Nobody simulated a
+whole OTA or bias generator at that time.
+
+So far only the layout skeleton exists (the grid, the common-centroid mirror
+primitive, the tap rings and the two signed-off mirror cells ``mirror_n124``
+and ``mirror_p2248``). A row whose bench or test does not exist yet names the
+planned one and is marked "not built yet".
+
+First review
+============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 24 13
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+     - Status
+   * - 1
+     - The PMOS input pair first planned (80/0.6 um at 240 uA) reaches only gm/Id 5.6 and
+       gm 1.34 mS at tt instead of 2.4 mS. Linear settling over 6.9 tau then takes 28 to
+       37 ns on its own, against a 20 ns window.
+     - high
+     - The input pair is NMOS and is sized from a gm/Id and Cgg table of the HV devices that
+       we make with ngspice at every corner. At tt, 120/0.6 um with 270 uA gives gm/Id 11.3
+       and 170 fF of Cgg.
+     - mdac_step at tt and ss_hot on the schematic, and a pytest that recomputes
+       Pipeline ADC Design Methodology, section 3.4.2, eq. (3.28) from simulated gm and
+       capacitances
+     - not built yet
+   * - 2
+     - Each cascode branch was to carry 120 uA under a 480 uA tail. An output can then slew
+       on 120 uA only, and a 0.5 V swing takes about 11 ns instead of the 2.7 ns budgeted.
+     - high
+     - Each cascode branch carries at least half the tail, so either output can take the
+       whole tail while it slews. The slew time is budgeted with that current.
+     - mdac_step printing slew_ns and the folding-node voltage
+     - not built yet
+   * - 3
+     - The load counted in the settling budget left out the CMFB capacitors (500 fF per
+       output in ph2) and the Cgg of the input pair. The time constant is 6.9 pF/gm, not
+       5.6 pF/gm.
+     - high
+     - The terms b and p of eq. (3.28) include the CMFB, drain and gate capacitances. The
+       CMFB capacitors are reduced to 200 fF (sense) and 50 fF (sampling).
+     - the sizing report compared with an operating point of the schematic
+     - not built yet
+   * - 4
+     - The DC gain is 58 to 60 dB at ss_hot (68 dB at tt). The folding sources at L = 1 um
+       and high current density set Rout, and M3 has little headroom at 3.0 V.
+     - high
+     - The devices that set Rout are long (1 to 3 um) and wide, and the output common mode
+       is lowered to 1.4 V to give the PMOS side room. A starting point worked out the same
+       way gives 71.6 dB at ss_hot and 67.0 dB at ff_hot, which carries the most current.
+     - dcgain at ss_hot, ss_cold and ff_hot
+     - not built yet
+   * - 5
+     - The planted fault ``cascode_short`` costs only 0.6 to 4 dB of gain, and the least at
+       the worst corner. It would not fail dc_gain on a design with margin.
+     - medium
+     - In the starting point either cascode pair at the kit's minimum L fails the row at
+       ff_hot by 0.7 dB. The sizing should widen that gap with longer sinks. If the fault is
+       still not caught, it is listed as a miss, and the design is not weakened to catch it.
+     - the ``cascode_short`` fault entry at every corner, printing the gain drop
+     - not built yet
+   * - 6
+     - A 10/4 um leg unit runs at gm/Id 6.4 with 0.72 % sigma. The worst pair (mdac3 against
+       mdac2, 1.22 unit sigma) reaches 2.64 % at 3 sigma, and one seed set in eight fails.
+       At trim code 0 the unit carries 1.25 uA at gm/Id 13.7 and every ratio row fails, by
+       up to 5.6 %.
+     - high
+     - The ratio rows are locked at trim codes 0 and 7. Leg units are PMOS with W/L near 1
+       and at least 64 um^2 (8/8 um), which keeps code 0 in moderate inversion and leaves
+       headroom at code 7.
+     - mismatch at trim codes 0 and 7 with 50 samples, and ``make mc N=500`` at trim code 0
+     - not built yet
+   * - 7
+     - Constant-gm biasing raises every current by 55 to 60 % at 125 C with low resistor
+       values, and a design that settles in time then draws 2.2 to 2.5 mA. The power
+       cross-check of Pipeline ADC Design Methodology, section 4.2, eq. (4.4) assumed VOD at
+       5 % of VDD and gave 0.40 mA where 1.0 mA is needed.
+     - medium
+     - Power is budgeted at ff_hot, which is now a sign-off corner, and settling at ss_hot.
+       The sizing code prints both. Eq. (4.4) takes VOD from the gm/Id table.
+     - supply at ff_hot and at the fast, hot, low-supply crossing, and the sizing report
+     - not built yet
+   * - 8
+     - A trim array of 1 + 1 + 2 + 4 units holds two single units, and no array can give
+       them a common centroid. The generator's own rule refuses it, so the build fails.
+     - medium
+     - Trim units are half units, 2 + 2 + 4 + 8.
+     - ``tests/test_pattern.py`` and ``tests/test_cli.py`` (units 1:1:2:4 are refused with
+       an error that names the devices, 2:2:4:8 is accepted), and the signed-off cell
+       ``mirror_p2248`` (sg13_hv_pmos, 2:2:4:8, two rows, ntap ring)
+     - covered
+   * - 9
+     - The dcgain bench closed its DC loop through a 1 GH inductor from each output to the
+       opposite input. The inputs then sat at vcm (1.65 V at the time), and the tail left
+       saturation at ss_hot. The row would have been judged at a point the MDAC never uses.
+     - high
+     - The DC loop carries a level shift that puts the inputs at the MDAC's input common
+       mode (1.2 V).
+     - dcgain printing tail_margin_mv, cross-checked with the low-frequency gain of loopgain
+       divided by the feedback factor
+     - not built yet
+   * - 10
+     - With switched-capacitor CMFB, cmfb starts a transient at 0 V and the output common
+       mode needs about 22 clocks to settle. A supply average over the first 10 periods
+       reads low, and an early step fails.
+     - medium
+     - Transient benches set initial conditions on cmfb and the CMFB capacitors, let 30
+       clocks pass before they measure, and print cm_error_mv.
+     - mdac_step and supply printing cm_error_mv at the instant they measure
+     - not built yet
+   * - 11
+     - The datasheet and Verilog-A views were to be made from signoff's output, which a
+       fresh clone does not have when ``make all`` runs. The views would be unbuildable or
+       built from stale figures.
+     - medium
+     - Views are made from a committed characterisation record, which ``make record``
+       refreshes after a signoff run. A test fails when the record and the figures of CI's
+       signoff run differ by more than 2 %.
+     - ``make all`` on a clean clone, and the record test
+     - not built yet
+
+Second review
+=============
+
+The cases below were found in a second reading of the plan and the locked
+specification, and none of them was simulated. Each one becomes a check of
+its bench when that bench is built, and until then it is carried by the row
+of ``signoff/pending`` named in the table. A stretch row without a bench is
+only a note in signoff, which refuses a pending row that nothing fails under,
+so the cases on settling_2m5 and startup are carried by the settling row and
+by the bias generator's row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 18 14
+
+   * - No.
+     - Failing case
+     - Rule for the bench
+     - Pending row
+     - Status
+   * - 1
+     - mdac_step clocks at the trim code's rate, so the only final value inside the window
+       is the residue at 20 ns. Take an OTA with tau = 4 ns and no slewing. After a 1 V step
+       its error at 20 ns is exp(-5) V, or 6.7 mV, and measured against that value it reads
+       about 19.5 ns. Settling to within 1 mV of the true final value takes ln(1000) x 4 ns,
+       or 27.6 ns. The same holds at trim code 0 with its 160 ns window.
+     - In the measured cycle the amplification phase (with ph2) is held at least ten times
+       longer, and the final value is taken at its end. The run fails if the residue is
+       still moving there.
+     - ``zebrabias:spec:settling`` (its reason names trim codes 0 and 7)
+     - not built yet
+   * - 2
+     - A core that stays in its zero-current state settles to its leakage current. That
+       current becomes the final value, so settle_us reads about 1 us and the row passes.
+     - The startup bench centres the 1 % band of each leg on the leg's running current,
+       taken from a separate operating point at the same corner. It fails when that current
+       is not near its nominal value.
+     - ``unbuilt:cell:biasgen``
+     - not built yet
+   * - 3
+     - Monte Carlo covers only the leg ratios, and a ratio cancels every error of the core.
+       At ff_hot the budget is 1.95 mA against the 2.0 mA limit. With K = 4 and about 0.23 V
+       across R, a threshold difference d between M1 and M2 moves the current by about
+       d / 0.115 V. A sigma near 3 mV gives 2.6 % per sigma, so one sigma reaches the limit.
+     - The mismatch bench also prints the absolute current of the mdac1 leg. The core and
+       the trim array are sized from its spread, and supply and settling are held at plus
+       and minus 3 sigma of it.
+     - ``zebrabias:spec:supply_current``
+     - not built yet
+   * - 4
+     - DC gain is measured only at zero differential output. With an output at 1.15 V the
+       NMOS cascode and sink stack has about 0.15 V to spare at ff_hot. The gain at full
+       swing can fall below the 60.2 dB bound of Pipeline ADC Design Methodology, section
+       3.4.2, eq. (3.29) while the row passes at 1.4 V.
+     - dcgain runs at differential outputs of -0.5, 0 and +0.5 V and prints the lowest of
+       the three gains as gain_db.
+     - ``zebrabias:spec:dc_gain``
+     - not built yet
+   * - 5
+     - The output common-mode error is printed but not enforced, because no locked row
+       limits cm_error_mv.
+     - mdac_step and supply end in an error and print neither settle_ns nor idd_ma when the
+       common-mode error exceeds 20 mV in either direction. The row then fails as a failed
+       measurement.
+     - ``zebrabias:spec:settling``, ``zebrabias:spec:supply_current``
+     - not built yet
+
+What has run so far
+===================
+
+Only the mirror cells exist. ``mirror_n124`` and ``mirror_p2248`` pass DRC,
+LVS and extraction in ``signoff run signoff/zebrabias.toml``, whose verdict is
+OPEN because the rest of the specification is on the pending list. Nothing of the OTA or the bias generator has been simulated yet. Every row
+marked "not built yet" stays on ``signoff/pending`` until its part exists and
+passes.

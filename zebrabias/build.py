@@ -1,0 +1,38 @@
+"""Build every signed-off cell: GDS and report in build/gds, netlist in build/spice."""
+
+import argparse
+import os
+import sys
+
+from .cells import signed_off
+from .errors import ZebrabiasError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zebrabias.build")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--backend", default=None)
+    parser.add_argument("--views", action="store_true", help="also write the committed netlists in views/spice")
+    parser.add_argument("cells", nargs="*", help="default: every signed-off cell")
+    args = parser.parse_args(argv)
+    cells = {cell.name: cell for cell in signed_off()}
+    unknown = [name for name in args.cells if name not in cells]
+    if unknown:
+        print(f"zebrabias.build: unknown cell {', '.join(unknown)}; known: {', '.join(cells)}", file=sys.stderr)
+        return 2
+    try:
+        for name in args.cells or list(cells):
+            cell = cells[name]
+            report = cell.layout(os.path.join(args.out, "gds", f"{name}.gds"), backend=args.backend)
+            cell.write_netlist(os.path.join(args.out, "spice", f"{name}.spice"))
+            if args.views:
+                cell.write_netlist(os.path.join("views", "spice", f"{name}.spice"))
+            print(report.splitlines()[1].replace("backend:", f"{name}:"))
+    except ZebrabiasError as error:
+        print(f"zebrabias.build: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+from .mirror import Mirror
+from .ring import Ring
+
+__all__ = ["Mirror", "Ring"]

@@ -1,0 +1,64 @@
+# zebrabias
+
+zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and the rppd resistor. Primitives are laygo2 templates of the kit's SG13_dev PCells on our own grid, and the GDS is written through klayout.db. When laygo2 cannot be imported, the same calls place the templates with klayout.db alone; every build report names the backend that ran and why.
+
+This release holds the grid, the common-centroid mirror array and the tap rings. Two mirror cells are signed off: `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring).
+
+## Set-up and use
+
+On a fresh machine with the kit tools below, these two commands do all the set-up. The first installs the package, draws the signed-off cells and runs the whole sign-off. The second runs the tests.
+
+    make signoff
+    make test
+
+Only a last line of `SIGNOFF PASS` means signed off. While parts of the specification are not built, the run ends in `SIGNOFF OPEN`, and `signoff/pending` lists every open item.
+
+The command line draws one primitive and writes the GDS, the netlist beside it and a short report:
+
+    zebrabias prim mirror --dev sg13_hv_nmos --units 1:2:4 --pattern centroid --dummies --ring ptap -o build/m124.gds
+    zebrabias prim ring --kind ntap --width 4.8u --height 4.2u -o build/ring.gds
+
+In Python:
+
+    from zebrabias import prims
+    mirror = prims.Mirror(dev="sg13_hv_pmos", units=[2, 2, 4, 8], rows=2, ring="ntap", name="trim")
+    mirror.netlist()
+    mirror.layout("build/trim.gds")
+
+Bad input gets a clear error and writes nothing. Files are written under a temporary name and renamed, so an interrupted build leaves no half-written view.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS and extraction with the kit's decks, the specification rows, the pending list |
+| IHP SG13G2 in `$PDK_ROOT` | PCells (SG13_dev), models and rule decks |
+| Magic, Netgen, KLayout, ngspice | run by `signoff` |
+| Python 3.11 | laygo2, matplotlib, numpy, pyyaml, klayout, pytest (installed by `make install`) |
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make all` | every signed-off cell: GDS and report in build/gds, netlist in build/spice |
+| `make views` | rewrites the committed netlists in views/spice from the generators |
+| `make lvs`, `make drc` | `signoff run signoff/zebrabias.toml --only lvs` (or drc) |
+| `make pex` | `signoff extract signoff/zebrabias.toml` |
+| `make signoff` | the whole sign-off run |
+| `make test` | the tests |
+| `make bench` | times drawing mirror_n124 on each backend |
+
+CI runs `.ci/run`, which installs what it uses, runs `make all`, the tests and the whole sign-off, and prints `signoff/pending`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `zebrabias/tech.py` | layers and rule values, each with its section of the SG13G2 layout rules |
+| `zebrabias/grid.py` | placement grid (0.48 x 0.42 um) and Metal2/Metal3 tracks (0.48 um) |
+| `zebrabias/devices.py` | the kit's PCells as unit templates, finger checks |
+| `zebrabias/backend/` | laygo2 and klayout.db placement, the GDS writer |
+| `zebrabias/prims/` | `Mirror`, `Ring` and the unit patterns |
+| `views/spice/` | committed schematic netlists, held equal to the built ones by signoff |
+| `signoff/` | the configuration, the locked limits and `pending` |
+| `doc/` | design notes and the design review table |
