@@ -179,6 +179,9 @@ by the bias generator's row.
        At ff_hot the budget is 1.95 mA against the 2.0 mA limit. With K = 4 and about 0.23 V
        across R, a threshold difference d between M1 and M2 moves the current by about
        d / 0.115 V. A sigma near 3 mV gives 2.6 % per sigma, so one sigma reaches the limit.
+       The kit's HV mismatch parameters give 7 mV um for the Vth of sg13_hv_nmos, not
+       4.5, so with M1 at 2.8/1 um and M2 four times that our hand figure is 4.7 mV, or
+       4.1 % per sigma, and the case is worse than stated.
      - The mismatch bench also prints the absolute current of the mdac1 leg. The core and
        the trim array are sized from its spread, and supply and settling are held at plus
        and minus 3 sigma of it.

@@ -7,7 +7,7 @@ import sys
 from .devices import parse_length
 from .errors import ZebrabiasError
 from .prims import Mirror, Ring
-from .prims.base import report_path
+from .prims.base import check_name, report_path
 from .prims.pattern import parse_units
 
 
@@ -83,7 +83,7 @@ def run(argv):
         raise ZebrabiasError(f"output '{args.output}' must end in .gds")
     prim = args.make(args)
     if args.name is None:
-        prim.name = os.path.splitext(os.path.basename(args.output))[0]
+        prim.name = check_name(os.path.splitext(os.path.basename(args.output))[0])
     netlist_path = os.path.splitext(args.output)[0] + ".spice"
     report = prim.layout(args.output, backend=args.backend)
     prim.write_netlist(netlist_path)

@@ -61,6 +61,10 @@ def write_atomic(path, writer):
     os.close(handle)
     try:
         writer(tmp)
+        # mkstemp makes the file 0600; give it the mode any other new file would get
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(tmp, 0o666 & ~umask)
         os.replace(tmp, path)
     except BaseException:
         if os.path.exists(tmp):

@@ -18,7 +18,7 @@ def parse_units(text):
     units = []
     for part in parts:
         part = part.strip()
-        if not part.isdigit() or int(part) <= 0:
+        if not (part.isascii() and part.isdigit()) or int(part) <= 0:
             raise ZebrabiasError(f"units '{text}': every entry must be a positive whole number, as in 1:2:4")
         units.append(int(part))
     if len(units) < 2:
