@@ -41,7 +41,31 @@ With laygo2, each unit is a ``ParameterizedInstanceTemplate`` of library SG13_de
 
 Routing is drawn by our own generator on the Metal2/Metal3 tracks in both backends. laygo2's router is not used yet.
 
+Rules that bound the sizes
+--------------------------
+
+A few rules only bite at the ends of the size range, and the generator handles them itself.
+
+* A Metal2 riser is at least 0.72 um long (Mn.d at 0.2 um width). A short gate riser is extended downwards, where its track is free.
+* The Metal1 pad under each Via1 is 0.32 x 0.29 um, so it meets M1.d on its own. At W = 0.3 um the drain strip adds almost nothing.
+* A stand-alone ring refuses an opening whose inner implant edge would break a rule. For ptap the pSD hole must hold 0.25 um\ :sup:`2` (pSD.l), so 0.48 x 0.42 um is refused and 0.48 x 0.84 um is accepted. For ntap the nBuLay hole must be 1.5 um across (NBL.b), so the opening must be at least 2.4 x 2.1 um. The kit's DRC deck did not flag an opening of 1.92 um, so the ntap limit rests on the rule text alone.
+
 Sign-off
 --------
 
-``signoff run signoff/zebrabias.toml`` passes DRC, LVS and extraction on both cells. LVS matches 9 devices and 5 ports for mirror_n124, and 20 devices and 6 ports for mirror_p2248, after the parallel units are merged and the dummies dropped. The cell areas from that run are 236.6 um\ :sup:`2` and 552.9 um\ :sup:`2`. The pmos cell has no substrate tie of its own, because it sits in the ntap ring, so the level above must tie the substrate.
+``signoff run signoff/zebrabias.toml`` passes DRC, LVS and extraction on eight mirror cells. Two are the cells of the plan, and six are the same generator at the ends of its range.
+
+=================== ================================================ ================
+Cell                Device, units, unit W/L                          Area (um\ :sup:`2`)
+=================== ================================================ ================
+mirror_n124         sg13_hv_nmos, 1:2:4, 2/1 um                      236.6
+mirror_p2248        sg13_hv_pmos, 2:2:4:8 in 2 rows, 2/1 um          552.9
+mirror_n124_min     sg13_hv_nmos, 1:2:4, 0.3/0.45 um                 160.7
+mirror_p124_min     sg13_hv_pmos, 1:2:4, 0.3/0.4 um                  222.2
+mirror_p24_leg      sg13_hv_pmos, 2:4, 8/8 um (the leg unit)         1356.1
+mirror_n324_rows3   sg13_hv_nmos, 3:2:4 in 3 rows, 2/1 um            344.6
+mirror_p421_inter   sg13_hv_pmos, 4:2:1 interdigitated, 5/3 um       631.5
+mirror_n1248_wide   sg13_hv_nmos, 1:2:4:8 in 3 rows, 10/0.45 um      861.2
+=================== ================================================ ================
+
+LVS matches 9 devices and 5 ports for mirror_n124, and 20 devices and 6 ports for mirror_p2248, after the parallel units are merged and the dummies dropped. The areas are those of that run. A pmos cell has no substrate tie of its own, because it sits in the ntap ring, so the level above must tie the substrate.

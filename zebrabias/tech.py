@@ -53,6 +53,7 @@ RULES = {r.name: r for r in [
     _rule("NW.e1", 0.62, "5.1 NWell"),
     _rule("NW.c1", 0.62, "5.1 NWell"),
     _rule("NBL.a", 1.00, "5.3 nBuLay"),
+    _rule("NBL.b", 1.50, "5.3 nBuLay"),
     _rule("NBL.f", 0.50, "5.3 nBuLay"),
     _rule("Act.b", 0.21, "5.5 Activ"),
     _rule("TGO.a", 0.27, "5.7 ThickGateOxide"),
@@ -61,6 +62,7 @@ RULES = {r.name: r for r in [
     _rule("Gat.c", 0.18, "5.8 GatPoly"),
     _rule("pSD.c1", 0.03, "5.10 pSD"),
     _rule("pSD.b", 0.31, "5.10 pSD"),
+    _rule("pSD.l", 0.50, "5.10 pSD"),  # an area of 0.25 um2, kept here as the side of that square
     _rule("Cnt.a", 0.16, "5.14 Cont"),
     _rule("Cnt.d", 0.07, "5.14 Cont"),
     _rule("Cnt.e", 0.14, "5.14 Cont"),

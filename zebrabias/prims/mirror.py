@@ -13,9 +13,10 @@ GATE_STRIP = 260
 CONTACT_GAP = 250       # active top to the gate contact, more than Cnt.e
 UNIT_MARGIN = 120       # each side of a unit's Activ, so neighbours keep Act.b
 VIA_HALF = 95
-M1_PATCH = (105, 145)   # half sizes of the Metal1 pad under a Via1 (V1.c, V1.c1)
+M1_PATCH = (160, 145)   # half sizes of the Metal1 pad under a Via1: V1.c1, and M1.d on its own
 M2_END = 145            # Metal2 past a via centre: half a via plus the endcap
 TRUNK_MIN = 800         # Mn.d on a trunk with one via
+RISER_MIN = 720         # Mn.d on a 0.2 um riser
 RING_MARGIN = {"ptap": 480, "ntap": 960}  # NBL.f: the ntap PCell draws nBuLay into the ring
 
 
@@ -174,5 +175,6 @@ class Mirror(Prim):
         px, py = M1_PATCH
         canvas.box("Metal1", x - px, y_m1 - py, x + px, y_m1 + py)
         canvas.box("Via1", x - VIA_HALF, y_m1 - VIA_HALF, x + VIA_HALF, y_m1 + VIA_HALF)
-        canvas.box("Metal2", x - 100, y_m1 - M2_END, x + 100, y_track + M2_END)
+        top = y_track + M2_END
+        canvas.box("Metal2", x - 100, min(y_m1 - M2_END, top - RISER_MIN), x + 100, top)
         canvas.box("Via2", x - VIA_HALF, y_track - VIA_HALF, x + VIA_HALF, y_track + VIA_HALF)

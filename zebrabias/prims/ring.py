@@ -14,12 +14,35 @@ def check_kind(kind):
     return kind
 
 
+# How far the tap PCells draw an implant or nBuLay past their Activ, into the opening
+INWARD = {"ptap": 30, "ntap": 240}
+
+
+def check_opening(kind, width, height):
+    """Refuse an opening whose inner edge of the ring breaks pSD.l (ptap) or NBL.b (ntap)."""
+    inward = INWARD[kind]
+    hole = (width - 2 * inward, height - 2 * inward)
+    if kind == "ptap":
+        side = tech.rule("pSD.l")
+        if hole[0] <= 0 or hole[1] <= 0 or hole[0] * hole[1] < side * side:
+            raise ZebrabiasError(
+                f"ptap ring opening {width} x {height} nm is too small: the pSD hole inside it must be "
+                f"at least {side * side / 1e6:g} um2 (pSD.l)")
+    else:
+        notch = tech.rule("NBL.b")
+        if min(hole) < notch:
+            raise ZebrabiasError(
+                f"ntap ring opening {width} x {height} nm is too small: the nBuLay hole inside it must be "
+                f"at least {notch} nm across (NBL.b)")
+
+
 def draw_ring(canvas, kind, inner):
     """Four tap PCell bars around the inner box (nm, on the placement grid),
     with a closed Metal1 annulus over them; returns the outer box."""
     check_kind(kind)
     width = tech.TAPS[kind]["width"]
     x0, y0, x1, y1 = inner
+    check_opening(kind, x1 - x0, y1 - y0)
     if (x0 % grid.PLACE_X or x1 % grid.PLACE_X or y0 % grid.PLACE_Y or y1 % grid.PLACE_Y):
         raise ZebrabiasError(f"ring box {inner} is off the placement grid")
     height = y1 - y0 + 2 * width
@@ -67,6 +90,7 @@ class Ring(Prim):
                 raise ZebrabiasError(f"ring {label} must be a positive whole number of nm, got {value!r}")
             if value % pitch:
                 raise ZebrabiasError(f"ring {label} {value} nm is not a multiple of the {pitch} nm placement pitch")
+        check_opening(kind, width, height)
         self.width = width
         self.height = height
         self.name = check_name(name or f"ring_{kind}")

@@ -2,7 +2,7 @@
 
 zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and the rppd resistor. Primitives are laygo2 templates of the kit's SG13_dev PCells on our own grid, and the GDS is written through klayout.db. When laygo2 cannot be imported, the same calls place the templates with klayout.db alone; every build report names the backend that ran and why.
 
-This release holds the grid, the common-centroid mirror array and the tap rings. Two mirror cells are signed off: `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring).
+This release holds the grid, the common-centroid mirror array and the tap rings. The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst).
 
 ## Set-up and use
 
