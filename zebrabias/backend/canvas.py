@@ -48,10 +48,6 @@ class Canvas:
                 top.shapes(layers[layer]).insert(db.Text(text, db.Trans(int(x), int(y))))
         return layout, top
 
-    def write_gds(self, path):
-        layout, _ = self.layout()
-        write_atomic(path, lambda tmp: layout.write(tmp))
-
 
 def write_atomic(path, writer):
     """Write through a temporary file in the same folder, then rename."""

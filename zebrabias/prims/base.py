@@ -1,7 +1,7 @@
 import os
 
 from ..backend import select
-from ..backend.canvas import write_text_atomic
+from ..backend.canvas import write_atomic, write_text_atomic
 from ..errors import ZebrabiasError
 
 
@@ -29,9 +29,7 @@ class Prim:
         self.draw(canvas)
         return canvas, reason
 
-    def report(self, canvas, reason):
-        layout, top = canvas.layout()
-        box = top.bbox()
+    def report(self, canvas, reason, box):
         lines = [
             f"cell: {self.name}",
             f"backend: {canvas.backend} ({reason})",
@@ -45,8 +43,9 @@ class Prim:
         if not str(path).endswith(".gds"):
             raise ZebrabiasError(f"layout path '{path}' must end in .gds")
         canvas, reason = self.build(backend)
-        report = self.report(canvas, reason)
-        canvas.write_gds(path)
+        layout, top = canvas.layout()
+        report = self.report(canvas, reason, top.bbox())
+        write_atomic(path, layout.write)
         write_text_atomic(report_path(path), report)
         return report
 

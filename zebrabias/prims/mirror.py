@@ -3,7 +3,7 @@ from ..devices import check_device, check_finger, mos_shape, mos_template, um
 from ..errors import ZebrabiasError
 from . import ring as rings
 from .base import Prim, check_name
-from .pattern import DUMMY, PATTERNS, device_name, make_pattern, render
+from .pattern import DUMMY, device_name, make_pattern, render
 
 # Row section, in nm from the row's base
 RAIL_TOP = 260
@@ -27,8 +27,6 @@ class Mirror(Prim):
                  pattern="centroid", dummies=True, ring=None, name=None):
         info = check_device(dev)
         check_finger(dev, w, l)
-        if pattern not in PATTERNS:
-            raise ZebrabiasError(f"unknown pattern '{pattern}'; known: {', '.join(PATTERNS)}")
         self.dev = dev
         self.units = list(units)
         self.w = w
@@ -36,9 +34,7 @@ class Mirror(Prim):
         self.rows = rows
         self.pattern_name = pattern
         self.dummies = bool(dummies)
-        self.ring = ring or info["tap"]
-        if self.ring not in rings.KINDS:
-            raise ZebrabiasError(f"unknown ring kind '{self.ring}'; known: {', '.join(rings.KINDS)}")
+        self.ring = rings.check_kind(ring or info["tap"])
         if self.ring != info["tap"]:
             raise ZebrabiasError(f"{dev} sits in a {info['tap']} ring, not {self.ring}: the ring ties its body")
         self.pattern = make_pattern(self.units, rows, pattern, self.dummies)
