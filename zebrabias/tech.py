@@ -32,20 +32,21 @@ LAYERS = {
 
 
 class Rule:
-    def __init__(self, name, value_um, section):
+    def __init__(self, name, value_um, section, area=False):
         self.name = name
-        self.value = round(value_um * 1000)
+        self.value = round(value_um * (1e6 if area else 1000))
+        self.unit = "nm2" if area else "nm"
         self.section = section
 
     def __int__(self):
         return self.value
 
     def __repr__(self):
-        return f"{self.name} = {self.value} nm ({self.section})"
+        return f"{self.name} = {self.value} {self.unit} ({self.section})"
 
 
-def _rule(name, value_um, section):
-    return Rule(name, value_um, section)
+def _rule(name, value_um, section, area=False):
+    return Rule(name, value_um, section, area)
 
 
 RULES = {r.name: r for r in [
@@ -62,7 +63,7 @@ RULES = {r.name: r for r in [
     _rule("Gat.c", 0.18, "5.8 GatPoly"),
     _rule("pSD.c1", 0.03, "5.10 pSD"),
     _rule("pSD.b", 0.31, "5.10 pSD"),
-    _rule("pSD.l", 0.50, "5.10 pSD"),  # an area of 0.25 um2, kept here as the side of that square
+    _rule("pSD.l", 0.25, "5.10 pSD", area=True),
     _rule("Cnt.a", 0.16, "5.14 Cont"),
     _rule("Cnt.d", 0.07, "5.14 Cont"),
     _rule("Cnt.e", 0.14, "5.14 Cont"),

@@ -23,11 +23,11 @@ def check_opening(kind, width, height):
     inward = INWARD[kind]
     hole = (width - 2 * inward, height - 2 * inward)
     if kind == "ptap":
-        side = tech.rule("pSD.l")
-        if hole[0] <= 0 or hole[1] <= 0 or hole[0] * hole[1] < side * side:
+        area = tech.rule("pSD.l")
+        if hole[0] <= 0 or hole[1] <= 0 or hole[0] * hole[1] < area:
             raise ZebrabiasError(
                 f"ptap ring opening {width} x {height} nm is too small: the pSD hole inside it must be "
-                f"at least {side * side / 1e6:g} um2 (pSD.l)")
+                f"at least {area / 1e6:g} um2 (pSD.l)")
     else:
         notch = tech.rule("NBL.b")
         if min(hole) < notch:
