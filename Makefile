@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/zebrabias.toml
 STAMP := build/.installed
 
-.PHONY: all install gds netlists views lvs pex drc signoff test bench clean
+.PHONY: all install gds netlists views check lvs pex drc signoff test bench clean
 
 all: gds
 
@@ -20,6 +20,10 @@ gds netlists: $(STAMP)
 # rewrite the committed netlists from the generators
 views: $(STAMP)
 	$(PYTHON) -m zebrabias.build --views
+
+# our own centroid and ring checks on every built cell they apply to
+check: gds
+	$(PYTHON) -m zebrabias.checks all --gds build/gds
 
 lvs: gds
 	$(SIGNOFF) run $(CONFIG) --only lvs

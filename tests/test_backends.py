@@ -33,7 +33,8 @@ def flat_regions(path):
     return {(info.layer, info.datatype): db.Region(top.shapes(layout.layer(info))) for info in layout.layer_infos()}
 
 
-@pytest.mark.parametrize("cell", ["mirror_n124", "mirror_p2248"])
+@pytest.mark.parametrize("cell", ["mirror_n124", "mirror_p2248", "pair_n_abba", "pair_p_cross", "cascode_n",
+                                  "rstring_8k"])
 def test_backends_draw_the_same(built, cell):
     laygo2 = flat_regions(built[cell, "laygo2"])
     klayout = flat_regions(built[cell, "klayout"])

@@ -6,6 +6,13 @@ import pytest
 
 from zebrabias.cli import main
 
+MIRROR = ["prim", "mirror"]
+RING = ["prim", "ring"]
+PAIR = ["prim", "pair"]
+CASCODE = ["prim", "cascode"]
+RSTRING = ["prim", "rstring"]
+
+
 
 def listing(folder):
     found = []
@@ -29,16 +36,23 @@ def test_readme_mirror(tmp_path, capsys):
     assert "wrote" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("argv, header", [
+    (PAIR + ["--dev", "sg13_hv_pmos", "--pattern", "cross"], ".subckt p da db ga gb s VDD"),
+    (CASCODE + ["--units", "1"], ".subckt p d gc gs VSS"),
+    (RSTRING + ["--units", "3", "--connect", "parallel"], ".subckt p a b VSS"),
+])
+def test_other_primitives(tmp_path, argv, header):
+    assert main(argv + ["-o", str(tmp_path / "p.gds")]) == 0
+    assert sorted(os.listdir(tmp_path)) == ["p.gds", "p.report.txt", "p.spice"]
+    assert header in (tmp_path / "p.spice").read_text().splitlines()
+
+
 def test_ring(tmp_path):
     gds = tmp_path / "ring.gds"
     assert main(["prim", "ring", "--kind", "ntap", "-o", str(gds)]) == 0
     assert sorted(os.listdir(tmp_path)) == ["ring.gds", "ring.report.txt", "ring.spice"]
     assert ".subckt ring VDD" in (tmp_path / "ring.spice").read_text()
     assert "ring: ntap" in (tmp_path / "ring.report.txt").read_text()
-
-
-MIRROR = ["prim", "mirror"]
-RING = ["prim", "ring"]
 
 
 @pytest.mark.parametrize("argv, words", [
@@ -57,6 +71,18 @@ RING = ["prim", "ring"]
     (RING + ["--kind", "nokit_tap"], ["nokit_tap", "ptap", "ntap"]),
     (RING + ["--width", "1u"], ["1000 nm", "480 nm"]),
     pytest.param(MIRROR + ["--units", "²:2"], ["²:2", "positive whole number"],),
+    (PAIR + ["--units", "3"], ["3", "even"]),
+    (PAIR + ["--units", "x"], ["'x'", "positive whole number"]),
+    (PAIR + ["--units", "-2"], ["'-2'", "positive whole number"]),
+    (PAIR + ["--pattern", "BAAB"], ["BAAB", "ABBA", "cross"]),
+    (PAIR + ["--dev", "nokit_pmos"], ["nokit_pmos", "sg13_hv_pmos"]),
+    (PAIR + ["--l", "0.44u"], ["440 nm", "450 nm"]),
+    (CASCODE + ["--units", "0"], ["'0'", "positive whole number"]),
+    (CASCODE + ["--wc", "0.29u"], ["290 nm", "300 nm"]),
+    (CASCODE + ["--dev", "sg13_hv_pmos", "--ring", "ptap"], ["ntap", "ptap"]),
+    (RSTRING + ["--w", "0.49u"], ["490 nm", "Rppd.a"]),
+    (RSTRING + ["--connect", "star"], ["star", "series", "parallel"]),
+    (RSTRING + ["--ring", "ntap"], ["ptap", "ntap"]),
 ])
 def test_bad_input_writes_nothing(tmp_path, capsys, argv, words):
     code = main(argv + ["-o", str(tmp_path / "build" / "cell.gds")])

@@ -1,6 +1,6 @@
 """The cells that the project builds and signs off."""
 
-from .prims import Mirror
+from .prims import CascodeStack, Mirror, Pair, ResistorString
 
 
 def signed_off():
@@ -9,7 +9,7 @@ def signed_off():
         # trim-array shape: 2 + 2 + 4 + 8 half units in two rows
         Mirror(dev="sg13_hv_pmos", units=[2, 2, 4, 8], rows=2, pattern="centroid", ring="ntap",
                name="mirror_p2248"),
-    ] + sizes()
+    ] + sizes() + primitives()
 
 
 def sizes():
@@ -23,3 +23,25 @@ def sizes():
                name="mirror_p421_inter"),
         Mirror(dev="sg13_hv_nmos", units=[1, 2, 4, 8], rows=3, w=10000, l=450, name="mirror_n1248_wide"),
     ]
+
+
+def primitives():
+    """The other primitives, each at a size the blocks use."""
+    return [
+        # a finger of the OTA's input pair
+        Pair(dev="sg13_hv_nmos", w=10000, l=450, units=2, pattern="ABBA", ring="ptap", name="pair_n_abba"),
+        # the beta multiplier's PMOS mirror unit
+        Pair(dev="sg13_hv_pmos", w=8000, l=8000, units=2, pattern="cross", ring="ntap", name="pair_p_cross"),
+        # a finger of the OTA's sink under its NMOS cascode
+        CascodeStack(dev="sg13_hv_nmos", w=10000, l=2000, wc=10000, lc=1000, units=2, ring="ptap",
+                     name="cascode_n"),
+        # the beta multiplier's resistor, about 8 kOhm
+        ResistorString(w=1000, l=5000, units=6, connect="series", ring="ptap", name="rstring_8k"),
+    ]
+
+
+def checked():
+    """(cell name, our own layout checks) for every signed-off cell: the centroid
+    check on mirrors and pairs, the ring check on every cell."""
+    return [(cell.name, ["centroid", "ring"] if isinstance(cell, (Mirror, Pair)) else ["ring"])
+            for cell in signed_off()]

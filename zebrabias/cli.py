@@ -6,7 +6,7 @@ import sys
 
 from .devices import parse_length
 from .errors import ZebrabiasError
-from .prims import Mirror, Ring
+from .prims import CascodeStack, Mirror, Pair, ResistorString, Ring
 from .prims.base import check_name, report_path
 from .prims.pattern import parse_units
 
@@ -23,6 +23,29 @@ class Parser(argparse.ArgumentParser):
 def _mirror(args):
     return Mirror(dev=args.dev, units=parse_units(args.units), w=parse_length(args.w), l=parse_length(args.l),
                   rows=args.rows, pattern=args.pattern, dummies=args.dummies, ring=args.ring, name=args.name)
+
+
+def parse_count(text):
+    value = str(text).strip()
+    if not (value.isascii() and value.isdigit()) or int(value) <= 0:
+        raise ZebrabiasError(f"units '{text}' must be a positive whole number")
+    return int(value)
+
+
+def _pair(args):
+    return Pair(dev=args.dev, w=parse_length(args.w), l=parse_length(args.l), units=parse_count(args.units),
+                pattern=args.pattern, dummies=args.dummies, ring=args.ring, name=args.name)
+
+
+def _cascode(args):
+    return CascodeStack(dev=args.dev, w=parse_length(args.w), l=parse_length(args.l), wc=parse_length(args.wc),
+                        lc=parse_length(args.lc), units=parse_count(args.units), dummies=args.dummies,
+                        ring=args.ring, name=args.name)
+
+
+def _rstring(args):
+    return ResistorString(w=parse_length(args.w), l=parse_length(args.l), units=parse_count(args.units),
+                          connect=args.connect, dummies=args.dummies, ring=args.ring, name=args.name)
 
 
 def _ring(args):
@@ -46,20 +69,50 @@ def build_parser():
     mirror.add_argument("--ring", default=None, help="ptap for nmos, ntap for pmos (the default)")
     mirror.set_defaults(make=_mirror)
 
+    pair = kinds.add_parser("pair", help="matched pair, ABBA in one row or the 2x2 cross")
+    pair.add_argument("--dev", default="sg13_hv_nmos")
+    pair.add_argument("--w", default="2u", help="unit finger width (default 2u)")
+    pair.add_argument("--l", default="1u", help="unit length (default 1u)")
+    pair.add_argument("--units", default="2", help="units of each device, even (default 2)")
+    pair.add_argument("--pattern", default="ABBA", help="ABBA or cross")
+    pair.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
+    pair.add_argument("--ring", default=None, help="ptap for nmos, ntap for pmos (the default)")
+    pair.set_defaults(make=_pair)
+
+    cascode = kinds.add_parser("cascode", help="source device under its cascode")
+    cascode.add_argument("--dev", default="sg13_hv_nmos")
+    cascode.add_argument("--w", default="2u", help="source device finger width (default 2u)")
+    cascode.add_argument("--l", default="2u", help="source device length (default 2u)")
+    cascode.add_argument("--wc", default="2u", help="cascode finger width (default 2u)")
+    cascode.add_argument("--lc", default="1u", help="cascode length (default 1u)")
+    cascode.add_argument("--units", default="2", help="units of each device (default 2)")
+    cascode.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
+    cascode.add_argument("--ring", default=None, help="ptap for nmos, ntap for pmos (the default)")
+    cascode.set_defaults(make=_cascode)
+
+    rstring = kinds.add_parser("rstring", help="rppd string with dummies")
+    rstring.add_argument("--w", default="1u", help="unit width (default 1u)")
+    rstring.add_argument("--l", default="5u", help="unit length (default 5u)")
+    rstring.add_argument("--units", default="6")
+    rstring.add_argument("--connect", default="series", help="series or parallel")
+    rstring.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
+    rstring.add_argument("--ring", default="ptap")
+    rstring.set_defaults(make=_rstring)
+
     ring = kinds.add_parser("ring", help="tap ring around an empty box")
     ring.add_argument("--kind", default="ptap")
     ring.add_argument("--width", default="4.8u", help="inside width, a multiple of 0.48 um")
     ring.add_argument("--height", default="4.2u", help="inside height, a multiple of 0.42 um")
     ring.set_defaults(make=_ring)
 
-    for sub in (mirror, ring):
+    for sub in (mirror, pair, cascode, rstring, ring):
         sub.add_argument("--name", default=None, help="cell name (default from the parameters)")
         sub.add_argument("--backend", default=None, help="laygo2 or klayout (default: laygo2 when it imports)")
         sub.add_argument("-o", "--output", required=True, help="GDS path; the netlist and report go beside it")
     return parser
 
 
-VALUE_OPTIONS = ("--units", "--w", "--l", "--width", "--height")
+VALUE_OPTIONS = ("--units", "--w", "--l", "--wc", "--lc", "--width", "--height")
 
 
 def _join_values(argv):

@@ -183,3 +183,33 @@ def tap_template(kind, width, length, offset=(0, 0)):
     metal = shape.extent("Metal1")
     size = (grid.snap_up(offset[0] + width, grid.PLACE_X), grid.snap_up(offset[1] + length, grid.PLACE_Y))
     return UnitTemplate(info["pcell"], params, shape, {"TAP": metal}, offset, size)
+
+
+@functools.lru_cache(maxsize=None)
+def rppd_shape(w, l):
+    if not all(isinstance(v, int) and not isinstance(v, bool) for v in (w, l)):
+        raise ZebrabiasError(f"rppd w and l must be whole numbers of nm, got {w!r} and {l!r}")
+    least = tech.rule("Rppd.a")
+    if w < least or l < least or w % tech.FINGER_STEP or l % tech.FINGER_STEP:
+        raise ZebrabiasError(
+            f"rppd w = {w} nm, l = {l} nm: use at least {least} nm (Rppd.a) in steps of {tech.FINGER_STEP} nm")
+    # b = 0 keeps the body straight, so the kit's LVS reads its l as drawn
+    shape = PCellShape("rppd", {"w": um(w), "l": um(l), "b": 0})
+    pins = shape.metal1_pins
+    if len(pins) != 2:
+        raise ZebrabiasError(f"rppd w={um(w)} l={um(l)}: expected two Metal1 heads, found {len(pins)}")
+    shape.bottom, shape.top = pins
+    return shape
+
+
+def rppd_template(w, l, gap):
+    """rppd unit with pins A (lower head) and B (upper head), its PCell box
+    grown by gap on the left and right and rounded up to the placement grid."""
+    from . import grid
+
+    shape = rppd_shape(w, l)
+    x0, y0, x1, y1 = shape.bbox
+    offset = (gap - x0, -y0)
+    size = (grid.snap_up(x1 - x0 + 2 * gap, grid.PLACE_X), grid.snap_up(y1 - y0, grid.PLACE_Y))
+    params = {"w": um(w), "l": um(l), "b": 0}
+    return UnitTemplate("rppd", params, shape, {"A": shape.bottom, "B": shape.top}, offset, size)

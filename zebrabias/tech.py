@@ -81,6 +81,8 @@ RULES = {r.name: r for r in [
     _rule("Vn.a", 0.19, "5.20 Via(n=2-4)"),
     _rule("Vn.c", 0.005, "5.20 Via(n=2-4)"),
     _rule("Vn.c1", 0.05, "5.20 Via(n=2-4)"),
+    # not in the layout rules document; the kit's KLayout deck lists it among its extra rules
+    _rule("Rppd.a", 0.50, "Rppd, extra rules of the KLayout DRC deck"),
 ]}
 
 

@@ -1,0 +1,338 @@
+"""Common-centroid and end-dummy check of the transistor arrays in a GDS."""
+
+import math
+import re
+from fractions import Fraction
+
+from .. import tech
+from . import gds
+from .gds import CheckError
+
+LIMIT_NM = 5
+
+NMOS = "sg13_hv_nmos"
+PMOS = "sg13_hv_pmos"
+
+# Connections from the diffusion up to Metal3; GatPoly reaches Metal1 through Cont
+STACK = ["diff", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+LABELS = {"Metal1": "Metal1.label", "Metal2": "Metal2.label", "Metal3": "Metal3.label"}
+DRAWN = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+         "pSD", "NWell", "ThickGateOx"]
+
+
+class Unit:
+    """One extracted transistor: its nets, size and gate area."""
+
+    def __init__(self, kind, gate, source, drain, w, l, area, moment, box):
+        self.kind = kind
+        self.gate = gate
+        self.diffusions = (source, drain)
+        self.w = w
+        self.l = l
+        self.area = area        # nm2
+        self.moment = moment    # area times centroid, nm3, as Fractions
+        self.box = box          # bounding box of the gate area, nm
+        self.dummy = gate == source == drain
+        self.drain = None
+
+    @property
+    def centre(self):
+        return (self.moment[0] / self.area, self.moment[1] / self.area)
+
+    def where(self):
+        x, y = self.centre
+        return f"{self.kind} at ({_um(x)}, {_um(y)}) um"
+
+
+def check(path, cell_name=None):
+    """Check the named cell (default: the only top cell); CheckError when the check cannot run."""
+    layout, cell = gds.load(path, cell_name)
+    units, names = _extract(layout, cell)
+    active = [unit for unit in units if not unit.dummy]
+    source = _source(active, names)
+    groups = _groups(active, source, names)
+
+    dummies = len(units) - len(active)
+    lines = [f"cell {cell.name}: {len(units)} transistors, {len(active)} active, "
+             f"{dummies} dumm{'y' if dummies == 1 else 'ies'}; source {names[source]}"]
+    rows_ok, row_lines = _rows(units, names)
+    lines += row_lines
+
+    total = sum(unit.area for unit in active)
+    centre = (sum(unit.moment[0] for unit in active) / total, sum(unit.moment[1] for unit in active) / total)
+    lines.append(f"common centre ({_um(centre[0])}, {_um(centre[1])}) um")
+    worst = None
+    for net, members in groups:
+        area = sum(unit.area for unit in members)
+        x = sum(unit.moment[0] for unit in members) / area
+        y = sum(unit.moment[1] for unit in members) / area
+        # squared offset, exact, so that 5.000 nm passes and anything more fails
+        square = (x - centre[0]) ** 2 + (y - centre[1]) ** 2
+        over = square > LIMIT_NM ** 2
+        count = f"{len(members)} unit{'s' if len(members) != 1 else ''}"
+        lines.append(f"group {names[net]}: {count}, centroid ({_um(x)}, {_um(y)}) um, "
+                     f"offset {_nm(square)} nm{f', over {LIMIT_NM} nm' if over else ''}")
+        if worst is None or square > worst[1]:
+            worst = (net, square)
+    centroid_ok = worst[1] <= LIMIT_NM ** 2
+    lines.append(f"worst group: {names[worst[0]]}, offset {_nm(worst[1])} nm (limit {LIMIT_NM} nm)")
+    return gds.Result(rows_ok and centroid_ok, lines)
+
+
+# extraction
+
+def _extract(layout, cell):
+    """The transistors of the cell, and a display name for each net key."""
+    import klayout.db as db
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    regions = {}
+    for name in DRAWN + list(LABELS.values()):
+        index = layout.find_layer(db.LayerInfo(*tech.LAYERS[name]))
+        if index is None:
+            regions[name] = l2n.make_layer(name)
+        elif name.endswith(".label"):
+            regions[name] = l2n.make_text_layer(index, name)
+        else:
+            regions[name] = l2n.make_polygon_layer(index, name)
+    activ, poly, tgo = regions["Activ"], regions["GatPoly"], regions["ThickGateOx"]
+    psd, nwell = regions["pSD"], regions["NWell"]
+
+    gate = poly & activ
+    if gate.is_empty():
+        raise CheckError(f"{cell.name}: no transistors (no GatPoly over Activ)")
+    ngate = (gate & tgo) - psd - nwell
+    pgate = gate & tgo & nwell & psd
+    other = gate - ngate - pgate
+    if not other.is_empty():
+        where = ", ".join(_box_text(polygon.bbox()) for polygon in list(other.each())[:3])
+        raise CheckError(
+            f"{cell.name}: {other.count()} gate area(s) that are neither HV NMOS (ThickGateOx, no pSD or NWell) "
+            f"nor HV PMOS (ThickGateOx, NWell and pSD), at {where}")
+    diff = activ - poly
+    bulk = l2n.make_layer("bulk")
+    for region, name in ((gate, "gate"), (ngate, "ngate"), (pgate, "pgate"), (diff, "diff")):
+        l2n.register(region, name)
+    regions["diff"] = diff
+
+    extractors = [db.DeviceExtractorMOS4Transistor(NMOS), db.DeviceExtractorMOS4Transistor(PMOS)]
+    l2n.extract_devices(extractors[0], {"SD": diff, "G": ngate, "P": poly, "W": bulk})
+    l2n.extract_devices(extractors[1], {"SD": diff, "G": pgate, "P": poly, "W": nwell})
+    for name in STACK + ["GatPoly"]:
+        l2n.connect(regions[name])
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(regions[lower], regions[upper])
+    l2n.connect(poly, regions["Cont"])
+    for metal, label in LABELS.items():
+        l2n.connect(regions[metal], regions[label])
+    l2n.connect(nwell)
+    l2n.connect(bulk)
+    l2n.connect_global(bulk, "BULK")
+    l2n.extract_netlist()
+    errors = [entry.message for extractor in extractors for entry in extractor.each_log_entry()
+              if entry.severity == db.Severity.Error]
+    errors += [entry.message for entry in l2n.each_log_entry() if entry.severity == db.Severity.Error]
+    if errors:
+        raise CheckError(f"{cell.name}: extraction failed: {'; '.join(errors[:3])}")
+
+    netlist = l2n.netlist()
+    netlist.flatten()
+    top = netlist.circuit_by_name(cell.name)
+    if top is None:
+        raise CheckError(f"{cell.name}: the extracted netlist has no circuit for the cell")
+    names = {}
+    for net in top.each_net():
+        key = net.cluster_id
+        if key in names:
+            raise CheckError(f"{cell.name}: two extracted nets share cluster {key}")
+        names[key] = net.name or f"{net.expanded_name()} (no label)"
+
+    internal = l2n.internal_layout()
+    poly_index = l2n.layer_of(poly)
+    units = []
+    for device in top.each_device():
+        units.append(_unit(device, internal, poly_index, names))
+    if not units:
+        raise CheckError(f"{cell.name}: no transistors were extracted")
+    drawn = gate.area()
+    found = sum(unit.area for unit in units)
+    if found != drawn:
+        raise CheckError(f"{cell.name}: the extracted devices cover {found} of {drawn} nm2 of gate area")
+    _refuse_shared_labels(units, names, top)
+    return units, names
+
+
+def _unit(device, internal, poly_index, names):
+    """Nets, W, L and gate geometry of one extracted device."""
+    kind = device.device_class().name
+    terminals = {t.name: device.net_for_terminal(t.id()) for t in device.device_class().terminal_definitions()}
+    nets = {}
+    for name in ("G", "S", "D"):
+        net = terminals.get(name)
+        if net is None:
+            raise CheckError(f"{kind} at {device.trans}: terminal {name} is not connected")
+        nets[name] = net.cluster_id
+    trans = device.trans.to_itrans(internal.dbu)
+    abstract = internal.cell(device.device_abstract.cell_index())
+    polygons = [shape.polygon.transformed(trans) for shape in abstract.shapes(poly_index).each()
+                if shape.is_polygon() or shape.is_box() or shape.is_path()]
+    if not polygons:
+        raise CheckError(f"{kind} at {device.trans}: no gate geometry in the extracted device")
+    area = Fraction(0)
+    mx = my = Fraction(0)
+    box = polygons[0].bbox()
+    for polygon in polygons:
+        a, x, y = _moments(polygon)
+        area += a
+        mx += x
+        my += y
+        box += polygon.bbox()
+    w = round(device.parameter("W") * 1000)
+    l = round(device.parameter("L") * 1000)
+    return Unit(kind, nets["G"], nets["S"], nets["D"], w, l, area, (mx, my), (box.left, box.bottom, box.right, box.top))
+
+
+def _moments(polygon):
+    """Area and first moments of a polygon (holes subtracted), exact."""
+    total = [Fraction(0), Fraction(0), Fraction(0)]
+    contours = [(list(polygon.each_point_hull()), 1)]
+    contours += [(list(polygon.each_point_hole(h)), -1) for h in range(polygon.holes())]
+    for points, sign in contours:
+        a = x = y = 0
+        for p, q in zip(points, points[1:] + points[:1]):
+            cross = p.x * q.y - q.x * p.y
+            a += cross
+            x += (p.x + q.x) * cross
+            y += (p.y + q.y) * cross
+        if a < 0:
+            a, x, y = -a, -x, -y
+        total[0] += sign * Fraction(a, 2)
+        total[1] += sign * Fraction(x, 6)
+        total[2] += sign * Fraction(y, 6)
+    return total
+
+
+def _refuse_shared_labels(units, names, top):
+    """A label on two unconnected device nets makes the groups ambiguous."""
+    used = {net for unit in units for net in (unit.gate,) + unit.diffusions}
+    seen = {}
+    for net in sorted(used):
+        label = top.net_by_cluster_id(net).name
+        if not label:
+            continue
+        if label in seen:
+            raise CheckError(f"label '{label}' is on two unconnected nets of the transistors; "
+                             f"the check cannot tell which devices share it")
+        seen[label] = net
+
+
+# grouping
+
+def _source(active, names):
+    """The diffusion net common to every active device."""
+    if not active:
+        raise CheckError("fewer than two groups: every transistor is a dummy")
+    common = set(active[0].diffusions)
+    for unit in active[1:]:
+        common &= set(unit.diffusions)
+    if len(common) == 1:
+        return common.pop()
+    if common:
+        both = " and ".join(sorted(names[net] for net in common))
+        raise CheckError(f"fewer than two groups: every active device sits between {both}, "
+                         f"so there is one drain net and no telling which is the source")
+    counts = {}
+    for unit in active:
+        for net in set(unit.diffusions):
+            counts[net] = counts.get(net, 0) + 1
+    best = max(sorted(counts), key=lambda net: counts[net])
+    off = [unit for unit in active if best not in unit.diffusions]
+    diffusions = " and ".join(names[net] for net in off[0].diffusions)
+    raise CheckError(f"no diffusion net common to every active device: {names[best]} is on {counts[best]} "
+                     f"of {len(active)}; {off[0].where()} has diffusions {diffusions}")
+
+
+def _groups(active, source, names):
+    """(drain net, devices) of every group, in the order of the net names."""
+    groups = {}
+    for unit in active:
+        drains = [net for net in unit.diffusions if net != source]
+        if not drains:
+            raise CheckError(f"{unit.where()} has both diffusions on the source {names[source]} "
+                             f"and its gate on {names[unit.gate]}: neither a dummy nor an active unit")
+        unit.drain = drains[0]
+        groups.setdefault(unit.drain, []).append(unit)
+    if len(groups) < 2:
+        found = ", ".join(names[net] for net in groups)
+        raise CheckError(f"fewer than two groups: the active devices have {len(groups)} drain net ({found})")
+    return sorted(groups.items(), key=lambda item: _natural(names[item[0]]))
+
+
+def _natural(text):
+    return [(0, int(part), "") if part.isdigit() else (1, 0, part) for part in re.split(r"(\d+)", text)]
+
+
+# rows
+
+def _rows(units, names):
+    """Whether every row ends in dummies of its units' size, and a line for each row."""
+    rows = {}
+    for unit in units:
+        rows.setdefault((unit.box[1], unit.box[3]), []).append(unit)
+    ok = True
+    lines = []
+    for (y0, y1), members in sorted(rows.items()):
+        members.sort(key=lambda unit: (unit.centre[0], unit.centre[1]))
+        sizes = sorted({(unit.w, unit.l) for unit in members if not unit.dummy})
+        where = f"row y {_um(y0)}..{_um(y1)} um"
+        if len(sizes) > 1:
+            mixed = ", ".join(f"W {_um(w)} L {_um(l)}" for w, l in sizes)
+            raise CheckError(f"{where}: active units of mixed size ({mixed} um) cannot be classified")
+        slots = " ".join("dummy" if unit.dummy else names[unit.drain] for unit in members)
+        if not sizes:
+            lines.append(f"{where}: {slots}; no active units")
+            continue
+        w, l = sizes[0]
+        problems = []
+        for side, unit in (("left", members[0]), ("right", members[-1])):
+            if not unit.dummy:
+                problems.append(f"{side} end is {names[unit.drain]}, not a dummy"
+                                + _beside(units, members, side, (y0, y1)))
+            elif (unit.w, unit.l) != (w, l):
+                problems.append(f"{side} end dummy is W {_um(unit.w)} L {_um(unit.l)} um")
+        ok = ok and not problems
+        text = f"{where}: {slots}; units W {_um(w)} L {_um(l)} um"
+        lines.append(text + ("; " + "; ".join(problems) if problems else ""))
+    return ok, lines
+
+
+def _beside(units, members, side, extent):
+    """The nearest dummy past a row's end whose gate overlaps the row in y but is not in it."""
+    if side == "left":
+        limit = members[0].box[0]
+        found = [u for u in units if u.dummy and u.box[2] <= limit]
+        found.sort(key=lambda u: -u.box[2])
+    else:
+        limit = members[-1].box[2]
+        found = [u for u in units if u.dummy and u.box[0] >= limit]
+        found.sort(key=lambda u: u.box[0])
+    found = [u for u in found if u.box[1] < extent[1] and u.box[3] > extent[0] and u not in members]
+    if not found:
+        return ""
+    unit = found[0]
+    return (f" (the dummy beside it, W {_um(unit.w)} L {_um(unit.l)} um, spans y "
+            f"{_um(unit.box[1])}..{_um(unit.box[3])} um)")
+
+
+# text
+
+def _um(value_nm):
+    return f"{float(value_nm) / 1000:.3f}"
+
+
+def _nm(square):
+    return f"{math.sqrt(square):.1f}"
+
+
+def _box_text(box):
+    return f"({_um((box.left + box.right) / 2)}, {_um((box.bottom + box.top) / 2)}) um"

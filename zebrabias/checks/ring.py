@@ -1,0 +1,209 @@
+"""Tap ring check: every gate sits inside a closed, contacted ring of tap active."""
+
+import math
+
+from . import gds
+from .gds import CheckError, Result
+
+STRETCH_UM = 2.0
+
+
+def check(path, cell_name=None):
+    import klayout.db as db
+
+    layout, cell = gds.load(path, cell_name)
+    dbu = layout.dbu
+    layers = {name: gds.region(layout, cell, name)
+              for name in ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")}
+    active, poly = layers["Activ"], layers["GatPoly"]
+    taps = sorted(active.not_interacting(poly).each(), key=lambda polygon: _corner(polygon.bbox()))
+    gates = poly & active
+
+    lines = []
+    failures = []
+    holes = db.Region()
+    rings = 0
+    for polygon in taps:
+        where = _box_um(polygon.bbox(), dbu)
+        if polygon.holes() != 1:
+            failures.append(f"FAIL tap active {where} is not one closed ring ({_count(polygon.holes(), 'hole')})"
+                            + _opening(polygon, dbu))
+            continue
+        outer, hole = _rectangles(polygon, path, where)
+        rings += 1
+        holes.insert(hole)
+        ring = db.Region(polygon)
+        kind = _kind(ring, layers, path, where)
+        name = f"{kind} ring {where}"
+
+        # Metal1 over the ring
+        metal = list((layers["Metal1"] & ring).each())
+        if len(metal) != 1 or metal[0].holes() != 1:
+            pieces = len(metal)
+            openings = sum(piece.holes() for piece in metal)
+            failures.append(f"FAIL {name}: Metal1 over it is not one closed annulus "
+                            f"({_count(pieces, 'piece')}, {_count(openings, 'hole')})"
+                            + (_opening(metal[0], dbu) if pieces == 1 else ""))
+
+        # contacts
+        contacts = layers["Cont"].overlapping(ring)
+        bare = contacts.not_inside(layers["Metal1"])
+        if not bare.is_empty():
+            first = min((contact.bbox() for contact in bare.each()), key=_corner)
+            failures.append(f"FAIL {name}: {bare.count()} contact(s) not covered by Metal1, "
+                            f"first at {_box_um(first, dbu)}")
+        covered = [contact.bbox() for contact in contacts.inside(layers["Metal1"]).each()]
+        walk = _Walk(outer, hole)
+        length, start, end = walk.longest_gap(covered)
+        length_um = math.ceil(length * dbu / 2 * 1000 - 1e-6) / 1000
+        place = f"from {walk.point_um(start, dbu)} to {walk.point_um(end, dbu)}"
+        lines.append(f"{name}: hole {_box_um(hole, dbu)}, {contacts.count()} contacts, "
+                     f"longest stretch without a contact {length_um:.3f} um {place}")
+        if length * dbu / 2 > STRETCH_UM + 1e-9:
+            failures.append(f"FAIL {name}: {length_um:.3f} um without a contact {place}, "
+                            f"more than {STRETCH_UM:.3f} um")
+
+    # gates
+    outside = gates.not_inside(holes)
+    for gate in sorted(outside.each(), key=lambda polygon: _corner(polygon.bbox())):
+        failures.append(f"FAIL gate {_box_um(gate.bbox(), dbu)} lies outside every ring")
+    if rings == 0:
+        failures.append("FAIL no closed tap ring in the cell")
+    lines.append(f"{cell.name}: {_count(rings, 'ring')}, "
+                 f"{gates.count() - outside.count()} of {gates.count()} gates inside a ring")
+    return Result(not failures, lines + failures)
+
+
+def _count(number, noun):
+    return f"{number} {noun}{'' if number == 1 else 's'}"
+
+
+def _corner(box):
+    return (box.left, box.bottom, box.right, box.top)
+
+
+def _um(value, dbu):
+    return f"{value * dbu:.3f}"
+
+
+def _box_um(box, dbu):
+    return f"({_um(box.left, dbu)}, {_um(box.bottom, dbu)}; {_um(box.right, dbu)}, {_um(box.top, dbu)}) um"
+
+
+def _opening(polygon, dbu):
+    """Where a ring with no hole is cut, when the cut is narrow."""
+    import klayout.db as db
+
+    # Close the polygon over gaps up to 0.2 um; what that adds is the cut.
+    if polygon.holes() != 0:
+        return ""
+    grow = round(0.1 / dbu)
+    tap = db.Region(polygon)
+    closed = tap.sized(grow).sized(-grow)
+    if sum(piece.holes() for piece in closed.each()) != 1:
+        return ""
+    return f", open at {_box_um((closed - tap).bbox(), dbu)}"
+
+
+def _rectangles(polygon, path, where):
+    """Outer and hole boxes of a ring that is a rectangular annulus."""
+    import klayout.db as db
+
+    outer = db.Polygon(list(polygon.each_point_hull()))
+    hole = db.Polygon(list(polygon.each_point_hole(0)))
+    if not (outer.is_box() and hole.is_box()):
+        raise CheckError(f"{path}: the tap ring {where} is not a rectangular annulus; "
+                         f"this check measures rectangular rings only")
+    return outer.bbox(), hole.bbox()
+
+
+def _cover(ring, layer):
+    if (ring - layer).is_empty():
+        return "covered"
+    return "partly covered" if not ring.interacting(layer).is_empty() else "untouched"
+
+
+def _kind(ring, layers, path, where):
+    implant, well = _cover(ring, layers["pSD"]), _cover(ring, layers["NWell"])
+    if implant == "covered" and well == "untouched":
+        return "ptap"
+    if well == "covered" and implant == "untouched":
+        return "ntap"
+    raise CheckError(f"{path}: cannot classify the tap ring {where} "
+                     f"(pSD: {implant}, NWell: {well}); a ptap ring needs pSD over all of it and no NWell, "
+                     f"an ntap ring NWell over all of it and no pSD")
+
+
+class _Walk:
+    """The centre line of a rectangular ring, walked anticlockwise from its lower left corner.
+
+    Lengths are in half database units, so a centre line halfway between two
+    odd coordinates stays exact.
+    """
+
+    def __init__(self, outer, hole):
+        self.left = outer.left + hole.left
+        self.right = outer.right + hole.right
+        self.bottom = outer.bottom + hole.bottom
+        self.top = outer.top + hole.top
+        across = self.right - self.left
+        up = self.top - self.bottom
+        self.length = 2 * (across + up)
+        # band across the bar, its axis, distance along the side, side length, start on the walk
+        self.sides = [
+            ((2 * outer.bottom, 2 * hole.bottom), "y", lambda x, y: x - self.left, across, 0),
+            ((2 * hole.right, 2 * outer.right), "x", lambda x, y: y - self.bottom, up, across),
+            ((2 * hole.top, 2 * outer.top), "y", lambda x, y: self.right - x, across, across + up),
+            ((2 * outer.left, 2 * hole.left), "x", lambda x, y: self.top - y, up, 2 * across + up),
+        ]
+
+    def spans(self, box):
+        """Where the contact covers the walk, one span per side it crosses.
+
+        A contact past the end of a side, in the outer quarter of a corner
+        square, is counted at the corner point.
+        """
+        x0, y0, x1, y1 = 2 * box.left, 2 * box.bottom, 2 * box.right, 2 * box.top
+        found = []
+        for (band_low, band_high), axis, along, size, start in self.sides:
+            low, high = (x0, x1) if axis == "x" else (y0, y1)
+            if high <= band_low or low >= band_high:
+                continue
+            ends = sorted(min(max(along(x, y), 0), size) for x, y in ((x0, y0), (x1, y1)))
+            found.append((start + ends[0], start + ends[1]))
+        return found
+
+    def longest_gap(self, contacts):
+        """Length, start and end of the longest stretch without a contact;
+        the first one on the walk when two are equal."""
+        spans = sorted(span for box in contacts for span in self.spans(box))
+        if not spans:
+            return self.length, 0, self.length
+        merged = [list(spans[0])]
+        for low, high in spans[1:]:
+            if low <= merged[-1][1]:
+                merged[-1][1] = max(merged[-1][1], high)
+            else:
+                merged.append([low, high])
+        gaps = [(merged[i + 1][0] - merged[i][1], merged[i][1], merged[i + 1][0]) for i in range(len(merged) - 1)]
+        gaps.append((merged[0][0] + self.length - merged[-1][1], merged[-1][1], merged[0][0]))
+        best = gaps[0]
+        for gap in gaps[1:]:
+            if gap[0] > best[0]:
+                best = gap
+        return best
+
+    def point_um(self, distance, dbu):
+        """The point on the walk at this distance, as text in um."""
+        across = self.right - self.left
+        up = self.top - self.bottom
+        distance %= self.length
+        if distance < across:
+            x, y = self.left + distance, self.bottom
+        elif distance < across + up:
+            x, y = self.right, self.bottom + distance - across
+        elif distance < 2 * across + up:
+            x, y = self.right - (distance - across - up), self.top
+        else:
+            x, y = self.left, self.top - (distance - 2 * across - up)
+        return f"({x * dbu / 2:.3f}, {y * dbu / 2:.3f})"
