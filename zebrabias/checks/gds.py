@@ -18,7 +18,7 @@ def load(path, cell_name=None):
     layout = db.Layout()
     try:
         layout.read(path)
-    except RuntimeError as error:
+    except Exception as error:
         raise CheckError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
     if cell_name is None:
         tops = list(layout.top_cells())
