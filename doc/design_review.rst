@@ -10,9 +10,9 @@ the plan. They recomputed the numbers with single-device ngspice operating
 points on the kit's HV models and with hand arithmetic. Nobody simulated a
 whole OTA or bias generator at that time.
 
-So far only the layout skeleton exists (the grid, the common-centroid mirror
-primitive, the tap rings and the two signed-off mirror cells ``mirror_n124``
-and ``mirror_p2248``). A row whose bench or test does not exist yet names the
+So far only the layout primitives exist (the grid, the common-centroid mirror,
+the pair, the cascode stack, the rppd string, the tap rings and our centroid
+and ring checks). A row whose bench or test does not exist yet names the
 planned one and is marked "not built yet".
 
 First review
@@ -103,7 +103,8 @@ First review
      - Trim units are half units, 2 + 2 + 4 + 8.
      - ``tests/test_pattern.py`` and ``tests/test_cli.py`` (units 1:1:2:4 are refused with
        an error that names the devices, 2:2:4:8 is accepted), and the signed-off cell
-       ``mirror_p2248`` (sg13_hv_pmos, 2:2:4:8, two rows, ntap ring)
+       ``mirror_p2248`` (sg13_hv_pmos, 2:2:4:8, two rows, ntap ring), which passes the
+       centroid check in ``make check`` with every group 0.0 nm off the common centre
      - covered
    * - 9
      - The dcgain bench closed its DC loop through a 1 GH inductor from each output to the
@@ -208,8 +209,10 @@ by the bias generator's row.
 What has run so far
 ===================
 
-Only the mirror cells exist. ``mirror_n124`` and ``mirror_p2248`` pass DRC,
-LVS and extraction in ``signoff run signoff/zebrabias.toml``, whose verdict is
-OPEN because the rest of the specification is on the pending list. Nothing of the OTA or the bias generator has been simulated yet. Every row
+Only the primitive cells exist. The eight mirror cells, ``pair_n_abba``,
+``pair_p_cross``, ``cascode_n`` and ``rstring_8k`` pass DRC, LVS and extraction
+in ``signoff run signoff/zebrabias.toml``, whose verdict is OPEN because the
+rest of the specification is on the pending list. The faults ``unit_swapped``
+and ``ring_gap`` are caught by our centroid and ring checks in the same run. Nothing of the OTA or the bias generator has been simulated yet. Every row
 marked "not built yet" stays on ``signoff/pending`` until its part exists and
 passes.

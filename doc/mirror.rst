@@ -32,7 +32,7 @@ Each row is built the same way from the bottom up.
 * A Metal1 gate strip across the active units, with a Via1/Metal2/Via2 stack up to the gate track.
 * One Metal3 track for ``g`` and one for each drain on the 0.48 um pitch. Each drain rises on Metal2 from a Via1 at the middle of its finger.
 
-At the right of the array one Metal2 trunk for each net joins that net's tracks in all rows, and carries the port label. The ring is made of four bars of the kit's ptap1 or ntap1 PCell that abut at the corners, with a closed Metal1 annulus drawn over them. ThickGateOx covers the whole cell, and for pmos an NWell covers it too, reaching 0.62 um past the ring (NW.e1). The ntap1 PCell draws nBuLay around its Activ, so the ntap ring is 1 um wide (NBL.a) and keeps 0.96 um from the array (NBL.f).
+At the right of the array one Metal2 trunk for each net joins that net's tracks in all rows, and carries the port label. Every row places its tracks at the same offset from its own base as the first row does. Rows of one geometry therefore repeat at one pitch, which a multi-row centroid needs (doc/checks.rst tells how the centroid check found rows that did not). The ring is made of four bars of the kit's ptap1 or ntap1 PCell that abut at the corners, with a closed Metal1 annulus drawn over them. ThickGateOx covers the whole cell, and for pmos an NWell covers it too, reaching 0.62 um past the ring (NW.e1). The ntap1 PCell draws nBuLay around its Activ, so the ntap ring is 1 um wide (NBL.a) and keeps 0.96 um from the array (NBL.f).
 
 Backends
 --------
@@ -53,19 +53,19 @@ A few rules only bite at the ends of the size range, and the generator handles t
 Sign-off
 --------
 
-``signoff run signoff/zebrabias.toml`` passes DRC, LVS and extraction on eight mirror cells. Two are the cells of the plan, and six are the same generator at the ends of its range.
+``signoff run signoff/zebrabias.toml`` passes DRC, LVS and extraction on eight mirror cells. Two are the cells of the plan, and six are the same generator at the ends of its range. ``make check`` passes the centroid and ring checks on all eight.
 
 =================== ================================================ ================
 Cell                Device, units, unit W/L                          Area (um\ :sup:`2`)
 =================== ================================================ ================
 mirror_n124         sg13_hv_nmos, 1:2:4, 2/1 um                      236.6
-mirror_p2248        sg13_hv_pmos, 2:2:4:8 in 2 rows, 2/1 um          552.9
+mirror_p2248        sg13_hv_pmos, 2:2:4:8 in 2 rows, 2/1 um          566.2
 mirror_n124_min     sg13_hv_nmos, 1:2:4, 0.3/0.45 um                 160.7
 mirror_p124_min     sg13_hv_pmos, 1:2:4, 0.3/0.4 um                  222.2
 mirror_p24_leg      sg13_hv_pmos, 2:4, 8/8 um (the leg unit)         1356.1
-mirror_n324_rows3   sg13_hv_nmos, 3:2:4 in 3 rows, 2/1 um            344.6
+mirror_n324_rows3   sg13_hv_nmos, 3:2:4 in 3 rows, 2/1 um            337.4
 mirror_p421_inter   sg13_hv_pmos, 4:2:1 interdigitated, 5/3 um       631.5
-mirror_n1248_wide   sg13_hv_nmos, 1:2:4:8 in 3 rows, 10/0.45 um      861.2
+mirror_n1248_wide   sg13_hv_nmos, 1:2:4:8 in 3 rows, 10/0.45 um      877.1
 =================== ================================================ ================
 
-LVS matches 9 devices and 5 ports for mirror_n124, and 20 devices and 6 ports for mirror_p2248, after the parallel units are merged and the dummies dropped. The areas are those of that run. A pmos cell has no substrate tie of its own, because it sits in the ntap ring, so the level above must tie the substrate.
+LVS matches 9 devices and 5 ports for mirror_n124, and 20 devices and 6 ports for mirror_p2248, after the parallel units are merged and the dummies dropped. The areas are those of the run on the commit that evened the row pitch, which changed the three multi-row cells. A pmos cell has no substrate tie of its own, because it sits in the ntap ring, so the level above must tie the substrate.

@@ -2,7 +2,7 @@
 
 zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and the rppd resistor. Primitives are laygo2 templates of the kit's SG13_dev PCells on our own grid, and the GDS is written through klayout.db. When laygo2 cannot be imported, the same calls place the templates with klayout.db alone; every build report names the backend that ran and why.
 
-This release holds the grid, the common-centroid mirror array and the tap rings. The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst).
+This release holds the grid and the primitives: the common-centroid mirror array, the ABBA and cross pair, the cascode stack, the rppd string and the tap rings, with two layout checks of our own (common centroid with end dummies, and closed, contacted tap rings). The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst) and `pair_n_abba`, `pair_p_cross`, `cascode_n` and `rstring_8k` (doc/primitives.rst). Every cell passes our own checks (doc/checks.rst).
 
 ## Set-up and use
 
@@ -16,14 +16,24 @@ Only a last line of `SIGNOFF PASS` means signed off. While parts of the specific
 The command line draws one primitive and writes the GDS, the netlist beside it and a short report:
 
     zebrabias prim mirror --dev sg13_hv_nmos --units 1:2:4 --pattern centroid --dummies --ring ptap -o build/m124.gds
+    zebrabias prim pair --dev sg13_hv_pmos --w 8u --l 8u --pattern cross -o build/pair.gds
+    zebrabias prim cascode --dev sg13_hv_nmos --w 10u --l 2u --wc 10u --lc 1u --units 2 -o build/cascode.gds
+    zebrabias prim rstring --w 1u --l 5u --units 6 --connect series -o build/rstring.gds
     zebrabias prim ring --kind ntap --width 4.8u --height 4.2u -o build/ring.gds
 
-In Python:
+The two layout checks read a GDS (exit status 0 pass, 1 fail, 2 cannot run):
+
+    python3 -m zebrabias.checks centroid build/m124.gds
+    python3 -m zebrabias.checks ring build/m124.gds
+
+In Python, where lengths are whole nanometres:
 
     from zebrabias import prims
     mirror = prims.Mirror(dev="sg13_hv_pmos", units=[2, 2, 4, 8], rows=2, ring="ntap", name="trim")
     mirror.netlist()
     mirror.layout("build/trim.gds")
+    pair = prims.Pair(dev="sg13_hv_nmos", w=10000, l=450, pattern="ABBA", ring="ptap")
+    prims.ResistorString(w=1000, l=5000, units=6, connect="series").layout("build/r8k.gds")
 
 Bad input gets a clear error and writes nothing. Files are written under a temporary name and renamed, so an interrupted build leaves no half-written view.
 
@@ -42,13 +52,14 @@ Bad input gets a clear error and writes nothing. Files are written under a tempo
 |---|---|
 | `make all` | every signed-off cell: GDS and report in build/gds, netlist in build/spice |
 | `make views` | rewrites the committed netlists in views/spice from the generators |
+| `make check` | our centroid check on every mirror and pair, and our ring check on every cell |
 | `make lvs`, `make drc` | `signoff run signoff/zebrabias.toml --only lvs` (or drc) |
 | `make pex` | `signoff extract signoff/zebrabias.toml` |
 | `make signoff` | the whole sign-off run |
 | `make test` | the tests |
 | `make bench` | times drawing mirror_n124 on each backend |
 
-CI runs `.ci/run`, which installs what it uses, runs `make all`, the tests and the whole sign-off, and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, the tests and the whole sign-off, and prints `signoff/pending`.
 
 ## Layout
 
@@ -58,7 +69,9 @@ CI runs `.ci/run`, which installs what it uses, runs `make all`, the tests and t
 | `zebrabias/grid.py` | placement grid (0.48 x 0.42 um) and Metal2/Metal3 tracks (0.48 um) |
 | `zebrabias/devices.py` | the kit's PCells as unit templates, finger checks |
 | `zebrabias/backend/` | laygo2 and klayout.db placement, the GDS writer |
-| `zebrabias/prims/` | `Mirror`, `Ring` and the unit patterns |
+| `zebrabias/prims/` | `Mirror`, `Pair`, `CascodeStack` (one row generator), `ResistorString`, `Ring` and the unit patterns |
+| `zebrabias/checks/` | the centroid and ring checks on a GDS |
 | `views/spice/` | committed schematic netlists, held equal to the built ones by signoff |
 | `signoff/` | the configuration, the locked limits and `pending` |
+| `tests/` | pytest files, `cases/` (inputs we write), `faults/` (deliberate test bugs for the [[fault]] entries) |
 | `doc/` | design notes and the design review table |
