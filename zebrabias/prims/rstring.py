@@ -87,8 +87,7 @@ class ResistorString(Prim):
         # dummy heads to the ring's Metal1
         inset = rings.METAL1_INSET[self.ring]
         if self.dummies:
-            for _, low, high in (heads[0], heads[-1]):
-                left = low[0] < inner[0] + unit_w
+            for (_, low, high), left in ((heads[0], True), (heads[-1], False)):
                 for head in (low, high):
                     if left:
                         canvas.box("Metal1", inner[0] - inset, head[1], head[0], head[3])
