@@ -24,7 +24,7 @@ Each group's centroid is the mean of its gate centres weighted by gate area. It 
     ...
     worst group: d0, offset 0.0 nm (limit 5 nm)
 
-The gate centres of that cell are 1.71 + 2.40 c um along the row for slot c, which the test of the check works out by hand.
+The gate centres of that cell are 1.71 + 2.40 c um along the row for slot c. The test of the check writes that arithmetic out in its comments and holds the printed lines to it.
 
 The check found one fault of the generator when it was first run. The three rows of mirror_n1248_wide started on the 0.42 um placement pitch after tracks on the 0.48 um pitch, so they were 14.28 and 13.86 um apart and d0, alone in the middle row, sat 140 nm above the common centre. Rows of one geometry now keep the first row's track offset from their own base, so they repeat at one pitch and every mirror passes with an offset of 0.0 nm. This moved the tracks of the multi-row cells and changed their areas (doc/mirror.rst).
 

@@ -33,7 +33,7 @@ Resistor string
 
 The units sit 1.92 um apart for w = 1 um. That keeps 0.56 um between the pSD of neighbours (pSD.b asks for 0.31 um) and 0.52 um between their EXTBlock.
 
-For ``rstring_8k`` (6 units of 1 x 5 um) the hand estimate is 6 x 5 x 260 Ohm = 7.8 kOhm of body plus the heads. An ngspice operating point of views/spice/rstring_8k.spice at 27 C, run with the kit's cornerRES.lib, gave 8.13 kOhm at res_typ, 7.36 kOhm at res_bcs and 8.90 kOhm at res_wcs. That run was made by hand while the cell was drawn and is not part of CI.
+For ``rstring_8k`` (6 units of 1 x 5 um) the hand estimate is 6 x 5 x 260 Ohm = 7.8 kOhm of body plus the heads. An ngspice operating point of views/spice/rstring_8k.spice at 27 C, run with the kit's cornerRES.lib, gave 8.13 kOhm at res_typ, 7.36 kOhm at res_bcs and 8.90 kOhm at res_wcs. That was a one-off ngspice batch run with a local .spiceinit of absolute kit paths, outside CI, and CI does not repeat it.
 
 Signed-off cells
 ----------------

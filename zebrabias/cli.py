@@ -59,35 +59,26 @@ def build_parser():
     kinds = prim.add_subparsers(dest="prim", required=True, parser_class=Parser)
 
     mirror = kinds.add_parser("mirror", help="common-centroid current-mirror array")
-    mirror.add_argument("--dev", default="sg13_hv_nmos")
     mirror.add_argument("--units", default="1:2:4", help="unit counts, for example 1:2:4")
     mirror.add_argument("--w", default="2u", help="unit finger width (default 2u)")
     mirror.add_argument("--l", default="1u", help="unit length (default 1u)")
     mirror.add_argument("--rows", type=int, default=1)
     mirror.add_argument("--pattern", default="centroid")
-    mirror.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
-    mirror.add_argument("--ring", default=None, help="ptap for nmos, ntap for pmos (the default)")
     mirror.set_defaults(make=_mirror)
 
     pair = kinds.add_parser("pair", help="matched pair, ABBA in one row or the 2x2 cross")
-    pair.add_argument("--dev", default="sg13_hv_nmos")
     pair.add_argument("--w", default="2u", help="unit finger width (default 2u)")
     pair.add_argument("--l", default="1u", help="unit length (default 1u)")
     pair.add_argument("--units", default="2", help="units of each device, even (default 2)")
     pair.add_argument("--pattern", default="ABBA", help="ABBA or cross")
-    pair.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
-    pair.add_argument("--ring", default=None, help="ptap for nmos, ntap for pmos (the default)")
     pair.set_defaults(make=_pair)
 
     cascode = kinds.add_parser("cascode", help="source device under its cascode")
-    cascode.add_argument("--dev", default="sg13_hv_nmos")
     cascode.add_argument("--w", default="2u", help="source device finger width (default 2u)")
     cascode.add_argument("--l", default="2u", help="source device length (default 2u)")
     cascode.add_argument("--wc", default="2u", help="cascode finger width (default 2u)")
     cascode.add_argument("--lc", default="1u", help="cascode length (default 1u)")
     cascode.add_argument("--units", default="2", help="units of each device (default 2)")
-    cascode.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
-    cascode.add_argument("--ring", default=None, help="ptap for nmos, ntap for pmos (the default)")
     cascode.set_defaults(make=_cascode)
 
     rstring = kinds.add_parser("rstring", help="rppd string with dummies")
@@ -95,7 +86,6 @@ def build_parser():
     rstring.add_argument("--l", default="5u", help="unit length (default 5u)")
     rstring.add_argument("--units", default="6")
     rstring.add_argument("--connect", default="series", help="series or parallel")
-    rstring.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
     rstring.add_argument("--ring", default="ptap")
     rstring.set_defaults(make=_rstring)
 
@@ -105,6 +95,11 @@ def build_parser():
     ring.add_argument("--height", default="4.2u", help="inside height, a multiple of 0.42 um")
     ring.set_defaults(make=_ring)
 
+    for sub in (mirror, pair, cascode):
+        sub.add_argument("--dev", default="sg13_hv_nmos")
+        sub.add_argument("--ring", default=None, help="ptap for nmos, ntap for pmos (the default)")
+    for sub in (mirror, pair, cascode, rstring):
+        sub.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
     for sub in (mirror, pair, cascode, rstring, ring):
         sub.add_argument("--name", default=None, help="cell name (default from the parameters)")
         sub.add_argument("--backend", default=None, help="laygo2 or klayout (default: laygo2 when it imports)")
