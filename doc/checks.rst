@@ -1,7 +1,7 @@
 Layout checks of our own
 ========================
 
-DRC, LVS and extraction cannot see whether a mirror's units share one centroid or whether a tap ring is closed, so we check both on the GDS ourselves. ``make check`` runs the centroid check on every mirror and pair and the ring check on every signed-off cell, and CI runs ``make check`` before the tests. One check on one file is run as
+DRC, LVS and extraction cannot see whether a mirror's units share one centroid or whether a tap ring is closed, so we check both on the GDS ourselves. ``make check`` runs the centroid check on every mirror and pair drawn with end dummies (all but the two ring cases ``corner_ring_*``, which leave them out to fit their openings) and the ring check on every signed-off cell, and CI runs ``make check`` before the tests. One check on one file is run as
 
     python3 -m zebrabias.checks centroid build/gds/mirror_n124.gds
     python3 -m zebrabias.checks ring build/gds/mirror_n124.gds --cell mirror_n124

@@ -32,12 +32,23 @@ Each row is built the same way from the bottom up.
 * A Metal1 gate strip across the active units, with a Via1/Metal2/Via2 stack up to the gate track.
 * One Metal3 track for ``g`` and one for each drain on the 0.48 um pitch. Each drain rises on Metal2 from a Via1 at the middle of its finger.
 
-At the right of the array one Metal2 trunk for each net joins that net's tracks in all rows, and carries the port label. Every row places its tracks at the same offset from its own base as the first row does. Rows of one geometry therefore repeat at one pitch, which a multi-row centroid needs (doc/checks.rst tells how the centroid check found rows that did not). The ring is made of four bars of the kit's ptap1 or ntap1 PCell that abut at the corners, with a closed Metal1 annulus drawn over them. ThickGateOx covers the whole cell, and for pmos an NWell covers it too, reaching 0.62 um past the ring (NW.e1). The ntap1 PCell draws nBuLay around its Activ, so the ntap ring is 1 um wide (NBL.a) and keeps 0.96 um from the array (NBL.f).
+At the right of the array one Metal2 trunk for each net joins that net's tracks in all rows, and carries the port label. Every row places its tracks at the same offset from its own base as the first row does. Rows of one geometry therefore repeat at one pitch, which a multi-row centroid needs (doc/checks.rst tells how the centroid check found rows that did not). The ring is drawn by us (next section). ThickGateOx covers the whole cell, and for pmos an NWell covers it too, reaching 0.62 um past the ring (NW.e1). The ntap ring draws nBuLay 0.24 um past its Activ, so the array keeps 0.96 um from it (NBL.f).
+
+The ring opening is normally just what the array needs. ``opening=(width, height)`` (``--opening 8.16u,12.18u`` on the command line) asks for a larger one on the placement grid, for example to give two neighbouring arrays rings of one height. The array keeps its place at the lower left, and the rails run across the whole opening. An opening smaller than the array needs is refused with both sizes in the message.
+
+Tap rings
+---------
+
+A ring is four bars of Activ around the opening: a ptap ring 0.78 um wide with pSD 0.03 um past it (pSD.c1), or an ntap ring 1 um wide with NWell and nBuLay 0.24 um past it (NW.e). A closed Metal1 annulus lies over the bars, and its edges across each bar stand on the outer contact edges (M1.c is 0). The contacts are ours too. The kit's ntap1 PCell is not used, because it centres its own contact array on its own length. In a ring of four ntap1 bars the end contacts of a bottom or top bar then land anywhere within one pitch of the side bar's contacts, and for some lengths they come closer than Cnt.b. The Metal1 endcaps that the PCell draws past those contacts then leave notches under M1.b. That is how the five ring cases under Sign-off used to fail. The ptap1 PCell kept its corners at every length, because its contacts stand 0.14 um in from its edges, but both kinds are now drawn the same way.
+
+The corners now hold by construction. The two side bars run the full height and own the corners. Their contacts stop 0.05 um (M1.c1) short of the Metal1 edge at each end, so each corner contact has its endcap on one side. The contacts of the bottom and top bars stop 0.21 um from the side bars' contacts, and that gap does not depend on any length. It is more than Cnt.b (0.18 um) and also more than Cnt.b1 (0.20 um), so the bars never read as one array of more than 4 x 4 contacts. Along each bar the contacts keep the 0.34 um pitch (Cnt.a + Cnt.b), and the row is centred between its two fixed ends. Only the spare space at the ends changes with the length, and it only adds to those gaps.
+
+``tests/test_ring_corners.py`` draws every pair of bar lengths that the contact pitch can tell apart (17 widths times 17 heights, from the smallest opening of each kind) and holds those gaps and endcaps. ``python3 tools/ring_sweep.py build/ring_sweep`` writes the same 289 rings of each kind into one cell. Both cells passed ``signoff run --only drc`` with no marker, in a one-off run outside CI on the commit that brought in these rings. The same sweep drawn with the PCell bars of the commit before failed Cnt.b 868 times and M1.b 276 times on the ntap cell, and its ptap cell passed.
 
 Backends
 --------
 
-With laygo2, each unit is a ``ParameterizedInstanceTemplate`` of library SG13_dev whose box and pins come from the PCell's geometry, and it is placed with ``Design.place`` on our ``PlacementGrid``. Wires are laygo2 ``Rect`` objects on the track grid. Without laygo2, the same calls compute the same coordinates directly. Both backends write the GDS through klayout.db, and a test holds the two outputs equal by XOR on every layer. The report beside each GDS names the backend and the reason it was chosen.
+With laygo2, each unit is a ``ParameterizedInstanceTemplate`` of library SG13_dev whose box and pins come from the PCell's geometry, and it is placed with ``Design.place`` on our ``PlacementGrid``. Wires are laygo2 ``Rect`` objects on the track grid, and so are the shapes of the tap ring. The plan has an own drawing as a laygo2 ``UserDefinedTemplate``; the ring is not one yet, it is drawn shape by shape like the wires. Without laygo2, the same calls compute the same coordinates directly. Both backends write the GDS through klayout.db, and a test holds the two outputs equal by XOR on every layer. The report beside each GDS names the backend and the reason it was chosen.
 
 Routing is drawn by our own generator on the Metal2/Metal3 tracks in both backends. laygo2's router is not used yet.
 
@@ -68,4 +79,18 @@ mirror_p421_inter   sg13_hv_pmos, 4:2:1 interdigitated, 5/3 um       631.5
 mirror_n1248_wide   sg13_hv_nmos, 1:2:4:8 in 3 rows, 10/0.45 um      877.1
 =================== ================================================ ================
 
-LVS matches 9 devices and 5 ports for mirror_n124, and 20 devices and 6 ports for mirror_p2248, after the parallel units are merged and the dummies dropped. The areas are those of the run on the commit that evened the row pitch, which changed the three multi-row cells. A pmos cell has no substrate tie of its own, because it sits in the ntap ring, so the level above must tie the substrate.
+LVS matches 9 devices and 5 ports for mirror_n124, and 20 devices and 6 ports for mirror_p2248, after the parallel units are merged and the dummies dropped. The areas are those of the run on the commit that evened the row pitch, which changed the three multi-row cells. The run on the commit of our own ring contacts gave the same areas, because the ring keeps its Activ and the ThickGateOx bounds the cell. A pmos cell has no substrate tie of its own, because it sits in the ntap ring, so the level above must tie the substrate.
+
+Five more pmos cells hold the ring cases that used to break Cnt.b and M1.b at the corners of the ntap ring. They were found by a seeded random draw of mirrors and rings. The three mirrors are drawn exactly as they were found (one row, centroid, dummies). A ring on its own has no device, so signoff could not compare it with a schematic. The two rings are therefore drawn around a small pmos mirror, with the same opening as ``Ring(kind="ntap", width=8160, height=12180)`` and ``Ring(kind="ntap", width=38400, height=7140)``. The first mirror needs just that opening, and the second is given the wider one through ``opening``. Both leave out the end dummies so that they fit, so the centroid check, which asks for dummies, is not run on them; the ring check is. ``tests/test_ring_corners.py`` holds their tap Activ and contacts equal to those of the stand-alone rings. The areas are those of ``signoff run signoff/zebrabias.toml`` on the commit that added them.
+
+====================== ============================================================= ===================== ===================
+Cell                   Device, units, unit W/L                                       DRC before the repair Area (um\ :sup:`2`)
+====================== ============================================================= ===================== ===================
+corner_p661            sg13_hv_pmos, 6:6:1, 0.5/0.6 um                               Cnt.b 12, M1.b 4      342.3
+corner_p8443           sg13_hv_pmos, 8:4:4:3, 0.3/1 um                               Cnt.b 12, M1.b 4      552.9
+corner_p621            sg13_hv_pmos, 6:2:1, 1/1 um                                   Cnt.b 28, M1.b 4      333.5
+corner_ring_8160x12180 sg13_hv_pmos, 2:2 in 2 rows, 2/1 um, no dummies               Cnt.b 28, M1.b 4      175.8
+corner_ring_38400x7140 sg13_hv_pmos, 1:2, 2/1 um, no dummies, opening 38.4 x 7.14 um Cnt.b 12, M1.b 8      432.2
+====================== ============================================================= ===================== ===================
+
+The counts before the repair are those of ``signoff run --only drc`` on the three mirrors and the two stand-alone rings, drawn by the commit before it, in a one-off run outside CI. They are the counts of the random draw.

@@ -51,4 +51,4 @@ rstring_8k    rppd, 6 units of 1 x 5 um in series (core resistor)          172.2
 
 The areas are those of ``signoff run signoff/zebrabias.toml`` on the commit that added these cells, where all four pass DRC, LVS and extraction.
 
-The pmos pair is drawn at 8/8 um because that is the unit of the core's PMOS mirror. Note that at 1/1, 2/1, 3/1 and 4/1 um the same cross pair fails Cnt.b and M1.b at the corners of its ntap ring. That is the ring fault reported for the ntap ring at some lengths, which is still open, and not a fault of the pair.
+The pmos pair is drawn at 8/8 um because that is the unit of the core's PMOS mirror. At 1/1, 2/1, 3/1 and 4/1 um the same cross pair used to fail Cnt.b and M1.b at the corners of its ntap ring, and so did the pmos cascode stack at its smallest size. That was the ring's fault, not the pair's, and the ring now draws its own contacts (doc/mirror.rst, Tap rings). After the repair those four pairs, the smallest pmos cascode stack with one and with two units, and 64 mirrors of a seeded random draw (seed 7, both devices, 1 to 3 rows, both patterns, W 0.3 to 10 um, L from the minimum to 8 um) passed ``signoff run --only drc,lvs`` in a one-off run outside CI. CI does not repeat that run.

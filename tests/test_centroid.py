@@ -240,7 +240,8 @@ def test_mirror_n124_by_hand(tmp_path):
 
 
 def mirror_names():
-    return [cell.name for cell in signed_off() if isinstance(cell, Mirror)]
+    """Every signed-off mirror with end dummies; the check asks for them."""
+    return [cell.name for cell in signed_off() if isinstance(cell, Mirror) and cell.dummies]
 
 
 @pytest.mark.parametrize("name", mirror_names())

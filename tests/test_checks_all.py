@@ -45,4 +45,4 @@ def test_every_signed_off_cell_is_checked():
     assert sorted(checked) == sorted(cell.name for cell in cells.signed_off())
     assert all("ring" in names for names in checked.values())
     assert [name for name, names in checked.items() if "centroid" in names] == [
-        cell.name for cell in cells.signed_off() if cell.name.startswith(("mirror_", "pair_"))]
+        cell.name for cell in cells.signed_off() if cell.name.startswith(("mirror_", "pair_", "corner_p"))]

@@ -83,6 +83,14 @@ def test_ring(tmp_path):
     (RSTRING + ["--w", "0.49u"], ["490 nm", "Rppd.a"]),
     (RSTRING + ["--connect", "star"], ["star", "series", "parallel"]),
     (RSTRING + ["--ring", "ntap"], ["ptap", "ntap"]),
+    (MIRROR + ["--opening", "24.2u,6.72u"], ["24200 nm", "480 nm"]),
+    (MIRROR + ["--opening", "24.48u,6.5u"], ["6500 nm", "420 nm"]),
+    (MIRROR + ["--opening", "24u,6.72u"], ["24000 x 6720 nm", "24480 x 6720 nm"]),
+    (MIRROR + ["--opening", "24.48u,6.3u"], ["24480 x 6300 nm", "24480 x 6720 nm"]),
+    (MIRROR + ["--opening", "24.48u"], ["24.48u", "WIDTH,HEIGHT"]),
+    (MIRROR + ["--opening", "24.48u,6.72u,1u"], ["WIDTH,HEIGHT"]),
+    (MIRROR + ["--opening", "-24.48u,6.72u"], ["positive whole number"]),
+    (PAIR + ["--opening", "x,y"], ["'x'", "length"]),
 ])
 def test_bad_input_writes_nothing(tmp_path, capsys, argv, words):
     code = main(argv + ["-o", str(tmp_path / "build" / "cell.gds")])
@@ -92,6 +100,12 @@ def test_bad_input_writes_nothing(tmp_path, capsys, argv, words):
     for word in words:
         assert word in error
     assert listing(tmp_path) == []
+
+
+def test_opening(tmp_path):
+    gds = tmp_path / "m.gds"
+    assert main(MIRROR + ["--opening", "24.96u,7.14u", "-o", str(gds)]) == 0
+    assert "ring: ptap around 24.96 x 7.14 um" in (tmp_path / "m.report.txt").read_text()
 
 
 def test_output_must_be_gds(tmp_path, capsys):

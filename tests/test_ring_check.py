@@ -137,12 +137,14 @@ def test_unreadable_gds(tmp_path, capsys, make):
 def test_mirror_n124_stretch_by_hand(tmp_path):
     # Ring Activ from (-0.78, -0.78) to (25.26, 7.50) um around the 24.48 x 6.72 um opening
     # (tests/test_report.py), so its centre line runs on x = -0.39 and y = -0.39 um.
-    # ptap1 puts n = floor((L - 2 * 0.07 + 0.18 + 0.001) / 0.34) contacts of 0.16 um on a
-    # 0.34 um pitch along a bar of length L, the row centred on the bar.
-    #   side bars, L = 8.28 um: n = 24, first one (8.28 - 8.12) / 2 + 0.07 = 0.15 um in, y = -0.63 um.
-    #   across the 0.78 um bars: n = 2, at -0.64 and -0.30 um from the left, 0.07 um in.
-    #   bottom and top bars, L = 24.48 um from x = 0: n = 72, (24.48 - 24.44) / 2 + 0.07 = 0.09 um in.
-    # Contacts: 2 * 24 * 2 + 2 * 72 * 2 = 384.
+    # The ring (prims/ring.py) puts contacts of 0.16 um on a 0.34 um pitch, n = floor((S - 0.16) / 0.34) + 1
+    # of them in a span S, the row centred in the span on the 5 nm grid.
+    #   side bars, full height from y = -0.78 to 7.50 um: the span stops 0.14 + 0.05 um short of each
+    #     end, S = 7.90 um: n = 23, spare 7.90 - 7.64 = 0.26 um, first one at -0.59 + 0.13 = -0.46 um.
+    #   across the 0.78 um bars: n = 2, at -0.64 and -0.30 um from the left, 0.14 um in.
+    #   bottom and top bars, from x = 0 to 24.48 um: the span stops 0.21 - 0.14 = 0.07 um in from each
+    #     end, S = 24.34 um: n = 72, spare 24.34 - 24.30 = 0.04 um, first one at 0.07 + 0.02 = 0.09 um.
+    # Contacts: 2 * 23 * 2 + 2 * 72 * 2 = 380.
     # Along a bar the stretch is the 0.18 um space. At the lower left corner the side bar's inner
     # column ends at x = -0.30 + 0.16 = -0.14 um and the bottom bar starts at 0.09 um: 0.23 um,
     # the same at every corner by symmetry, and the first one the walk meets.
@@ -151,7 +153,7 @@ def test_mirror_n124_stretch_by_hand(tmp_path):
     result = ring.check(str(tmp_path / "m.gds"))
     assert result.ok
     assert result.lines[0] == (
-        "ptap ring (-0.780, -0.780; 25.260, 7.500) um: hole (0.000, 0.000; 24.480, 6.720) um, 384 contacts, "
+        "ptap ring (-0.780, -0.780; 25.260, 7.500) um: hole (0.000, 0.000; 24.480, 6.720) um, 380 contacts, "
         "longest stretch without a contact 0.230 um from (-0.140, -0.390) to (0.090, -0.390)")
 
 

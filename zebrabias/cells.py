@@ -9,7 +9,7 @@ def signed_off():
         # trim-array shape: 2 + 2 + 4 + 8 half units in two rows
         Mirror(dev="sg13_hv_pmos", units=[2, 2, 4, 8], rows=2, pattern="centroid", ring="ntap",
                name="mirror_p2248"),
-    ] + sizes() + primitives()
+    ] + sizes() + primitives() + corners()
 
 
 def sizes():
@@ -40,8 +40,28 @@ def primitives():
     ]
 
 
+def corners():
+    """The five ntap layouts whose ring corners broke Cnt.b and M1.b before the
+    ring drew its own contacts: three pmos mirrors as they were found, and two
+    pmos mirrors inside the openings of Ring(kind="ntap", width=8160, height=12180)
+    and Ring(kind="ntap", width=38400, height=7140), so that each cell has a schematic."""
+    return [
+        Mirror(dev="sg13_hv_pmos", units=[6, 6, 1], w=500, l=600, name="corner_p661"),
+        Mirror(dev="sg13_hv_pmos", units=[8, 4, 4, 3], w=300, l=1000, name="corner_p8443"),
+        Mirror(dev="sg13_hv_pmos", units=[6, 2, 1], w=1000, l=1000, name="corner_p621"),
+        # this mirror needs just the 8.16 x 12.18 um opening
+        Mirror(dev="sg13_hv_pmos", units=[2, 2], rows=2, dummies=False, name="corner_ring_8160x12180"),
+        # this one needs 10.56 x 7.14 um; the opening is widened to 38.4 um
+        Mirror(dev="sg13_hv_pmos", units=[1, 2], dummies=False, opening=(38400, 7140),
+               name="corner_ring_38400x7140"),
+    ]
+
+
 def checked():
     """(cell name, our own layout checks) for every signed-off cell: the centroid
-    check on mirrors and pairs, the ring check on every cell."""
-    return [(cell.name, ["centroid", "ring"] if isinstance(cell, (Mirror, Pair)) else ["ring"])
-            for cell in signed_off()]
+    check on mirrors and pairs drawn with end dummies (the check asks for them; the
+    two ring cases of corners() leave them out to fit their openings), the ring
+    check on every cell."""
+    def centred(cell):
+        return isinstance(cell, (Mirror, Pair)) and cell.dummies
+    return [(cell.name, ["centroid", "ring"] if centred(cell) else ["ring"]) for cell in signed_off()]

@@ -22,7 +22,8 @@ class Parser(argparse.ArgumentParser):
 
 def _mirror(args):
     return Mirror(dev=args.dev, units=parse_units(args.units), w=parse_length(args.w), l=parse_length(args.l),
-                  rows=args.rows, pattern=args.pattern, dummies=args.dummies, ring=args.ring, name=args.name)
+                  rows=args.rows, pattern=args.pattern, dummies=args.dummies, ring=args.ring,
+                  opening=parse_opening(args.opening), name=args.name)
 
 
 def parse_count(text):
@@ -32,15 +33,26 @@ def parse_count(text):
     return int(value)
 
 
+def parse_opening(text):
+    """'8.16u,12.18u' to (8160, 12180) nm; None stays None."""
+    if text is None:
+        return None
+    parts = str(text).split(",")
+    if len(parts) != 2:
+        raise ZebrabiasError(f"opening '{text}' must be WIDTH,HEIGHT, for example 8.16u,12.18u")
+    return tuple(parse_length(part) for part in parts)
+
+
 def _pair(args):
     return Pair(dev=args.dev, w=parse_length(args.w), l=parse_length(args.l), units=parse_count(args.units),
-                pattern=args.pattern, dummies=args.dummies, ring=args.ring, name=args.name)
+                pattern=args.pattern, dummies=args.dummies, ring=args.ring, opening=parse_opening(args.opening),
+                name=args.name)
 
 
 def _cascode(args):
     return CascodeStack(dev=args.dev, w=parse_length(args.w), l=parse_length(args.l), wc=parse_length(args.wc),
                         lc=parse_length(args.lc), units=parse_count(args.units), dummies=args.dummies,
-                        ring=args.ring, name=args.name)
+                        ring=args.ring, opening=parse_opening(args.opening), name=args.name)
 
 
 def _rstring(args):
@@ -98,6 +110,9 @@ def build_parser():
     for sub in (mirror, pair, cascode):
         sub.add_argument("--dev", default="sg13_hv_nmos")
         sub.add_argument("--ring", default=None, help="ptap for nmos, ntap for pmos (the default)")
+        sub.add_argument("--opening", default=None,
+                         help="ring opening WIDTH,HEIGHT on the placement grid, at least what the array needs "
+                              "(default: just that)")
     for sub in (mirror, pair, cascode, rstring):
         sub.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
     for sub in (mirror, pair, cascode, rstring, ring):
@@ -107,7 +122,7 @@ def build_parser():
     return parser
 
 
-VALUE_OPTIONS = ("--units", "--w", "--l", "--wc", "--lc", "--width", "--height")
+VALUE_OPTIONS = ("--units", "--w", "--l", "--wc", "--lc", "--width", "--height", "--opening")
 
 
 def _join_values(argv):

@@ -173,18 +173,6 @@ def mos_template(dev, w, l, offset, margin):
     return UnitTemplate(tech.DEVICES[dev]["pcell"], params, shape, pins, offset, (width, height))
 
 
-def tap_template(kind, width, length, offset=(0, 0)):
-    """Tap bar of the ptap1 or ntap1 PCell, pin TAP on its Metal1."""
-    from . import grid
-
-    info = tech.TAPS[kind]
-    params = {"w": um(width), "l": um(length)}
-    shape = PCellShape(info["pcell"], params)
-    metal = shape.extent("Metal1")
-    size = (grid.snap_up(offset[0] + width, grid.PLACE_X), grid.snap_up(offset[1] + length, grid.PLACE_Y))
-    return UnitTemplate(info["pcell"], params, shape, {"TAP": metal}, offset, size)
-
-
 @functools.lru_cache(maxsize=None)
 def rppd_shape(w, l):
     if not all(isinstance(v, int) and not isinstance(v, bool) for v in (w, l)):

@@ -53,6 +53,7 @@ RULES = {r.name: r for r in [
     _rule("grid", 0.005, "3.1 Grid Rules"),
     _rule("NW.e1", 0.62, "5.1 NWell"),
     _rule("NW.c1", 0.62, "5.1 NWell"),
+    _rule("NW.e", 0.24, "5.1 NWell"),
     _rule("NBL.a", 1.00, "5.3 nBuLay"),
     _rule("NBL.b", 1.50, "5.3 nBuLay"),
     _rule("NBL.f", 0.50, "5.3 nBuLay"),
@@ -65,6 +66,9 @@ RULES = {r.name: r for r in [
     _rule("pSD.b", 0.31, "5.10 pSD"),
     _rule("pSD.l", 0.25, "5.10 pSD", area=True),
     _rule("Cnt.a", 0.16, "5.14 Cont"),
+    _rule("Cnt.b", 0.18, "5.14 Cont"),
+    _rule("Cnt.b1", 0.20, "5.14 Cont"),
+    _rule("Cnt.c", 0.07, "5.14 Cont"),
     _rule("Cnt.d", 0.07, "5.14 Cont"),
     _rule("Cnt.e", 0.14, "5.14 Cont"),
     _rule("M1.a", 0.16, "5.16 Metal1"),
@@ -100,8 +104,9 @@ DEVICES = {
 FINGER_MIN = 300
 FINGER_STEP = 10
 
+# Tap rings, drawn by prims/ring.py: bar width and the net the ring ties.
+# ptap: two contacts across, 0.14 um in from each edge; ntap: three, 0.08 um in.
 TAPS = {
-    "ptap": {"pcell": "ptap1", "width": 780, "net": "VSS"},
-    # NBL.a: the ntap1 PCell draws nBuLay around its Activ, so it is made 1 um wide
-    "ntap": {"pcell": "ntap1", "width": rule("NBL.a"), "net": "VDD"},
+    "ptap": {"width": 780, "net": "VSS"},
+    "ntap": {"width": 1000, "net": "VDD"},
 }

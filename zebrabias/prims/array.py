@@ -26,7 +26,7 @@ M1_PATCH = (160, 145)   # half sizes of the Metal1 pad under a Via1: V1.c1, and 
 M2_END = 145            # Metal2 past a via centre: half a via plus the endcap
 TRUNK_MIN = 800         # Mn.d on a trunk with one via
 RISER_MIN = 720         # Mn.d on a 0.2 um riser
-RING_MARGIN = {"ptap": 480, "ntap": 960}  # NBL.f: the ntap PCell draws nBuLay into the ring
+RING_MARGIN = {"ptap": 480, "ntap": 960}  # NBL.f: the ntap ring draws nBuLay 0.24 um into its opening
 LEVEL_PITCH = GATE_STRIP + GATE_GAP
 
 
@@ -57,6 +57,23 @@ def unit_template(dev, w, l):
     return mos_template(dev, w, l, (offset, ACTIVE_BOTTOM), UNIT_MARGIN)
 
 
+def check_opening_size(opening):
+    """None, or a ring opening (width, height) in nm on the placement grid."""
+    if opening is None:
+        return None
+    try:
+        width, height = opening
+    except (TypeError, ValueError):
+        raise ZebrabiasError(f"ring opening {opening!r} must be (width, height) in nm") from None
+    for label, value, pitch in (("width", width, grid.PLACE_X), ("height", height, grid.PLACE_Y)):
+        if not isinstance(value, int) or isinstance(value, bool) or value <= 0:
+            raise ZebrabiasError(f"ring opening {label} must be a positive whole number of nm, got {value!r}")
+        if value % pitch:
+            raise ZebrabiasError(
+                f"ring opening {label} {value} nm is not a multiple of the {pitch} nm placement pitch")
+    return (width, height)
+
+
 def _centre(box):
     return (box[0] + box[2]) // 2
 
@@ -65,8 +82,9 @@ class MosArray(Prim):
     """Common part of the transistor primitives: netlist and layout from
     self.devices (a list of Device) and self.rows (a list of Row)."""
 
-    def setup(self, dev, ring):
+    def setup(self, dev, ring, opening=None):
         info = check_device(dev)
+        self.opening = check_opening_size(opening)
         self.dev = dev
         self.ring = rings.check_kind(ring or info["tap"])
         if self.ring != info["tap"]:
@@ -77,6 +95,11 @@ class MosArray(Prim):
 
     def title(self):
         raise NotImplementedError
+
+    def ring_text(self):
+        if not self.opening:
+            return self.ring
+        return f"{self.ring} around {self.opening[0] / 1000:g} x {self.opening[1] / 1000:g} um"
 
     @property
     def ports(self):
@@ -156,6 +179,12 @@ class MosArray(Prim):
             base = grid.snap_up(plan["tracks"][nets[-1]] + grid.TRACK, grid.PLACE_Y)
         top = grid.snap_up(base + margin - grid.PLACE_Y, grid.PLACE_Y)
         inner = (0, 0, grid.snap_up(trunk_x[nets[-1]] + margin, grid.PLACE_X), top)
+        if self.opening:
+            if self.opening[0] < inner[2] or self.opening[1] < inner[3]:
+                raise ZebrabiasError(
+                    f"{self.name}: ring opening {self.opening[0]} x {self.opening[1]} nm is smaller than the "
+                    f"{inner[2]} x {inner[3]} nm that the array needs")
+            inner = (0, 0) + self.opening
         outer = rings.draw_ring(canvas, self.ring, inner)
         rings.wells(canvas, self.ring, outer)
         tap = tech.TAPS[self.ring]["width"]

@@ -10,8 +10,8 @@ class CascodeStack(MosArray):
     and the cascode's drain d is the output. The node between them stays inside."""
 
     def __init__(self, dev="sg13_hv_nmos", w=2000, l=2000, wc=2000, lc=1000, units=2, dummies=True,
-                 ring=None, name=None):
-        self.setup(dev, ring)
+                 ring=None, opening=None, name=None):
+        self.setup(dev, ring, opening)
         check_finger(dev, w, l)
         check_finger(dev, wc, lc)
         if not isinstance(units, int) or isinstance(units, bool) or units < 1:
@@ -37,5 +37,5 @@ class CascodeStack(MosArray):
             f"device: {self.dev}",
             f"source device: {self.units} units of w={um(self.w)} l={um(self.l)}",
             f"cascode: {self.units} units of w={um(self.wc)} l={um(self.lc)}",
-            f"dummies {'yes' if self.dummies else 'no'}, ring: {self.ring}",
+            f"dummies {'yes' if self.dummies else 'no'}, ring: {self.ring_text()}",
         ]

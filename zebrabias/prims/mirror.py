@@ -1,4 +1,5 @@
 from ..devices import check_finger, um
+from ..errors import ZebrabiasError
 from .array import Device, MosArray, Row
 from .base import check_name
 from .pattern import device_name, make_pattern, render
@@ -8,10 +9,12 @@ class Mirror(MosArray):
     """Current-mirror array: devices share gate g and the rail, each has its own drain."""
 
     def __init__(self, dev="sg13_hv_nmos", units=(1, 2, 4), w=2000, l=1000, rows=1,
-                 pattern="centroid", dummies=True, ring=None, name=None):
-        self.setup(dev, ring)
+                 pattern="centroid", dummies=True, ring=None, opening=None, name=None):
+        self.setup(dev, ring, opening)
         check_finger(dev, w, l)
         self.units = list(units)
+        if len(self.units) < 2:
+            raise ZebrabiasError(f"units {self.units}: a mirror needs at least two devices, as in [1, 2, 4]")
         self.w = w
         self.l = l
         self.pattern_name = pattern
@@ -37,6 +40,6 @@ class Mirror(MosArray):
             f"device: {self.dev} w={um(self.w)} l={um(self.l)}",
             f"units: {':'.join(map(str, self.units))} in {len(self.pattern)} row(s), pattern {self.pattern_name}, "
             f"dummies {'yes' if self.dummies else 'no'}",
-            f"ring: {self.ring}",
+            f"ring: {self.ring_text()}",
             "placement (top row first, x is a dummy):",
         ] + ["  " + line for line in render(self.pattern).splitlines()]

@@ -30,8 +30,8 @@ class Pair(MosArray):
     """Matched pair: devices A and B with their own gate and drain and a shared source s."""
 
     def __init__(self, dev="sg13_hv_nmos", w=2000, l=1000, units=2, pattern="ABBA", dummies=True,
-                 ring=None, name=None):
-        self.setup(dev, ring)
+                 ring=None, opening=None, name=None):
+        self.setup(dev, ring, opening)
         check_finger(dev, w, l)
         self.w = w
         self.l = l
@@ -54,6 +54,6 @@ class Pair(MosArray):
         return [
             f"device: {self.dev} w={um(self.w)} l={um(self.l)}",
             f"units: {self.units} each, pattern {self.pattern_name}, dummies {'yes' if self.dummies else 'no'}",
-            f"ring: {self.ring}",
+            f"ring: {self.ring_text()}",
             "placement (top row first, A drives da, B drives db, x is a dummy):",
         ] + ["  " + line for line in render(self.pattern).splitlines()]

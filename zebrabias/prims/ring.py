@@ -1,21 +1,28 @@
+"""Tap rings of our own drawing, around a box on the placement grid."""
+
 from .. import grid, tech
-from ..devices import tap_template
 from ..errors import ZebrabiasError
 from .base import Prim, check_name
 
 KINDS = tuple(tech.TAPS)
-# Metal1 inset of the tap PCells from their Activ edge, across the bar
+# Contacts and the Metal1 edge, in from the Activ edge across the bar
+# (M1.c is 0, so Metal1 stops on the contact's edge)
 METAL1_INSET = {"ptap": 140, "ntap": 80}
+CONTACT = tech.rule("Cnt.a")
+PITCH = tech.rule("Cnt.a") + tech.rule("Cnt.b")
+# The space between the contacts of a side bar and of a bottom or top bar:
+# more than Cnt.b1, so that the two never read as one array of more than 4 x 4
+CORNER_GAP = tech.rule("Cnt.b1") + 10
+ENDCAP = tech.rule("M1.c1")
+# pSD past the ptap's Activ (pSD.c1); NWell and nBuLay past the ntap's Activ (NW.e)
+INWARD = {"ptap": tech.rule("pSD.c1"), "ntap": tech.rule("NW.e")}
+GRID = tech.rule("grid")
 
 
 def check_kind(kind):
     if kind not in tech.TAPS:
         raise ZebrabiasError(f"unknown ring kind '{kind}'; known: {', '.join(KINDS)}")
     return kind
-
-
-# How far the tap PCells draw an implant or nBuLay past their Activ, into the opening
-INWARD = {"ptap": 30, "ntap": 240}
 
 
 def check_opening(kind, width, height):
@@ -36,27 +43,64 @@ def check_opening(kind, width, height):
                 f"at least {notch} nm across (NBL.b)")
 
 
+def contact_line(low, high):
+    """Lower edges of the contacts that fit between low and high (nm) on the
+    contact pitch, the row centred on the 5 nm grid; at least one must fit."""
+    count = (high - low - CONTACT) // PITCH + 1
+    if count < 1:
+        raise ZebrabiasError(f"no contact fits between {low} and {high} nm")
+    spare = high - low - (count - 1) * PITCH - CONTACT
+    first = low + (spare // 2) // GRID * GRID
+    return [first + k * PITCH for k in range(count)]
+
+
+def across(kind, edge):
+    """Lower edges of the contacts across a bar whose outer Activ edge is at edge."""
+    inset = METAL1_INSET[kind]
+    found = contact_line(edge + inset, edge + tech.TAPS[kind]["width"] - inset)
+    if found[0] != edge + inset:
+        raise ZebrabiasError(f"{kind} bar width does not fit whole contacts between its insets")
+    return found
+
+
 def draw_ring(canvas, kind, inner):
-    """Four tap PCell bars around the inner box (nm, on the placement grid),
-    with a closed Metal1 annulus over them; returns the outer box."""
+    """The tap ring around the inner box (nm, on the placement grid): Activ,
+    contacts, a closed Metal1 annulus and the implant or wells; returns the outer box."""
     check_kind(kind)
     width = tech.TAPS[kind]["width"]
     x0, y0, x1, y1 = inner
     check_opening(kind, x1 - x0, y1 - y0)
     if (x0 % grid.PLACE_X or x1 % grid.PLACE_X or y0 % grid.PLACE_Y or y1 % grid.PLACE_Y):
         raise ZebrabiasError(f"ring box {inner} is off the placement grid")
-    height = y1 - y0 + 2 * width
-    bars = [
-        ((x0 - width, y0 - width), width, height),
-        ((x1, y0 - width), width, height),
-        ((x0, y0 - width), x1 - x0, width),
-        ((x0, y1), x1 - x0, width),
-    ]
-    for (x, y), bar_w, bar_l in bars:
-        template = tap_template(kind, bar_w, bar_l, offset=(x % grid.PLACE_X, y % grid.PLACE_Y))
-        canvas.place(template, (x // grid.PLACE_X, y // grid.PLACE_Y))
     inset = METAL1_INSET[kind]
     ox0, oy0, ox1, oy1 = x0 - width, y0 - width, x1 + width, y1 + width
+    sides = [(ox0, oy0, x0, oy1), (x1, oy0, ox1, oy1)]
+    ends = [(x0, oy0, x1, y0), (x0, y1, x1, oy1)]
+    grow = INWARD[kind]
+    layers = ["pSD"] if kind == "ptap" else ["NWell", "nBuLay"]
+    for bx0, by0, bx1, by1 in sides + ends:
+        canvas.box("Activ", bx0, by0, bx1, by1)
+        for layer in layers:
+            canvas.box(layer, bx0 - grow, by0 - grow, bx1 + grow, by1 + grow)
+
+    # The side bars own the corners, and the end bars keep CORNER_GAP from their
+    # contacts at any length. The kit's tap PCells centre contacts on each bar, so
+    # an ntap ring of four of them broke Cnt.b at the corners for some lengths.
+
+    # side bars
+    along = contact_line(oy0 + inset + ENDCAP, oy1 - inset - ENDCAP)
+    for bx0, _, _, _ in sides:
+        for x in across(kind, bx0):
+            for y in along:
+                canvas.box("Cont", x, y, x + CONTACT, y + CONTACT)
+    # bottom and top bars
+    gap = CORNER_GAP - inset
+    along = contact_line(x0 + gap, x1 - gap)
+    for _, by0, _, _ in ends:
+        for y in across(kind, by0):
+            for x in along:
+                canvas.box("Cont", x, y, x + CONTACT, y + CONTACT)
+
     canvas.box("Metal1", ox0 + inset, oy0 + inset, ox1 - inset, y0 - inset)
     canvas.box("Metal1", ox0 + inset, y1 + inset, ox1 - inset, oy1 - inset)
     canvas.box("Metal1", ox0 + inset, oy0 + inset, x0 - inset, oy1 - inset)

@@ -1,8 +1,8 @@
 # zebrabias
 
-zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and the rppd resistor. Primitives are laygo2 templates of the kit's SG13_dev PCells on our own grid, and the GDS is written through klayout.db. When laygo2 cannot be imported, the same calls place the templates with klayout.db alone; every build report names the backend that ran and why.
+zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and the rppd resistor. Primitives are laygo2 templates of the kit's SG13_dev PCells on our own grid, with tap rings of our own drawing, and the GDS is written through klayout.db. When laygo2 cannot be imported, the same calls place the templates with klayout.db alone; every build report names the backend that ran and why.
 
-This release holds the grid and the primitives: the common-centroid mirror array, the ABBA and cross pair, the cascode stack, the rppd string and the tap rings, with two layout checks of our own (common centroid with end dummies, and closed, contacted tap rings). The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst) and `pair_n_abba`, `pair_p_cross`, `cascode_n` and `rstring_8k` (doc/primitives.rst). Every cell passes our own checks (doc/checks.rst).
+This release holds the grid and the primitives: the common-centroid mirror array, the ABBA and cross pair, the cascode stack, the rppd string and the tap rings, with two layout checks of our own (common centroid with end dummies, and closed, contacted tap rings). The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst) and `pair_n_abba`, `pair_p_cross`, `cascode_n` and `rstring_8k` (doc/primitives.rst). Five pmos cells whose ntap ring corners used to break Cnt.b and M1.b (`corner_*`, doc/mirror.rst) pass too. Every cell passes our own checks (doc/checks.rst).
 
 ## Set-up and use
 
@@ -20,6 +20,9 @@ The command line draws one primitive and writes the GDS, the netlist beside it a
     zebrabias prim cascode --dev sg13_hv_nmos --w 10u --l 2u --wc 10u --lc 1u --units 2 -o build/cascode.gds
     zebrabias prim rstring --w 1u --l 5u --units 6 --connect series -o build/rstring.gds
     zebrabias prim ring --kind ntap --width 4.8u --height 4.2u -o build/ring.gds
+    zebrabias prim mirror --units 1:2:4 --opening 24.96u,7.14u -o build/m124_wide.gds
+
+`--opening` (or `opening=(width, height)` in nm) gives a mirror, pair or cascode stack a ring opening larger than it needs, on the 0.48 x 0.42 um placement grid.
 
 The two layout checks read a GDS (exit status 0 pass, 1 fail, 2 cannot run):
 
@@ -52,7 +55,7 @@ Bad input gets a clear error and writes nothing. Files are written under a tempo
 |---|---|
 | `make all` | every signed-off cell: GDS and report in build/gds, netlist in build/spice |
 | `make views` | rewrites the committed netlists in views/spice from the generators |
-| `make check` | our centroid check on every mirror and pair, and our ring check on every cell |
+| `make check` | our centroid check on every mirror and pair drawn with end dummies, and our ring check on every cell |
 | `make lvs`, `make drc` | `signoff run signoff/zebrabias.toml --only lvs` (or drc) |
 | `make pex` | `signoff extract signoff/zebrabias.toml` |
 | `make signoff` | the whole sign-off run |
