@@ -65,12 +65,7 @@ def check_opening_size(opening):
         width, height = opening
     except (TypeError, ValueError):
         raise ZebrabiasError(f"ring opening {opening!r} must be (width, height) in nm") from None
-    for label, value, pitch in (("width", width, grid.PLACE_X), ("height", height, grid.PLACE_Y)):
-        if not isinstance(value, int) or isinstance(value, bool) or value <= 0:
-            raise ZebrabiasError(f"ring opening {label} must be a positive whole number of nm, got {value!r}")
-        if value % pitch:
-            raise ZebrabiasError(
-                f"ring opening {label} {value} nm is not a multiple of the {pitch} nm placement pitch")
+    rings.check_size("ring opening", width, height)
     return (width, height)
 
 

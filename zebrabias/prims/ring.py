@@ -25,6 +25,15 @@ def check_kind(kind):
     return kind
 
 
+def check_size(what, width, height):
+    """Refuse a width or height that is not a positive multiple of the placement pitch."""
+    for label, value, pitch in (("width", width, grid.PLACE_X), ("height", height, grid.PLACE_Y)):
+        if not isinstance(value, int) or isinstance(value, bool) or value <= 0:
+            raise ZebrabiasError(f"{what} {label} must be a positive whole number of nm, got {value!r}")
+        if value % pitch:
+            raise ZebrabiasError(f"{what} {label} {value} nm is not a multiple of the {pitch} nm placement pitch")
+
+
 def check_opening(kind, width, height):
     """Refuse an opening whose inner edge of the ring breaks pSD.l (ptap) or NBL.b (ntap)."""
     inward = INWARD[kind]
@@ -129,11 +138,7 @@ class Ring(Prim):
 
     def __init__(self, kind="ptap", width=4800, height=4200, name=None):
         self.kind = check_kind(kind)
-        for label, value, pitch in (("width", width, grid.PLACE_X), ("height", height, grid.PLACE_Y)):
-            if not isinstance(value, int) or isinstance(value, bool) or value <= 0:
-                raise ZebrabiasError(f"ring {label} must be a positive whole number of nm, got {value!r}")
-            if value % pitch:
-                raise ZebrabiasError(f"ring {label} {value} nm is not a multiple of the {pitch} nm placement pitch")
+        check_size("ring", width, height)
         check_opening(kind, width, height)
         self.width = width
         self.height = height
