@@ -50,6 +50,8 @@ Backends
 
 With laygo2, each unit is a ``ParameterizedInstanceTemplate`` of library SG13_dev whose box and pins come from the PCell's geometry, and it is placed with ``Design.place`` on our ``PlacementGrid``. Wires are laygo2 ``Rect`` objects on the track grid, and so are the shapes of the tap ring. The plan has an own drawing as a laygo2 ``UserDefinedTemplate``; the ring is not one yet, it is drawn shape by shape like the wires. Without laygo2, the same calls compute the same coordinates directly. Both backends write the GDS through klayout.db, and a test holds the two outputs equal by XOR on every layer. The report beside each GDS names the backend and the reason it was chosen.
 
+The kit's PCell library writes each of its modules, preprocessed, to one fixed file name in the temp folder while it loads and deletes it afterwards. Two builds that load it at once, as the two fault builds of a sign-off run do, can therefore delete each other's file, and the loser stops with a missing file. We point the temp folder at a private one while the library loads, and ``tests/test_pcell_load.py`` loads it with the shared name blocked.
+
 Routing is drawn by our own generator on the Metal2/Metal3 tracks in both backends. laygo2's router is not used yet.
 
 Rules that bound the sizes

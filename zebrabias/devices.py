@@ -3,6 +3,7 @@
 import functools
 import os
 import sys
+import tempfile
 
 from . import tech
 from .errors import ZebrabiasError
@@ -25,7 +26,17 @@ def pcell_library():
     for path in reversed(_kit_python_paths()):
         if path not in sys.path:
             sys.path.insert(0, path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The library writes each preprocessed module to one fixed name in the temp
+    # folder and deletes it after loading, so two builds loading it at once break
+    # each other. Each load gets a temp folder of its own.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="zebrabias-pycell-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = saved
 
     library = db.Library.library_by_name(tech.PCELL_LIBRARY)
     if library is None:
