@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/zebrabias.toml
 STAMP := build/.installed
 
-.PHONY: all install gds netlists views check lvs pex drc signoff test bench clean
+.PHONY: all install gds netlists views check lvs pex drc signoff test bench gmid clean
 
 all: gds
 
@@ -39,6 +39,11 @@ signoff: gds
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
+
+# the gm/Id table of the HV devices, committed; one ngspice thread a deck, JOBS decks at once
+JOBS ?= $(shell nproc)
+gmid: $(STAMP)
+	$(PYTHON) -m zebrabias.sizing.sweep --work build/gmid --jobs $(JOBS)
 
 bench: $(STAMP)
 	$(PYTHON) tools/bench_backends.py

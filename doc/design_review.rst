@@ -10,9 +10,9 @@ the plan. They recomputed the numbers with single-device ngspice operating
 points on the kit's HV models and with hand arithmetic. Nobody simulated a
 whole OTA or bias generator at that time.
 
-So far only the layout primitives exist (the grid, the common-centroid mirror,
+So far the layout primitives exist (the grid, the common-centroid mirror,
 the pair, the cascode stack, the rppd string, the tap rings and our centroid
-and ring checks). A row whose bench or test does not exist yet names the
+and ring checks), with the sizing relations and the gm/Id table. A row whose bench or test does not exist yet names the
 planned one and is marked "not built yet".
 
 First review
@@ -94,8 +94,10 @@ First review
      - medium
      - Power is budgeted at ff_hot, which is now a sign-off corner, and settling at ss_hot.
        The sizing code prints both. Eq. (4.4) takes VOD from the gm/Id table.
-     - supply at ff_hot and at the fast, hot, low-supply crossing, and the sizing report
-     - not built yet
+     - supply at ff_hot and at the fast, hot, low-supply crossing, and the sizing report.
+       ``tests/test_relations.py`` holds eq. (4.4) with VOD = 2 / (gm/Id) against a hand
+       calculation, and ``python3 -m zebrabias.sizing`` prints it at the feasible point.
+     - eq. (4.4) built; supply and the corner budget not built yet
    * - 8
      - A trim array of 1 + 1 + 2 + 4 units holds two single units, and no array can give
        them a common centroid. The generator's own rule refuses it, so the build fails.
@@ -206,11 +208,108 @@ by the bias generator's row.
      - ``zebrabias:spec:settling``, ``zebrabias:spec:supply_current``
      - not built yet
 
+Review of the sizing and bias generator plan
+============================================
+
+Before the sizing and the bias generator were handed out, one more reviewer
+read them against the plan and the locked specification, without simulating,
+and looked for faults between the parts. After that the plan's starting points
+were simulated as circuits with the kit's models (ideal bias, common-mode servo
+and trim switches, no layout), which found three more (P1 to P3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 20 13
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+     - Status
+   * - T1
+     - The supply budget at ff_hot counted core mismatch only. The mirror from M1 to the
+       trim array moves every leg as well, and the two together give about 5.9 % per sigma,
+       so 1.79 mA nominal becomes 2.10 mA at mean plus 3 sigma.
+     - high
+     - The budget takes 3 sigma of the whole supply current. doc/sizing.rst will state the
+       one-sigma spread once, and mdac1_spread is a sigma over mean row against it.
+     - the sizing report printing each term, mdac1_spread on 50 samples, and a pytest of the
+       spread sum against a hand calculation
+     - not built yet
+   * - T2
+     - The gm/Id table was swept at Vds 1 V and Vsb 0 only, so the sizing could not see the
+       1.15 V output, where the NMOS cascode and sink keep about 0.15 V of margin at ff_hot
+       and the cascode has body effect. It could print 67 dB where the bench reads under
+       64 dB.
+     - high
+     - For L of 1, 2 and 3 um the table has Vds from 0.2 to 1.5 V and Vsb 0 and 0.7 V at the
+       four sign-off corners (doc/sizing.rst). The sizing estimates gain at outputs of 1.15,
+       1.4 and 1.65 V and prints the lowest.
+     - ``tests/test_gmid_sim.py::test_table_against_second_simulation[nmos_cascode]``
+       compares the table at Vds 0.3 V and Vsb 0.7 V with a second simulation (gds/Id
+       within 2 %, Vth within 2 %). ``python3 -m zebrabias.sizing`` prints the NMOS
+       cascode at the 1.15 V output at every corner. The lowest gain per corner comes with
+       the sizing.
+     - table built; gain estimate not built yet
+   * - T3
+     - The start-up bench errors when the running current is more than 20 % from nominal,
+       but at ff_hot a correct core runs at about 1.6 times nominal.
+     - high
+     - The running current must lie between half and twice the nominal leg current at the
+       trim code.
+     - startup at every corner passing its guard on the healthy core, and startup_removed
+       failing on the band
+     - not built yet
+   * - T4
+     - At code 7 the 16 trim half units equal M1, so M1 at 2.8/1 um makes half units of
+       0.175 um, under the 0.3 um finger that the PCells draw.
+     - medium
+     - M1 is 16 half units of at least 0.3 um at the trim array's L.
+     - the netlist test of the trim half unit's W against M1
+     - not built yet
+   * - T5
+     - The bias generator is built from the pair, the cascode stack and the rppd string,
+       which only the primitives work delivers.
+     - medium
+     - The bias generator's work names the primitives and the sizing as what it needs first.
+     - the order of work
+     - in the order of work
+   * - P1
+     - The first OTA starting point gives 60.0 dB at ff_hot and 63.0 dB at ss_hot at the
+       ends of the swing, with the sinks in triode at the 1.15 V output, and 1.83 mA at
+       ff_hot with its leg.
+     - high
+     - A simulated feasible point (pair 160/0.45 um, tail 450 uA, sinks 160/2 um, NMOS
+       cascodes 100/1 um) is the sizing's target. doc/sizing.rst reads its devices from the
+       gm/Id table at every corner.
+     - the sizing check deck on both points and on the sized OTA, and dcgain at three
+       outputs on the schematic
+     - not built yet
+   * - P2
+     - Master and leg cascodes biased from the core's fixed cascode voltage leave the master
+       cascode out of saturation at code 0 by 0.1 to 0.49 V.
+     - high
+     - Their cascode bias comes from a branch that copies the master current.
+     - the line and mismatch benches printing the cascode margins at code 0 and 3.0 V
+     - not built yet
+   * - P3
+     - A 1 uA start-up settles the legs 2.3 us (code 7) and 3.3 us (code 0) after the start
+       of the ramp at ss_cold, against the 2 us stretch row, and without it the core never
+       starts.
+     - medium
+     - The start-up is sized for the row, and the bench's guard catches a core that never
+       starts.
+     - startup at every corner and code, and startup_removed
+     - not built yet
+
 What has run so far
 ===================
 
-Only the primitive cells exist. The eight mirror cells, ``pair_n_abba``,
-``pair_p_cross``, ``cascode_n`` and ``rstring_8k`` pass DRC, LVS and extraction
+The primitive cells, the sizing relations and the gm/Id table exist
+(doc/sizing.rst). The eight mirror cells, the five ring corner cells,
+``pair_n_abba``, ``pair_p_cross``, ``cascode_n`` and ``rstring_8k`` pass DRC,
+LVS and extraction
 in ``signoff run signoff/zebrabias.toml``, whose verdict is OPEN because the
 rest of the specification is on the pending list. The faults ``unit_swapped``
 and ``ring_gap`` are caught by our centroid and ring checks in the same run. Nothing of the OTA or the bias generator has been simulated yet. Every row

@@ -1,0 +1,1 @@
+# First MDAC of the 10-bit pipeline: the numbers its sizing starts from

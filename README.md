@@ -4,6 +4,8 @@ zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG
 
 This release holds the grid and the primitives: the common-centroid mirror array, the ABBA and cross pair, the cascode stack, the rppd string and the tap rings, with two layout checks of our own (common centroid with end dummies, and closed, contacted tap rings). The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst) and `pair_n_abba`, `pair_p_cross`, `cascode_n` and `rstring_8k` (doc/primitives.rst). Five pmos cells whose ntap ring corners used to break Cnt.b and M1.b (`corner_*`, doc/mirror.rst) pass too. Every cell passes our own checks (doc/checks.rst).
 
+The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, and a gm/Id table of both HV devices at every kit corner that we make with ngspice (doc/sizing.rst). The blocks themselves are not built yet.
+
 ## Set-up and use
 
 On a fresh machine with the kit tools below, these two commands do all the set-up. The first installs the package, draws the signed-off cells and runs the whole sign-off. The second runs the tests.
@@ -38,6 +40,15 @@ In Python, where lengths are whole nanometres:
     pair = prims.Pair(dev="sg13_hv_nmos", w=10000, l=450, pattern="ABBA", ring="ptap")
     prims.ResistorString(w=1000, l=5000, units=6, connect="series").layout("build/r8k.gds")
 
+The sizing relations and the gm/Id table, in Python:
+
+    from zebrabias.sizing import gmid, relations, spec
+    mdac = spec.load("mdac1")
+    relations.min_gain_db(mdac)        # 60.2
+    gmid.point("sg13_hv_nmos", "ss", 125, 0.45, 1.0, 0.0, id_ua_um=1.35)["gm_id"]
+
+`python3 -m zebrabias.sizing` prints the MDAC1 relations and the OTA's devices at every sign-off corner.
+
 Bad input gets a clear error and writes nothing. Files are written under a temporary name and renamed, so an interrupted build leaves no half-written view.
 
 ## Tools the project needs
@@ -46,7 +57,7 @@ Bad input gets a clear error and writes nothing. Files are written under a tempo
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS and extraction with the kit's decks, the specification rows, the pending list |
 | IHP SG13G2 in `$PDK_ROOT` | PCells (SG13_dev), models and rule decks |
-| Magic, Netgen, KLayout, ngspice | run by `signoff` |
+| Magic, Netgen, KLayout, ngspice | run by `signoff`; ngspice also by `make gmid` and the table tests |
 | Python 3.11 | laygo2, matplotlib, numpy, pyyaml, klayout, pytest (installed by `make install`) |
 
 ## Make targets
@@ -61,6 +72,7 @@ Bad input gets a clear error and writes nothing. Files are written under a tempo
 | `make signoff` | the whole sign-off run |
 | `make test` | the tests |
 | `make bench` | times drawing mirror_n124 on each backend |
+| `make gmid` | sweeps both HV devices with ngspice and rewrites the committed gm/Id table (`JOBS=` decks at once) |
 
 CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, the tests and the whole sign-off, and prints `signoff/pending`.
 
@@ -74,6 +86,9 @@ CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, t
 | `zebrabias/backend/` | laygo2 and klayout.db placement, the GDS writer |
 | `zebrabias/prims/` | `Mirror`, `Pair`, `CascodeStack` (one row generator), `ResistorString`, `Ring` and the unit patterns |
 | `zebrabias/checks/` | the centroid and ring checks on a GDS |
+| `zebrabias/sizing/` | the specification loader, the relations, the gm/Id sweep, table (`gmid_hv.csv`) and lookup |
+| `specs/` | the numbers the sizing starts from |
+| `benches/gmid/` | the ngspice decks of the gm/Id table |
 | `views/spice/` | committed schematic netlists, held equal to the built ones by signoff |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `tests/` | pytest files, `cases/` (inputs we write), `faults/` (deliberate test bugs for the [[fault]] entries) |
