@@ -1,5 +1,7 @@
 import pytest
 
+from zebrabias.sizing import spec
+
 
 def pytest_configure(config):
     # laygo2 calls importlib.find_loader on import
@@ -10,3 +12,14 @@ def pytest_configure(config):
 def default_backend(monkeypatch):
     # A backend chosen in the shell would change which canvas the tests get
     monkeypatch.delenv("ZEBRABIAS_BACKEND", raising=False)
+
+
+# the committed specification files, read afresh for each test
+@pytest.fixture
+def mdac():
+    return spec.load("mdac1")
+
+
+@pytest.fixture
+def biasgen():
+    return spec.load("biasgen")

@@ -18,16 +18,6 @@ def variant(values, **changes):
     return values
 
 
-@pytest.fixture
-def mdac():
-    return spec.load("mdac1")
-
-
-@pytest.fixture
-def biasgen():
-    return spec.load("biasgen")
-
-
 # Gain, eq. (3.29)
 
 def test_gain_bound(mdac):

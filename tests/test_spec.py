@@ -39,16 +39,6 @@ def vdd(low, typical, high):
     return {"min": low, "typ": typical, "max": high}
 
 
-@pytest.fixture
-def mdac():
-    return spec.load("mdac1")
-
-
-@pytest.fixture
-def biasgen():
-    return spec.load("biasgen")
-
-
 # Committed specs
 
 def test_committed_specs_load(mdac, biasgen):
