@@ -4,7 +4,7 @@ import math
 import pytest
 
 from zebrabias.errors import ZebrabiasError
-from zebrabias.sizing import relations, spec
+from zebrabias.sizing import relations
 
 # input pair and output figures that give b = 2.3 and p = 0.22 with Cs = 1 pF
 CDD = 0.05e-12
