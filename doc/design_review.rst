@@ -46,8 +46,11 @@ First review
      - high
      - Each cascode branch carries at least half the tail, so either output can take the
        whole tail while it slews. The slew time is budgeted with that current.
-     - mdac_step printing slew_ns and the folding-node voltage
-     - not built yet
+     - mdac_step printing slew_ns and the folding-node voltage. The sizing report line
+       "slew, ss_hot" of ``zebrabias block fcota`` gives 2.53 ns with 261 uA on each output
+       (the cascode branch carries 287 uA there), and ``tests/test_fcota_sizing.py`` holds
+       the slew time to a hand calculation.
+     - sized; mdac_step not built yet
    * - 3
      - The load counted in the settling budget left out the CMFB capacitors (500 fF per
        output in ph2) and the Cgg of the input pair. The time constant is 6.9 pF/gm, not
@@ -84,8 +87,10 @@ First review
      - The ratio rows are locked at trim codes 0 and 7. Leg units are PMOS with W/L near 1
        and at least 64 um^2 (8/8 um), which keeps code 0 in moderate inversion and leaves
        headroom at code 7.
-     - mismatch at trim codes 0 and 7 with 50 samples, and ``make mc N=500`` at trim code 0
-     - not built yet
+     - mismatch at trim codes 0 and 7 with 50 samples, and ``make mc N=500`` at trim code 0.
+       The leg table of ``zebrabias block biasgen`` gives the 8/8 um unit 0.356 % sigma at
+       code 0 (gm/Id 6.2) and the worst pair 1.31 % at 3 sigma.
+     - sized; mismatch bench not built yet
    * - 7
      - Constant-gm biasing raises every current by 55 to 60 % at 125 C with low resistor
        values, and a design that settles in time then draws 2.2 to 2.5 mA. The power
@@ -96,8 +101,11 @@ First review
        The sizing code prints both. Eq. (4.4) takes VOD from the gm/Id table.
      - supply at ff_hot and at the fast, hot, low-supply crossing, and the sizing report.
        ``tests/test_relations.py`` holds eq. (4.4) with VOD = 2 / (gm/Id) against a hand
-       calculation, and ``python3 -m zebrabias.sizing`` prints it at the feasible point.
-     - eq. (4.4) built; supply and the corner budget not built yet
+       calculation, and ``python3 -m zebrabias.sizing`` prints it at the feasible point. The
+       report of ``zebrabias block fcota`` prints tau at ss_hot against its budget and the
+       supply at ff_hot and 3.3 V with its 3 sigma margin, and the check deck
+       (``benches/sizing/ota.cir``) reads the supply within 1.5 % of the estimate.
+     - sized; supply bench not built yet
    * - 8
      - A trim array of 1 + 1 + 2 + 4 units holds two single units, and no array can give
        them a common centroid. The generator's own rule refuses it, so the build fails.
@@ -235,8 +243,11 @@ and trim switches, no layout), which found three more (P1 to P3).
      - The budget takes 3 sigma of the whole supply current. doc/sizing.rst will state the
        one-sigma spread once, and mdac1_spread is a sigma over mean row against it.
      - the sizing report printing each term, mdac1_spread on 50 samples, and a pytest of the
-       spread sum against a hand calculation
-     - not built yet
+       spread sum against a hand calculation. ``zebrabias block fcota`` prints the terms
+       (1.55 % in all, 1.688 mA at mean plus 3 sigma), doc/sizing.rst states 1.35 % for the
+       mdac1 current at code 7, and ``tests/test_fcota_sizing.py`` and
+       ``tests/test_biasgen_sizing.py`` hold the sums to hand calculations.
+     - sized; mdac1_spread not built yet
    * - T2
      - The gm/Id table was swept at Vds 1 V and Vsb 0 only, so the sizing could not see the
        1.15 V output, where the NMOS cascode and sink keep about 0.15 V of margin at ff_hot
@@ -249,9 +260,10 @@ and trim switches, no layout), which found three more (P1 to P3).
      - ``tests/test_gmid_sim.py::test_table_against_second_simulation[nmos_cascode]``
        compares the table at Vds 0.3 V and Vsb 0.7 V with a second simulation (gds/Id
        within 2 %, Vth within 2 %). ``python3 -m zebrabias.sizing`` prints the NMOS
-       cascode at the 1.15 V output at every corner. The lowest gain per corner comes with
-       the sizing.
-     - table built; gain estimate not built yet
+       cascode at the 1.15 V output at every corner. ``zebrabias block fcota`` estimates the
+       gain at outputs of 1.15, 1.4 and 1.65 V at every corner and marks the lowest (67.4 dB,
+       ss_hot at 1.65 V).
+     - built
    * - T3
      - The start-up bench errors when the running current is more than 20 % from nominal,
        but at ff_hot a correct core runs at about 1.6 times nominal.
@@ -266,8 +278,10 @@ and trim switches, no layout), which found three more (P1 to P3).
        0.175 um, under the 0.3 um finger that the PCells draw.
      - medium
      - M1 is 16 half units of at least 0.3 um at the trim array's L.
-     - the netlist test of the trim half unit's W against M1
-     - not built yet
+     - the netlist test of the trim half unit's W against M1.
+       ``tests/test_biasgen_sizing.py`` refuses a 0.29 um half unit and takes 0.30 um, and
+       the sizing draws 2.4/4 um.
+     - sized; netlist test not built yet
    * - T5
      - The bias generator is built from the pair, the cascode stack and the rppd string,
        which only the primitives work delivers.
@@ -284,8 +298,10 @@ and trim switches, no layout), which found three more (P1 to P3).
        cascodes 100/1 um) is the sizing's target. doc/sizing.rst reads its devices from the
        gm/Id table at every corner.
      - the sizing check deck on both points and on the sized OTA, and dcgain at three
-       outputs on the schematic
-     - not built yet
+       outputs on the schematic. ``tests/test_ota_check.py`` reads both points within 0.3 dB
+       of the plan's gains, and ``zebrabias block fcota`` prints the sized OTA's estimates
+       beside the deck (at least 72.3 dB at the ends of the swing in the deck).
+     - sized; dcgain not built yet
    * - P2
      - Master and leg cascodes biased from the core's fixed cascode voltage leave the master
        cascode out of saturation at code 0 by 0.1 to 0.49 V.
@@ -306,12 +322,14 @@ and trim switches, no layout), which found three more (P1 to P3).
 What has run so far
 ===================
 
-The primitive cells, the sizing relations and the gm/Id table exist
-(doc/sizing.rst). The eight mirror cells, the five ring corner cells,
-``pair_n_abba``, ``pair_p_cross``, ``cascode_n`` and ``rstring_8k`` pass DRC,
-LVS and extraction
-in ``signoff run signoff/zebrabias.toml``, whose verdict is OPEN because the
-rest of the specification is on the pending list. The faults ``unit_swapped``
-and ``ring_gap`` are caught by our centroid and ring checks in the same run. Nothing of the OTA or the bias generator has been simulated yet. Every row
-marked "not built yet" stays on ``signoff/pending`` until its part exists and
-passes.
+The primitive cells, the sizing relations, the gm/Id table and the first sizes
+of both blocks exist (doc/sizing.rst). The eight mirror cells, the five ring
+corner cells, ``pair_n_abba``, ``pair_p_cross``, ``cascode_n`` and
+``rstring_8k`` pass DRC, LVS and extraction in ``signoff run
+signoff/zebrabias.toml``, whose verdict is OPEN because the rest of the
+specification is on the pending list. The faults ``unit_swapped`` and
+``ring_gap`` are caught by our centroid and ring checks in the same run. The
+sized OTA core and the bias generator's core have only been simulated in the
+sizing check decks, with ideal bias and ideal mirrors, and no block netlist,
+bench or layout exists yet. Every row marked "not built yet" stays on
+``signoff/pending`` until its part exists and passes.

@@ -1,7 +1,7 @@
 Sizing relations and the gm/Id table
 ====================================
 
-Both blocks are sized by code that recomputes the relations of Pipeline ADC Design Methodology from two specification files each time it runs, with device figures from a gm/Id table of sg13_hv_nmos and sg13_hv_pmos that we make with ngspice. This page covers the specification files, the relations with their MDAC1 values, the table and what it says about the OTA's devices. Choosing the sizes is the next step and is not here.
+Both blocks are sized by code that recomputes the relations of Pipeline ADC Design Methodology from two specification files each time it runs, with device figures from a gm/Id table of sg13_hv_nmos and sg13_hv_pmos that we make with ngspice. This page covers the specification files, the relations with their MDAC1 values, the table, and the first sizes of the OTA and the bias generator that the code picks from them.
 
 Specification files
 -------------------
@@ -130,3 +130,133 @@ sinks, nmos 160/2 um, 248 uA, Vds 0.6 V    tt         7.26         0.232, 0.368 
 ========================================== ========== ============ ================== ============
 
 The hot corners cost the input pair a fifth of its gm/Id. The NMOS cascode at the low end of the swing runs at gds/Id of 0.13 to 0.14 with about 0.3 V above Vdsat. The sinks keep 0.32 V, and the folding sources 0.33 V at the hot corners.
+
+Sizing the bias generator
+-------------------------
+
+``zebrabias.sizing.biasgen.size()`` (``zebrabias block biasgen``) sizes the beta multiplier with a check deck of its core, ``benches/sizing/core.cir``. The deck holds M1 and M2 on the kit's models and the resistor as kit rppd units, with an ideal 1:1 mirror on top and the drains held at a fixed voltage in place of the cascodes. It is a sizing check and is never signed off. For each candidate half unit of M1 the code sets the rppd unit length for 20 uA at tt, then runs ff_hot. The spread of the mdac1 current comes from the deck's sensitivities (per mV of Vth and per % of beta of M1 and M2, and per % of the top mirror's gain) times the Pelgrom sigmas of the kit's mismatch parameters. The trim array and the master-to-leg mirror add their own Pelgrom terms.
+
+The core's current rises most at ff_hot, where the supply row is judged, and it rises less the wider the half unit is (the core moves toward weak inversion). Among the half units within 2 % sigma at code 7, those within 3 % of the least ff_hot supply factor, Iref(ff_hot) / Iref(tt) x (1 + 3 sigma), are taken as equal, and the smallest is drawn. The smallest half unit that meets the sigma target (0.3/8 um) would give a ratio of 1.641 at ff_hot, and the chosen one gives 1.453.
+
+The figures below are printed by ``zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic``.
+
+==================== =========================================================================
+Device               Size
+==================== =========================================================================
+M1                   16 half units of 2.4/4 um (153.6 um\ :sup:`2`)
+M2                   64 half units, K = 4
+R                    6 rppd units of 1 x 2.98 um in series, 5.01 kOhm at tt
+trim array           half units 2 + 2 + 4 + 8 of M1's size
+top mirror           ABBA, 2 units of 8/8 um on each side
+master diode         2 leg units
+leg unit             PMOS 8/8 um; mdac1 4, mdac2 2 and mdac3 1 units
+cascode unit         PMOS 8/1 um, one for each leg unit
+cascode bias         a PMOS diode of 2.4/8 um, fed by a copy of the master current
+==================== =========================================================================
+
+======== ========= =============== ================== ==================
+Corner   Iref (uA) Iref / Iref(tt) mdac1, code 0 (uA) mdac1, code 7 (uA)
+======== ========= =============== ================== ==================
+tt       19.96     1.000           4.95               39.64
+ss_hot   22.67     1.136           5.64               45.08
+ss_cold  15.28     0.765           3.78               30.24
+ff_hot   29.00     1.453           7.22               57.75
+======== ========= =============== ================== ==================
+
+The one-sigma relative spread of the mdac1 current is 1.35 % at trim code 7 and 1.86 % at code 0 at tt. The biasgen netlist and its mismatch bench are held to these two figures.
+
+=============================== ======== ========
+Term of the mdac1 spread        Code 0   Code 7
+=============================== ======== ========
+M1, through the core and the    1.151 %  1.151 %
+trim array's copy of its gate
+M2                              0.340 %  0.340 %
+top mirror                      0.361 %  0.361 %
+trim array                      1.339 %  0.473 %
+master diode to the mdac1 leg   0.308 %  0.126 %
+all (root sum of squares)       1.860 %  1.346 %
+=============================== ======== ========
+
+M1's mismatch moves both the core current and the trim array's copy of M1's gate voltage, in the same direction, so the two effects add into one term. The core deck moved the trim current by 0.708 % per mV of M1's Vth, against 0.718 % predicted by the combined term and 0.53 % by two separate terms. The leg unit has 0.356 % sigma at code 0 (1.24 uA, gm/Id 6.2) and 0.146 % at code 7. The worst leg pair is mdac3 against mdac2 at 1.31 % (code 0) and 0.54 % (code 7) at 3 sigma, against 3 %. The master cascode keeps 0.35 V above Vdsat at code 0 and 3.0 V (ss_hot, the least). At code 7 the master's Vds lies beyond the table's Vsb of 0.7 V at tt, ss_hot and ff_hot, so the report gives ranges there whose low ends are negative at ss_hot and ff_hot. Saturation of the master stack at code 7 is therefore not known from the table and must come from the biasgen netlist's benches.
+
+Sizing the OTA
+--------------
+
+``zebrabias.sizing.fcota.size()`` (``zebrabias block fcota``) takes the bias generator's corner ratios and spread, and sizes in three steps.
+
+1. The tail current and the pair. For each tail current from 250 uA up, the pair (L = 0.45 um, fingers of 10 um) is taken at the smallest width within 1 % of the least tau at ss_hot. The first current whose tau stays within 90 % of the settling budget is taken. The budget is the amplification window less the slewing time, over (N_left + 1) ln 2. Each cascode branch carries 0.55 of the tail.
+2. The devices that set Rout (M3 to M10). For every L of 1, 2 and 3 um each device gets the fewest 10 um fingers that keep 0.2 V above Vdsat at every corner and both ends of the swing. Of all 81 combinations the least gate area that keeps the estimated gain at 67 dB wins.
+3. The tail, with the fewest fingers that keep 0.1 V above Vdsat at every corner.
+
+The gain is estimated for a half circuit at each output voltage: gm1 times Rout, with Rout the cascoded resistance below the output, ((gm7 + gmb7) ro7 ro9, plus ro7 and ro9), in parallel with the one above it, with M3 and M1 in parallel at the folding node. Every figure is read from the table at the device's bias. The folding sources keep 0.7 V and the sinks 0.6 V, and the output swings 0.25 V either side of vcm. The pair is read at Vds 1 V and Vsb 0 (the table's only point at L = 0.45 um). Its body effect on the tail node is taken from the Vth shift at L = 1 um. The PMOS cascode's Vds above 1.5 V (at the 1.15 V output and VDD 3.6 V) is read at 1.5 V. Slewing is estimated with each output carrying half the tail until the input error falls into the pair's linear range, 2 sqrt(2) / (gm/Id).
+
+The figures below are printed by ``zebrabias block fcota --corners mos_tt,mos_ss,mos_ff``.
+
+======= ================= ======== ======= ==================
+Device  Role              W/L (um) Fingers Current at tt (uA)
+======= ================= ======== ======= ==================
+M1, M2  input pair        250/0.45 25      230
+MT      tail              120/1    12      460
+M3, M4  folding sources   110/1    11      483
+M5, M6  PMOS cascodes     160/2    16      253
+M7, M8  NMOS cascodes     60/1     6       253
+M9, M10 sinks             80/2     8       253
+MR      reference diode   40/4     4       40, the mdac1 leg
+MF3     feed of M3's bias 40/4     4       44
+======= ================= ======== ======= ==================
+
+The gates are biased from replica branches of 105 uA in all at tt. The tail and the folding sources mirror one finger of their own. The cascode gates and the CMFB reference take a quarter finger, because they only need a voltage.
+
+================================================ ============================
+Figure at ss_hot                                 Value
+================================================ ============================
+a, b, p of eq. (3.28)                            1.00, 2.364, 0.572
+feedback factor                                  0.389
+gm needed for the largest tau, 2.885 ns          2.65 mS
+gm reached (gm/Id 13.1)                          3.43 mS
+slewing, 0.445 V differential on 261 uA a side   2.53 ns
+tau against its budget after slewing             2.234 ns against 2.520 ns
+================================================ ============================
+
+======== ====================== ======================= ============================
+Corner   Half-circuit gain (dB) Differential gain, dB   Check deck, dB
+         at 1.15 / 1.4 / 1.65 V at -0.5 / 0 / +0.5 V    at -0.5 / 0 / +0.5 V
+======== ====================== ======================= ============================
+tt       81.6 / 83.3 / 83.2     82.4 / 83.3 / 82.4      82.2 / 83.1 / 82.2
+ss_hot   73.2 / 75.1 / 67.4     70.8 / 75.1 / 70.8      72.3 / 76.2 / 72.3
+ss_cold  84.2 / 84.8 / 83.1     83.6 / 84.8 / 83.6      83.2 / 84.2 / 83.2
+ff_hot   71.2 / 76.2 / 77.2     74.7 / 76.2 / 74.7      75.5 / 77.5 / 75.5
+======== ====================== ======================= ============================
+
+======== ========= ======================= ============================= ====================================
+Corner   Tail (uA) Cascode branch (uA)     OTA supply without leg (mA)   Vds - Vdsat at 1.15 / 1.65 V (V):
+                                                                         M3 | M5 | M7 | M9 | tail
+======== ========= ======================= ============================= ====================================
+tt       460       253                     1.071                         0.34 | 1.11 / 0.60 | 0.29 / 0.80 |
+                                                                         0.30 | 0.19
+ss_hot   523       287                     1.216                         0.24 | 0.71 / 0.21 | 0.23 / 0.73 |
+                                                                         0.23 | 0.10
+ss_cold  352       194                     0.820                         0.41 | 0.88 / 0.38 | 0.34 / 0.84 |
+                                                                         0.35 | 0.15
+ff_hot   668       368                     1.555                         0.20 | 1.28 / 0.78 | 0.21 / 0.71 |
+                                                                         0.20 | 0.19
+======== ========= ======================= ============================= ====================================
+
+The lowest estimate is 67.4 dB, one half circuit at ss_hot with its output at 1.65 V, where the PMOS cascode keeps 0.21 V above Vdsat. The differential gain averages the two halves, because at a differential output of -0.5 V one output sits at each end of the swing. Every Rout device keeps at least 0.20 V above Vdsat at every corner and both ends, and the tail keeps 0.103 V at ss_hot.
+
+The supply is judged at ff_hot and 3.3 V with the mdac1 leg. It is 1.613 mA nominal, and its one-sigma spread is 1.55 %. The mdac1 terms above move all of it, and the OTA's own mirrors (0.51 % from the reference diode to the folding bias, 0.62 % from the folding replica to M3 and M4) move the OTA's part. That gives 1.688 mA at mean plus 3 sigma, 312 uA under the 2 mA row.
+
+What was traded
+---------------
+
+* Settling against supply. The least tail current that settles at ss_hot with 10 % to spare sets the supply at ff_hot. Every extra 10 uA of tail costs about 30 uA of supply there, because the folding sources carry 1.05 times the tail each and the current is 1.45 times higher.
+* Pair width against its capacitance. Beyond 25 fingers tau falls by less than 1 % while Cgg keeps growing, so the pair stops there.
+* Gain against area. The Rout devices are the smallest that keep 67 dB in the estimate and 0.2 V of saturation margin. Gain is therefore held at the target, not above it, and the check deck reads up to 1.5 dB more.
+* The core's matching and its ff_hot current against area. A larger half unit lowers both, and the sizing stops within 3 % of the least supply.
+
+The check deck
+--------------
+
+``benches/sizing/ota.cir`` simulates the sized OTA core with the kit's models and ideal bias: replica diodes fed by ideal currents scaled by the bias generator's corner ratio, an ideal common-mode servo on the sinks, and a DC loop through a 1 GH inductor that holds the differential output at -0.5, 0 and +0.5 V while the AC run at 10 Hz sees the open loop. It prints the three gains and the supply current, and it fails when the loop or the servo misses its target by more than 10 or 20 mV. It is a sizing check and is never signed off.
+
+The estimates agree with the deck within 2 dB and 5 % at tt, ss_hot and ff_hot. The largest gain difference is 1.5 dB at ss_hot, where the estimate is the lower. The OTA supply at ff_hot and 3.3 V without the leg is 1.555 mA in the estimate and 1.533 mA in the deck. ``tests/test_ota_check.py`` runs the same deck on the plan's two OTA points, biased as the plan describes, at tt, ss_hot and ff_hot. It reads within 0.3 dB of the plan's gains, for example 63.3 / 66.0 dB at ss_hot for the first point (the plan gave 63.0 / 65.7) and 76.3 / 78.3 dB for the feasible point (76.3 / 78.3).

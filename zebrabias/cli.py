@@ -119,10 +119,37 @@ def build_parser():
         sub.add_argument("--name", default=None, help="cell name (default from the parameters)")
         sub.add_argument("--backend", default=None, help="laygo2 or klayout (default: laygo2 when it imports)")
         sub.add_argument("-o", "--output", required=True, help="GDS path; the netlist and report go beside it")
+
+    block = commands.add_parser("block", help="size a block and print its report")
+    blocks = block.add_subparsers(dest="block", required=True, parser_class=Parser)
+    fcota = blocks.add_parser("fcota", help="size the folded-cascode OTA and run its sizing check deck")
+    fcota.add_argument("--spec", default="specs/mdac1.yaml", help="MDAC spec file (default specs/mdac1.yaml)")
+    fcota.add_argument("--bias-spec", default="specs/biasgen.yaml",
+                       help="bias generator spec file, for the OTA's bias currents (default specs/biasgen.yaml)")
+    fcota.add_argument("--corners", default="mos_tt,mos_ss,mos_ff",
+                       help="kit sections to report, for example mos_tt,mos_ss,mos_ff")
+    fcota.set_defaults(report=_fcota)
+    biasgen = blocks.add_parser("biasgen", help="size the bias generator")
+    biasgen.add_argument("--spec", default="specs/biasgen.yaml", help="spec file (default specs/biasgen.yaml)")
+    biasgen.add_argument("--legs", default="mdac1,mdac2,mdac3", help="legs, for example mdac1,mdac2,mdac3")
+    biasgen.add_argument("--pd-mode", default="per_leg", help="per_leg or cyclic")
+    biasgen.set_defaults(report=_biasgen)
+    for sub in (fcota, biasgen):
+        sub.add_argument("--work", default="build/sizing", help="run folders of the sizing decks")
     return parser
 
 
-VALUE_OPTIONS = ("--units", "--w", "--l", "--wc", "--lc", "--width", "--height", "--opening")
+def _fcota(args):
+    from .sizing import run as sizing
+    return sizing.fcota_report(args.spec, args.bias_spec, args.corners, work=args.work)
+
+
+def _biasgen(args):
+    from .sizing import run as sizing
+    return sizing.biasgen_report(args.spec, args.legs, args.pd_mode, work=args.work)
+
+
+VALUE_OPTIONS = ("--units", "--w", "--l", "--wc", "--lc", "--width", "--height", "--opening", "--corners", "--legs")
 
 
 def _join_values(argv):
@@ -142,6 +169,9 @@ def _join_values(argv):
 
 def run(argv):
     args = build_parser().parse_args(_join_values(list(argv)))
+    if args.command == "block":
+        print(args.report(args), end="")
+        return
     if not args.output.endswith(".gds"):
         raise ZebrabiasError(f"output '{args.output}' must end in .gds")
     prim = args.make(args)

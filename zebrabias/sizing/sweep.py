@@ -11,6 +11,7 @@ import time
 
 from ..backend.canvas import write_text_atomic
 from ..errors import ZebrabiasError
+from . import ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DECKS = os.path.join(ROOT, "benches", "gmid")
@@ -47,20 +48,7 @@ def number(value):
 
 def spiceinit(process):
     """The run folder's .spiceinit: kit paths, one thread, and the lists the deck loops over."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ZebrabiasError("PDK_ROOT is not set; the kit's ngspice models are found under $PDK_ROOT/ihp-sg13g2")
-    models = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    osdi = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    for path in (models, osdi):
-        if not os.path.isdir(path):
-            raise ZebrabiasError(f"no folder {path}")
-    lines = [
-        "set num_threads=1",
-        "set ngbehavior=hsa",
-        f"setcs sourcepath = ( $sourcepath {models} )",
-        f"osdi {os.path.join(osdi, 'psp103.osdi')}",
-        f"osdi {os.path.join(osdi, 'psp103_nqs.osdi')}",
+    lines = ngspice.kit_lines() + [
         f"set temps = ( {' '.join(str(t) for t in TEMPS)} )",
         f"set rout_temps = ( {' '.join(str(t) for t in SIGNOFF_TEMPS.get(process, ()))} )",
         f"set vds_list = ( {' '.join(str(v) for v in VDS)} )",

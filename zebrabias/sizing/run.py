@@ -1,0 +1,59 @@
+"""The block reports of the command line: size, run the check decks, print."""
+
+import os
+
+from ..errors import ZebrabiasError
+from . import biasgen, fcota, ota_check, spec
+
+# kit sections the sign-off corners use
+SECTIONS = {"mos_tt": ("tt",), "mos_ss": ("ss_hot", "ss_cold"), "mos_ff": ("ff_hot",)}
+KIT_SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+SUPPLY_VDD = 3.3
+
+
+def parse_sections(text):
+    """'mos_tt,mos_ss' to the sign-off corners they hold, in the given order."""
+    names = [part.strip() for part in str(text).split(",")]
+    if not names or any(not name for name in names):
+        raise ZebrabiasError(f"corners '{text}': give kit sections separated by commas, for example mos_tt,mos_ss")
+    seen = []
+    for name in names:
+        if name in seen:
+            raise ZebrabiasError(f"corners '{text}': {name} is given twice")
+        seen.append(name)
+        if name not in SECTIONS:
+            if name in KIT_SECTIONS:
+                raise ZebrabiasError(f"no sign-off corner runs {name}; the sizing covers {', '.join(SECTIONS)}")
+            raise ZebrabiasError(f"unknown kit section '{name}'; known: {', '.join(SECTIONS)}")
+    return [corner for name in names for corner in SECTIONS[name]]
+
+
+def fcota_report(spec_path, bias_spec_path, sections, work="build/sizing"):
+    corners = parse_sections(sections)
+    mdac = spec.load(spec_path, kind="mdac")
+    bias_spec = spec.load(bias_spec_path, kind="biasgen")
+    bias = biasgen.size(bias_spec, work=os.path.join(work, "biasgen"))
+    design = fcota.size(mdac, bias)
+    checks = run_checks(design, corners, os.path.join(work, "fcota"))
+    return fcota.report(design, corners, checks)
+
+
+def run_checks(design, corner_names, work):
+    """The check deck at each corner, and at ff_hot also at the supply row's 3.3 V."""
+    point = ota_check.from_design(design)
+    found = {}
+    for name in corner_names:
+        corner = design.corners[name]
+        found[name] = ota_check.run(point, corner.process, corner.temp, corner.vdd,
+                                    design.bias.corner_ratio[name], os.path.join(work, name))
+        if name == "ff_hot":
+            found["ff_hot_3v3"] = ota_check.run(point, corner.process, corner.temp, SUPPLY_VDD,
+                                                design.bias.corner_ratio[name], os.path.join(work, "ff_hot_3v3"))
+    return found
+
+
+def biasgen_report(bias_spec_path, legs, pd_mode, work="build/sizing"):
+    names = [part.strip() for part in str(legs).split(",")] if legs is not None else None
+    bias_spec = spec.load(bias_spec_path, kind="biasgen")
+    design = biasgen.size(bias_spec, legs=names, pd_mode=pd_mode, work=os.path.join(work, "biasgen"))
+    return design.report()

@@ -4,7 +4,7 @@ zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG
 
 This release holds the grid and the primitives: the common-centroid mirror array, the ABBA and cross pair, the cascode stack, the rppd string and the tap rings, with two layout checks of our own (common centroid with end dummies, and closed, contacted tap rings). The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst) and `pair_n_abba`, `pair_p_cross`, `cascode_n` and `rstring_8k` (doc/primitives.rst). Five pmos cells whose ntap ring corners used to break Cnt.b and M1.b (`corner_*`, doc/mirror.rst) pass too. Every cell passes our own checks (doc/checks.rst).
 
-The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, and a gm/Id table of both HV devices at every kit corner that we make with ngspice (doc/sizing.rst). The blocks themselves are not built yet.
+The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The blocks' netlists and layouts are not built yet.
 
 ## Set-up and use
 
@@ -47,7 +47,12 @@ The sizing relations and the gm/Id table, in Python:
     relations.min_gain_db(mdac)        # 60.2
     gmid.point("sg13_hv_nmos", "ss", 125, 0.45, 1.0, 0.0, id_ua_um=1.35)["gm_id"]
 
-`python3 -m zebrabias.sizing` prints the MDAC1 relations and the OTA's devices at every sign-off corner.
+`python3 -m zebrabias.sizing` prints the MDAC1 relations and the OTA's devices at every sign-off corner. The first sizes of both blocks, with their reports, come from
+
+    zebrabias block fcota --spec specs/mdac1.yaml --corners mos_tt,mos_ss,mos_ff
+    zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic
+
+`block fcota` also runs the OTA sizing check deck (`benches/sizing/ota.cir`) at the corners of the named kit sections and prints its gains and supply beside the estimates (doc/sizing.rst).
 
 Bad input gets a clear error and writes nothing. Files are written under a temporary name and renamed, so an interrupted build leaves no half-written view.
 
@@ -89,6 +94,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, t
 | `zebrabias/sizing/` | the specification loader, the relations, the gm/Id sweep, table (`gmid_hv.csv`) and lookup |
 | `specs/` | the numbers the sizing starts from |
 | `benches/gmid/` | the ngspice decks of the gm/Id table |
+| `benches/sizing/` | the sizing check decks of the OTA core and the bias generator's core (never signed off) |
 | `views/spice/` | committed schematic netlists, held equal to the built ones by signoff |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `tests/` | pytest files, `cases/` (inputs we write), `faults/` (deliberate test bugs for the [[fault]] entries) |
