@@ -75,7 +75,7 @@ def test_spread_terms_against_hand_calculation():
 
 
 def test_mdac1_sigma_against_printed_figures(committed):
-    # terms again by hand from the report's gm/Id and sensitivities, to the digits printed
+    # the terms recomputed from the gm/Id and sensitivities that the report prints, to its digits
     text = committed.report()
     sensitivity = re.search(r"M1 Vth ([-+.\d]+) %/mV, M2 Vth ([-+.\d]+) %/mV, M1 beta ([-+.\d]+) %/%, "
                             r"M2 beta ([-+.\d]+) %/%, mirror gain ([-+.\d]+) %/%", text)

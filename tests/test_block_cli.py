@@ -1,17 +1,11 @@
 import os
 
 import pytest
+from test_cli import listing
 
 from zebrabias.cli import main
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "specs")
-
-
-def listing(folder):
-    found = []
-    for root, folders, files in os.walk(folder):
-        found += [os.path.join(root, name) for name in folders + files]
-    return found
 
 
 @pytest.mark.parametrize("argv, words", [
