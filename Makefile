@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/zebrabias.toml
 STAMP := build/.installed
 
-.PHONY: all install gds netlists views check lvs pex drc signoff test bench gmid clean
+.PHONY: all install gds netlists views check lvs pex drc signoff test bench gmid mc clean
 
 all: gds
 
@@ -13,7 +13,7 @@ $(STAMP): pyproject.toml
 
 install: $(STAMP)
 
-# every signed-off cell: GDS and report in build/gds, netlist in build/spice
+# every signed-off cell: GDS and report in build/gds, netlist in build/spice; the blocks' netlists
 gds netlists: $(STAMP)
 	$(PYTHON) -m zebrabias.build
 
@@ -44,6 +44,11 @@ test: $(STAMP)
 JOBS ?= $(shell nproc)
 gmid: $(STAMP)
 	$(PYTHON) -m zebrabias.sizing.sweep --work build/gmid --jobs $(JOBS)
+
+# the bias generator's mismatch bench with N samples at trim codes 0 and 7, histograms in build/mc
+N ?= 500
+mc: $(STAMP)
+	$(PYTHON) -m zebrabias.mc --samples $(N)
 
 bench: $(STAMP)
 	$(PYTHON) tools/bench_backends.py

@@ -89,8 +89,10 @@ First review
        headroom at code 7.
      - mismatch at trim codes 0 and 7 with 50 samples, and ``make mc N=500`` at trim code 0.
        The leg table of ``zebrabias block biasgen`` gives the 8/8 um unit 0.356 % sigma at
-       code 0 (gm/Id 6.2) and the worst pair 1.31 % at 3 sigma.
-     - sized; mismatch bench not built yet
+       code 0 (gm/Id 6.2) and the worst pair 1.31 % at 3 sigma. ``signoff run`` on the
+       schematic reads the worst pair at 1.54 % (3_2, code 0, 50 samples), under 3 %
+       (doc/biasgen.rst).
+     - met on the schematic; layout not built yet
    * - 7
      - Constant-gm biasing raises every current by 55 to 60 % at 125 C with low resistor
        values, and a design that settles in time then draws 2.2 to 2.5 mA. The power
@@ -196,8 +198,10 @@ by the bias generator's row.
      - The mismatch bench also prints the absolute current of the mdac1 leg. The core and
        the trim array are sized from its spread, and supply and settling are held at plus
        and minus 3 sigma of it.
-     - ``zebrabias:spec:supply_current``
-     - not built yet
+     - ``zebrabias:spec:supply_current``. The mismatch bench prints imdac1_ua, and the row
+       ``mdac1_spread`` of ``signoff run`` reads 1.59 % sigma over mean at tt and code 7
+       (doc/biasgen.rst).
+     - mismatch bench built; supply and settling at 3 sigma not built yet
    * - 4
      - DC gain is measured only at zero differential output. With an output at 1.15 V the
        NMOS cascode and sink stack has about 0.15 V to spare at ff_hot. The gain at full
@@ -246,8 +250,9 @@ and trim switches, no layout), which found three more (P1 to P3).
        spread sum against a hand calculation. ``zebrabias block fcota`` prints the terms
        (1.55 % in all, 1.688 mA at mean plus 3 sigma), doc/sizing.rst states 1.35 % for the
        mdac1 current at code 7, and ``tests/test_fcota_sizing.py`` and
-       ``tests/test_biasgen_sizing.py`` hold the sums to hand calculations.
-     - sized; mdac1_spread not built yet
+       ``tests/test_biasgen_sizing.py`` hold the sums to hand calculations. The row
+       ``mdac1_spread`` of ``signoff run`` reads 1.59 % on the schematic, over the 1.35 %.
+     - missed on the schematic (signoff/pending); supply at 3 sigma not built yet
    * - T2
      - The gm/Id table was swept at Vds 1 V and Vsb 0 only, so the sizing could not see the
        1.15 V output, where the NMOS cascode and sink keep about 0.15 V of margin at ff_hot
@@ -280,8 +285,9 @@ and trim switches, no layout), which found three more (P1 to P3).
      - M1 is 16 half units of at least 0.3 um at the trim array's L.
      - the netlist test of the trim half unit's W against M1.
        ``tests/test_biasgen_sizing.py`` refuses a 0.29 um half unit and takes 0.30 um, and
-       the sizing draws 2.4/4 um.
-     - sized; netlist test not built yet
+       ``tests/test_biasgen_block.py`` holds the netlist's half unit to M1 / 16 (2.4 um), and
+       refuses 7 trim bits (0.15 um).
+     - built
    * - T5
      - The bias generator is built from the pair, the cascode stack and the rppd string,
        which only the primitives work delivers.
@@ -307,8 +313,11 @@ and trim switches, no layout), which found three more (P1 to P3).
        cascode out of saturation at code 0 by 0.1 to 0.49 V.
      - high
      - Their cascode bias comes from a branch that copies the master current.
-     - the line and mismatch benches printing the cascode margins at code 0 and 3.0 V
-     - not built yet
+     - the line and mismatch benches printing the cascode margins at code 0 and 3.0 V. The
+       line bench of ``signoff run`` prints the master cascode at 0.25 to 0.64 V above its
+       Vdsat at code 0 and 3.0 V, and 0.07 to 0.54 V at code 7 (doc/biasgen.rst). The copy
+       is a half-size replica of the trim array, switched with it.
+     - built on the schematic
    * - P3
      - A 1 uA start-up settles the legs 2.3 us (code 7) and 3.3 us (code 0) after the start
        of the ramp at ss_cold, against the 2 us stretch row, and without it the core never
@@ -322,14 +331,15 @@ and trim switches, no layout), which found three more (P1 to P3).
 What has run so far
 ===================
 
-The primitive cells, the sizing relations, the gm/Id table and the first sizes
-of both blocks exist (doc/sizing.rst). The eight mirror cells, the five ring
-corner cells, ``pair_n_abba``, ``pair_p_cross``, ``cascode_n`` and
-``rstring_8k`` pass DRC, LVS and extraction in ``signoff run
-signoff/zebrabias.toml``, whose verdict is OPEN because the rest of the
-specification is on the pending list. The faults ``unit_swapped`` and
-``ring_gap`` are caught by our centroid and ring checks in the same run. The
-sized OTA core and the bias generator's core have only been simulated in the
-sizing check decks, with ideal bias and ideal mirrors, and no block netlist,
-bench or layout exists yet. Every row marked "not built yet" stays on
-``signoff/pending`` until its part exists and passes.
+The primitive cells, the sizing relations, the gm/Id table, the first sizes of
+both blocks and the bias generator's schematic exist (doc/sizing.rst,
+doc/biasgen.rst). The eight mirror cells, the five ring corner cells,
+``pair_n_abba``, ``pair_p_cross``, ``cascode_n`` and ``rstring_8k`` pass DRC,
+LVS and extraction in ``signoff run signoff/zebrabias.toml``, whose verdict is
+OPEN because the rest of the specification is on the pending list. The faults
+``unit_swapped`` and ``ring_gap`` are caught by our centroid and ring checks in
+the same run. The bias generator's line and trim benches run on its schematic
+at every corner in that run, and its mismatch bench at tt with 50 samples. The OTA has been simulated only in its
+sizing check deck, with ideal bias, and no layout of a block exists yet. Every
+row marked "not built yet" stays on ``signoff/pending`` until its part exists
+and passes.

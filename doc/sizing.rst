@@ -151,7 +151,7 @@ top mirror           ABBA, 2 units of 8/8 um on each side
 master diode         2 leg units
 leg unit             PMOS 8/8 um; mdac1 4, mdac2 2 and mdac3 1 units
 cascode unit         PMOS 8/1 um, one for each leg unit
-cascode bias         a PMOS diode of 2.4/8 um, fed by a copy of the master current
+cascode bias         a PMOS diode of 2.4/8 um, fed by a half-size replica of the trim array
 ==================== =========================================================================
 
 ======== ========= =============== ================== ==================

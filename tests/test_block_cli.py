@@ -22,9 +22,13 @@ CASES = os.path.join(os.path.dirname(__file__), "cases", "specs")
     (["block", "biasgen", "--legs", ""], ["leg"]),
     (["block", "biasgen", "--pd-mode", "sleepy"], ["sleepy", "per_leg", "cyclic"]),
     (["block", "biasgen", "--spec", os.path.join(CASES, "biasgen_missing_leg.yaml")], ["missing key legs.mdac2"]),
+    (["block", "biasgen", "--trim-bits", "0"], ["trim_bits", "1 or more"]),
+    (["block", "biasgen", "--trim-bits", "7"], ["0.3 um"]),
+    (["block", "biasgen", "--legs", "mdac1,,mdac2"], ["leg"]),
 ])
 def test_bad_block_input_writes_nothing(tmp_path, capsys, argv, words):
-    code = main(argv + ["--work", str(tmp_path / "work")])
+    extra = ["--out", str(tmp_path / "out")] if argv[1] == "biasgen" else []
+    code = main(argv + ["--work", str(tmp_path / "work")] + extra)
     error = capsys.readouterr().err
     assert code == 2
     assert error.startswith("zebrabias: error: ")
@@ -41,8 +45,10 @@ def test_fcota_report_at_one_section(tmp_path, capsys):
     assert "not run" not in out.split("Differential gain")[1].split("Saturation")[0]
 
 
-def test_biasgen_report(tmp_path, capsys):
+def test_biasgen_block(tmp_path, capsys):
     assert main(["block", "biasgen", "--legs", "mdac1,mdac2,mdac3", "--pd-mode", "cyclic",
-                 "--work", str(tmp_path / "work")]) == 0
+                 "--work", str(tmp_path / "work"), "--out", str(tmp_path / "out")]) == 0
     out = capsys.readouterr().out
     assert "cyclic" in out and "chosen" in out
+    assert sorted(os.listdir(tmp_path / "out")) == ["biasgen.report.txt", "biasgen.spice"]
+    assert ".subckt biasgen VDD VSS ibias_mdac1" in (tmp_path / "out" / "biasgen.spice").read_text()

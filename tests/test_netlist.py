@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from zebrabias.cells import signed_off
+from zebrabias.cells import blocks, signed_off
 from zebrabias.prims import Mirror
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,7 +37,7 @@ def test_no_multiplier(text):
 
 
 def test_views_match_generators():
-    cells = {cell.name: cell for cell in signed_off()}
+    cells = {cell.name: cell for cell in signed_off() + blocks()}
     assert sorted(path.stem for path in VIEWS) == sorted(cells)
     for path in VIEWS:
         assert path.read_text() == cells[path.stem].netlist(), f"{path.name} is stale; run make views"

@@ -1,10 +1,11 @@
-"""Build every signed-off cell: GDS and report in build/gds, netlist in build/spice."""
+"""Build every signed-off cell (GDS and report in build/gds, netlist in build/spice) and the blocks' netlists."""
 
 import argparse
 import os
 import sys
 
-from .cells import signed_off
+from .backend.canvas import write_text_atomic
+from .cells import blocks, signed_off
 from .errors import ZebrabiasError
 
 
@@ -16,6 +17,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="default: every signed-off cell")
     args = parser.parse_args(argv)
     cells = {cell.name: cell for cell in signed_off()}
+    schematics = {block.name: block for block in blocks()}
+    cells.update(schematics)
     unknown = [name for name in args.cells if name not in cells]
     if unknown:
         print(f"zebrabias.build: unknown cell {', '.join(unknown)}; known: {', '.join(cells)}", file=sys.stderr)
@@ -23,6 +26,13 @@ def main(argv=None):
     try:
         for name in args.cells or list(cells):
             cell = cells[name]
+            if name in schematics:
+                text = cell.netlist()
+                write_text_atomic(os.path.join(args.out, "spice", f"{name}.spice"), text)
+                if args.views:
+                    write_text_atomic(os.path.join("views", "spice", f"{name}.spice"), text)
+                print(f"{name}: netlist only")
+                continue
             report = cell.layout(os.path.join(args.out, "gds", f"{name}.gds"), backend=args.backend)
             cell.write_netlist(os.path.join(args.out, "spice", f"{name}.spice"))
             if args.views:

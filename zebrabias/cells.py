@@ -1,5 +1,6 @@
 """The cells that the project builds and signs off."""
 
+from .blocks import BiasGen
 from .prims import CascodeStack, Mirror, Pair, ResistorString
 
 
@@ -65,3 +66,8 @@ def checked():
     def centred(cell):
         return isinstance(cell, (Mirror, Pair)) and cell.dummies
     return [(cell.name, ["centroid", "ring"] if centred(cell) else ["ring"]) for cell in signed_off()]
+
+
+def blocks():
+    """The blocks, drawn as schematics until their layouts exist."""
+    return [BiasGen(legs=["mdac1", "mdac2", "mdac3"], trim_bits=3, pd_mode="cyclic", name="biasgen")]

@@ -133,6 +133,8 @@ def build_parser():
     biasgen.add_argument("--spec", default="specs/biasgen.yaml", help="spec file (default specs/biasgen.yaml)")
     biasgen.add_argument("--legs", default="mdac1,mdac2,mdac3", help="legs, for example mdac1,mdac2,mdac3")
     biasgen.add_argument("--pd-mode", default="per_leg", help="per_leg or cyclic")
+    biasgen.add_argument("--trim-bits", type=int, default=3, help="trim bits (default 3)")
+    biasgen.add_argument("--out", default="build/blocks", help="folder for the netlist and report")
     biasgen.set_defaults(report=_biasgen)
     for sub in (fcota, biasgen):
         sub.add_argument("--work", default="build/sizing", help="run folders of the sizing decks")
@@ -146,7 +148,7 @@ def _fcota(args):
 
 def _biasgen(args):
     from .sizing import run as sizing
-    return sizing.biasgen_report(args.spec, args.legs, args.pd_mode, work=args.work)
+    return sizing.biasgen_block(args.spec, args.legs, args.pd_mode, args.trim_bits, out=args.out, work=args.work)
 
 
 VALUE_OPTIONS = ("--units", "--w", "--l", "--wc", "--lc", "--width", "--height", "--opening", "--corners", "--legs")

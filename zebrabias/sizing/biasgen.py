@@ -36,10 +36,11 @@ MIRROR_UNIT = (8.0, 8.0)     # top mirror, ABBA: two units on each side
 MIRROR_PER_SIDE = 2
 LEG_UNIT = (8.0, 8.0)
 CASCODE_UNIT = (8.0, 1.0)    # one for each leg unit; at L 1 um the table has Vds and Vsb points
-COPY_HALF_UNITS = 8          # NMOS diode and sink of the cascode bias branch
 
-# the design size() chose from the candidates below: M1's half unit W, L and the rppd unit length (um)
+# the design size() chose from the candidates below: M1's half unit W, L and the rppd unit length (um),
+# and the master stack's cascode bias diode (W, L in um)
 DESIGN = (2.4, 4, 2.98)
+BIAS_DIODE = (2.4, 8)
 
 # candidates
 HALF_UNIT_WIDTHS = (0.3, 0.6, 1.2, 2.4, 4.8)
@@ -694,10 +695,8 @@ def size(spec, legs=None, pd_mode="per_leg", work="build/sizing/biasgen", sigma_
                      for name in CORNERS for code in result.codes}
     diode, result.bias_diodes = choose_bias_diode(unit_currents, corners)
     result.devices["bias diode"] = diode
-    result.devices["copy unit"] = Device(PMOS, *LEG_UNIT, 1)
-    result.devices["copy cascode"] = Device(PMOS, *CASCODE_UNIT, 1)
-    result.devices["copy diode"] = Device(NMOS, width, length, COPY_HALF_UNITS)
-    result.devices["copy sink"] = Device(NMOS, width, length, COPY_HALF_UNITS)
+    # a half-size replica of the trim array, switched with it, feeds the bias diode one leg unit's current
+    result.devices["bias replica"] = Device(NMOS, width, length, core.m1_count // 2)
     result.margins = {}
     for (name, code), current in unit_currents.items():
         try:
@@ -803,8 +802,8 @@ def _report(result):
         + ", ".join(f"{leg} {result.spec['legs'][leg]} units" for leg in result.legs) + " |",
         f"| cascode unit | {CASCODE_UNIT[0]:g}/{CASCODE_UNIT[1]:g} um, one for each leg unit |",
         f"| cascode bias diode | {diode.w_um:g}/{diode.l_um:g} um |",
-        f"| copy branch | a leg unit and a cascode unit into an NMOS diode, and an NMOS sink under the bias "
-        f"diode, each {COPY_HALF_UNITS} half units |",
+        f"| bias replica | half the trim array ({core.m1_count // 2} half units at code {top}), switched with it, "
+        "into the bias diode |",
         "",
         f"The check deck holds the drains of M2 and the trim array at {core.v_cascode:g} V, M1's Vgs at tt less "
         f"{CASCODE_ROOM:g} V, and returns M2's current into M1 through an ideal 1:1 mirror. The mdac1 current "

@@ -7,6 +7,8 @@ import subprocess
 
 from ..errors import ZebrabiasError
 
+# ngspice's own complaints ("Error: ...", "Error on line ..."), not a printed name such as trim_error_pct
+ERROR = re.compile(r"\berror\b(\s*:|\s+on line)", re.IGNORECASE)
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.@\[\]()]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -55,7 +57,7 @@ def run(folder, deck, name="deck.cir", extra_init=(), files=None):
         handle.write(text)
     if done.returncode != 0:
         raise ZebrabiasError(f"ngspice ended with status {done.returncode}; see {folder}/ngspice.log")
-    errors = [line for line in text.splitlines() if "error" in line.lower()]
+    errors = [line for line in text.splitlines() if ERROR.search(line)]
     if errors:
         raise ZebrabiasError(f"ngspice reported '{errors[0].strip()}'; see {folder}/ngspice.log")
     return text

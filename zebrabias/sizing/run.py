@@ -52,8 +52,25 @@ def run_checks(design, corner_names, work):
     return found
 
 
-def biasgen_report(bias_spec_path, legs, pd_mode, work="build/sizing"):
-    names = [part.strip() for part in str(legs).split(",")] if legs is not None else None
+def biasgen_block(bias_spec_path, legs, pd_mode, trim_bits, out="build/blocks", work="build/sizing"):
+    """Write the bias generator's netlist and report into out; returns the report."""
+    from ..backend.canvas import write_text_atomic
+    from ..blocks import BiasGen
+
+    names = [part.strip() for part in str(legs).split(",")]
     bias_spec = spec.load(bias_spec_path, kind="biasgen")
+    block = BiasGen(legs=names, trim_bits=trim_bits, pd_mode=pd_mode, spec=bias_spec)
     design = biasgen.size(bias_spec, legs=names, pd_mode=pd_mode, work=os.path.join(work, "biasgen"))
-    return design.report()
+    counts = {}
+    for model, w, l in block.devices():
+        counts[(model, w, l)] = counts.get((model, w, l), 0) + 1
+    lines = [f"biasgen block: legs {', '.join(block.legs)}, {block.trim_bits} trim bits, pd_mode {block.pd_mode}",
+             f"ports: {' '.join(block.ports)}",
+             f"trim half unit {block.half_w:g}/{block.half_l:g} um, M1 {block.m1_count} half units, "
+             f"M2 {block.k * block.m1_count}", "",
+             "| Device | W | L | Count |", "|---|---|---|---|"]
+    lines += [f"| {model} | {w} | {l} | {count} |" for (model, w, l), count in sorted(counts.items())]
+    report = "\n".join(lines) + "\n\n" + design.report()
+    write_text_atomic(os.path.join(out, f"{block.name}.spice"), block.netlist())
+    write_text_atomic(os.path.join(out, f"{block.name}.report.txt"), report)
+    return report + f"wrote {os.path.join(out, block.name + '.spice')} and its report\n"

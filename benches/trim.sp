@@ -1,0 +1,42 @@
+* biasgen trim: mdac1 leg current at every code, against (code + 1) / (trim + 1) of code trim's
+* The code is swept as a voltage, and each bit is a logic level of it. The corners set trim to 7.
+
+Vsup vdd 0 {vdd}
+Vcode code 0 0
+Vtop top 0 {trim}
+Bt0 t0 0 V = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+Bt1 t1 0 V = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+Bt2 t2 0 V = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+Vpd1 pd1 0 0
+Vpd2 pd2 0 0
+Vpd3 pd3 0 0
+Vcyc cyc 0 0
+Xdut vdd 0 o1 o2 o3 pd1 pd2 pd3 cyc t0 t1 t2 biasgen
+
+Vm1 o1 n1 0
+XD1A n1 n1 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD1B n1 n1 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD1C n1 n1 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD1D n1 n1 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD2 o2 o2 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD3 o3 o3 0 0 sg13_hv_nmos w=10u l=4u ng=1
+
+* a hint for the first operating point only; the bias generator has no zero-current solution
+.nodeset v(xdut.ng)=0.8 v(xdut.pg)={vdd - 1.5} v(xdut.vcn)=1.5 v(xdut.vcp)={vdd - 2} v(xdut.sug)={vdd}
++ v(xdut.pm)={vdd - 0.95 - 0.08 * trim} v(xdut.vcl)={vdd - 1.2 - 0.15 * trim}
+
+.control
+dc vcode 0 7 1
+let imdac1 = i(vm1)
+let top_code = v(top)[0]
+let i_top = imdac1[top_code]
+let ideal = (v(code) + 1) / (v(top) + 1)
+let error = abs(imdac1 / i_top / ideal - 1) * 100
+let trim_error_pct = vecmax(error)
+let i_code0_ua = imdac1[0] * 1e6
+let i_top_ua = i_top * 1e6
+print trim_error_pct i_code0_ua i_top_ua
+
+.endc
+
+.end

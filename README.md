@@ -4,7 +4,7 @@ zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG
 
 This release holds the grid and the primitives: the common-centroid mirror array, the ABBA and cross pair, the cascode stack, the rppd string and the tap rings, with two layout checks of our own (common centroid with end dummies, and closed, contacted tap rings). The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst) and `pair_n_abba`, `pair_p_cross`, `cascode_n` and `rstring_8k` (doc/primitives.rst). Five pmos cells whose ntap ring corners used to break Cnt.b and M1.b (`corner_*`, doc/mirror.rst) pass too. Every cell passes our own checks (doc/checks.rst).
 
-The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The blocks' netlists and layouts are not built yet.
+The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The bias generator's schematic netlist is built and its line, mismatch and trim benches run in the sign-off on it (doc/biasgen.rst). The OTA's netlist and both layouts are not built yet.
 
 ## Set-up and use
 
@@ -52,7 +52,7 @@ The sizing relations and the gm/Id table, in Python:
     zebrabias block fcota --spec specs/mdac1.yaml --corners mos_tt,mos_ss,mos_ff
     zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic
 
-`block fcota` also runs the OTA sizing check deck (`benches/sizing/ota.cir`) at the corners of the named kit sections and prints its gains and supply beside the estimates (doc/sizing.rst).
+`block biasgen` writes the bias generator's netlist and report into build/blocks (`--trim-bits` changes the trim width). `block fcota` also runs the OTA sizing check deck (`benches/sizing/ota.cir`) at the corners of the named kit sections and prints its gains and supply beside the estimates (doc/sizing.rst).
 
 Bad input gets a clear error and writes nothing. Files are written under a temporary name and renamed, so an interrupted build leaves no half-written view.
 
@@ -69,7 +69,7 @@ Bad input gets a clear error and writes nothing. Files are written under a tempo
 
 | Target | What it does |
 |---|---|
-| `make all` | every signed-off cell: GDS and report in build/gds, netlist in build/spice |
+| `make all` | every signed-off cell: GDS and report in build/gds, netlist in build/spice, and the bias generator's netlist |
 | `make views` | rewrites the committed netlists in views/spice from the generators |
 | `make check` | our centroid check on every mirror and pair drawn with end dummies, and our ring check on every cell |
 | `make lvs`, `make drc` | `signoff run signoff/zebrabias.toml --only lvs` (or drc) |
@@ -77,6 +77,7 @@ Bad input gets a clear error and writes nothing. Files are written under a tempo
 | `make signoff` | the whole sign-off run |
 | `make test` | the tests |
 | `make bench` | times drawing mirror_n124 on each backend |
+| `make mc N=500` | the bias generator's mismatch bench with N samples at trim codes 0 and 7 through `signoff sim`, histograms in build/mc |
 | `make gmid` | sweeps both HV devices with ngspice and rewrites the committed gm/Id table (`JOBS=` decks at once) |
 
 CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, the tests and the whole sign-off, and prints `signoff/pending`.
@@ -91,9 +92,11 @@ CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, t
 | `zebrabias/backend/` | laygo2 and klayout.db placement, the GDS writer |
 | `zebrabias/prims/` | `Mirror`, `Pair`, `CascodeStack` (one row generator), `ResistorString`, `Ring` and the unit patterns |
 | `zebrabias/checks/` | the centroid and ring checks on a GDS |
+| `zebrabias/blocks/` | `BiasGen`, the bias generator's netlist from the sizing and the primitives |
 | `zebrabias/sizing/` | the specification loader, the relations, the gm/Id sweep, table (`gmid_hv.csv`) and lookup |
 | `specs/` | the numbers the sizing starts from |
 | `benches/gmid/` | the ngspice decks of the gm/Id table |
+| `benches/` | the sign-off benches: line, mismatch and trim of the bias generator |
 | `benches/sizing/` | the sizing check decks of the OTA core and the bias generator's core (never signed off) |
 | `views/spice/` | committed schematic netlists, held equal to the built ones by signoff |
 | `signoff/` | the configuration, the locked limits and `pending` |
