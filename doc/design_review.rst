@@ -12,8 +12,9 @@ whole OTA or bias generator at that time.
 
 So far the layout primitives exist (the grid, the common-centroid mirror,
 the pair, the cascode stack, the rppd string, the tap rings and our centroid
-and ring checks), with the sizing relations and the gm/Id table. A row whose bench or test does not exist yet names the
-planned one and is marked "not built yet".
+and ring checks), with the sizing relations, the gm/Id table and the bias
+generator's schematic and benches. A row whose bench or test does not exist yet
+names the planned one and is marked "not built yet".
 
 First review
 ============
@@ -156,8 +157,8 @@ specification, and none of them was simulated. Each one becomes a check of
 its bench when that bench is built, and until then it is carried by the row
 of ``signoff/pending`` named in the table. A stretch row without a bench is
 only a note in signoff, which refuses a pending row that nothing fails under,
-so the cases on settling_2m5 and startup are carried by the settling row and
-by the bias generator's row.
+so the case on settling_2m5 is carried by the settling row. The startup bench
+exists, and case 2 names the runs that show it.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +186,14 @@ by the bias generator's row.
      - The startup bench centres the 1 % band of each leg on the leg's running current,
        taken from a separate operating point at the same corner. It fails when that current
        is not near its nominal value.
-     - ``unbuilt:cell:biasgen``
-     - not built yet
+     - none for the bench. ``benches/startup.sp`` takes each band from an operating point at
+       the same corner and code, and ``tests/test_biasgen_startup.py`` runs it on stand-in
+       legs that reach their band at 1.5 and 2.5 us (settle_us 1.49 and 2.49 us). On the
+       patched copy of the fault startup_removed, ``signoff sim ... startup --schematic``
+       logs settle_us = 10 us at tt and ss_cold, codes 0 and 7. signoff does not judge the
+       stretch row under a fault, so ``zebrabias:faults:startup_removed`` stays pending as
+       a 'tool:' row.
+     - built on the schematic; the fault judged by hand only
    * - 3
      - Monte Carlo covers only the leg ratios, and a ratio cancels every error of the core.
        At ff_hot the budget is 1.95 mA against the 2.0 mA limit. With K = 4 and about 0.23 V
@@ -276,8 +283,11 @@ and trim switches, no layout), which found three more (P1 to P3).
      - The running current must lie between half and twice the nominal leg current at the
        trim code.
      - startup at every corner passing its guard on the healthy core, and startup_removed
-       failing on the band
-     - not built yet
+       failing on the band. In ``signoff run`` the healthy core runs at 0.78 (ss_cold) to
+       1.47 (ff_hot) times nominal and passes the guard. ``tests/test_biasgen_startup.py``
+       stops the run on stand-ins at 0.4 and 2.2 times nominal and passes them at 0.6 and
+       1.8, at codes 0 and 7. The fault is shown by hand, as in case 2 of the second review.
+     - built on the schematic
    * - T4
      - At code 7 the 16 trim half units equal M1, so M1 at 2.8/1 um makes half units of
        0.175 um, under the 0.3 um finger that the PCells draw.
@@ -314,8 +324,8 @@ and trim switches, no layout), which found three more (P1 to P3).
      - high
      - Their cascode bias comes from a branch that copies the master current.
      - the line and mismatch benches printing the cascode margins at code 0 and 3.0 V. The
-       line bench of ``signoff run`` prints the master cascode at 0.25 to 0.64 V above its
-       Vdsat at code 0 and 3.0 V, and 0.07 to 0.54 V at code 7 (doc/biasgen.rst). The copy
+       line bench of ``signoff run`` prints the master cascode at 0.28 to 0.65 V above its
+       Vdsat at code 0 and 3.0 V, and 0.10 to 0.56 V at code 7 (doc/biasgen.rst). The copy
        is a half-size replica of the trim array, switched with it.
      - built on the schematic
    * - P3
@@ -325,8 +335,12 @@ and trim switches, no layout), which found three more (P1 to P3).
      - medium
      - The start-up is sized for the row, and the bench's guard catches a core that never
        starts.
-     - startup at every corner and code, and startup_removed
-     - not built yet
+     - startup at every corner and code, and startup_removed. The injectors are 2/2 um.
+       ``signoff sim signoff/zebrabias.toml startup --schematic --at trim=0,7`` settles
+       every leg within 1.015 to 1.725 us (worst at ss_hot and code 0) against the 2 us row,
+       and 1.665 us at ss_cold and code 0 (doc/biasgen.rst, with the waveform). Without the
+       start-up the run logs 10 us.
+     - met on the schematic
 
 What has run so far
 ===================
@@ -339,7 +353,9 @@ LVS and extraction in ``signoff run signoff/zebrabias.toml``, whose verdict is
 OPEN because the rest of the specification is on the pending list. The faults
 ``unit_swapped`` and ``ring_gap`` are caught by our centroid and ring checks in
 the same run. The bias generator's line and trim benches run on its schematic
-at every corner in that run, and its mismatch bench at tt with 50 samples. The OTA has been simulated only in its
+at every corner in that run, with its start-up, power-down leakage and supply
+rejection benches, and its mismatch bench at tt with 50 samples. The fault
+``startup_removed`` is not judged by signoff and was run by hand. The OTA has been simulated only in its
 sizing check deck, with ideal bias, and no layout of a block exists yet. Every
 row marked "not built yet" stays on ``signoff/pending`` until its part exists
 and passes.

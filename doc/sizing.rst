@@ -150,7 +150,7 @@ trim array           half units 2 + 2 + 4 + 8 of M1's size
 top mirror           ABBA, 2 units of 8/8 um on each side
 master diode         2 leg units
 leg unit             PMOS 8/8 um; mdac1 4, mdac2 2 and mdac3 1 units
-cascode unit         PMOS 8/1 um, one for each leg unit
+cascode unit         PMOS 4/1 um, one for each leg unit
 cascode bias         a PMOS diode of 2.4/8 um, fed by a half-size replica of the trim array
 ==================== =========================================================================
 
@@ -177,7 +177,7 @@ master diode to the mdac1 leg   0.308 %  0.126 %
 all (root sum of squares)       1.860 %  1.346 %
 =============================== ======== ========
 
-M1's mismatch moves both the core current and the trim array's copy of M1's gate voltage, in the same direction, so the two effects add into one term. The core deck moved the trim current by 0.708 % per mV of M1's Vth, against 0.718 % predicted by the combined term and 0.53 % by two separate terms. The leg unit has 0.356 % sigma at code 0 (1.24 uA, gm/Id 6.2) and 0.146 % at code 7. The worst leg pair is mdac3 against mdac2 at 1.31 % (code 0) and 0.54 % (code 7) at 3 sigma, against 3 %. The master cascode keeps 0.35 V above Vdsat at code 0 and 3.0 V (ss_hot, the least). At code 7 the master's Vds lies beyond the table's Vsb of 0.7 V at tt, ss_hot and ff_hot, so the report gives ranges there whose low ends are negative at ss_hot and ff_hot. Saturation of the master stack at code 7 is therefore not known from the table and must come from the biasgen netlist's benches.
+M1's mismatch moves both the core current and the trim array's copy of M1's gate voltage, in the same direction, so the two effects add into one term. The core deck moved the trim current by 0.708 % per mV of M1's Vth, against 0.718 % predicted by the combined term and 0.53 % by two separate terms. The leg unit has 0.356 % sigma at code 0 (1.24 uA, gm/Id 6.2) and 0.146 % at code 7. The worst leg pair is mdac3 against mdac2 at 1.31 % (code 0) and 0.54 % (code 7) at 3 sigma, against 3 %. The master cascode keeps 0.37 V above Vdsat at code 0 and 3.0 V (ss_hot, the least). The master itself keeps only 73 mV above Vdsat at ss_cold and code 0 and 91 mV at tt, under the report's 100 mV target, and the report marks both UNMET. The narrow cascode unit costs this room, and it was chosen for the power-down leakage (doc/biasgen.rst). At code 7 the master's Vds lies beyond the table's Vsb of 0.7 V at tt, ss_hot and ff_hot, so the report gives ranges there whose low ends are negative at ss_hot and ff_hot. Saturation of the master stack at code 7 is therefore not known from the table and must come from the biasgen netlist's benches.
 
 Sizing the OTA
 --------------

@@ -145,19 +145,19 @@ Xres m2s VSS VSS biasgen_r
 XC1 ng vcn m1d VSS sg13_hv_nmos w=10u l=1u ng=1
 XC2 pg vcn m2d VSS sg13_hv_nmos w=10u l=1u ng=1
 Xpair pa pb pg pg VDD VDD biasgen_pair
-XCPA_1 pg vcp pa VDD sg13_hv_pmos w=8u l=1u ng=1
-XCPB_1 ng vcp pb VDD sg13_hv_pmos w=8u l=1u ng=1
-XCPA_2 pg vcp pa VDD sg13_hv_pmos w=8u l=1u ng=1
-XCPB_2 ng vcp pb VDD sg13_hv_pmos w=8u l=1u ng=1
+XCPA_1 pg vcp pa VDD sg13_hv_pmos w=8u l=2u ng=1
+XCPB_1 ng vcp pb VDD sg13_hv_pmos w=8u l=2u ng=1
+XCPA_2 pg vcp pa VDD sg13_hv_pmos w=8u l=2u ng=1
+XCPB_2 ng vcp pb VDD sg13_hv_pmos w=8u l=2u ng=1
 XBNS vcn pg VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 XBN vcn vcn VSS VSS sg13_hv_nmos w=2.26u l=8u ng=1
 XBPS_1 vcp ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
 XBPS_2 vcp ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
 XBPS_3 vcp ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
 XBPS_4 vcp ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XBP vcp vcp VDD VDD sg13_hv_pmos w=1.7u l=8u ng=1
-XSU ng sug VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1
-XSUN vcn sug VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1
+XBP vcp vcp VDD VDD sg13_hv_pmos w=1.41u l=8u ng=1
+XSU ng sug VDD VDD sg13_hv_pmos w=2u l=2u ng=1
+XSUN vcn sug VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 XSUC sug pg VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 XSUS_1 sug VDD sus1 VSS sg13_hv_nmos w=0.3u l=8u ng=1
 XSUS_2 sus1 VDD sus2 VSS sg13_hv_nmos w=0.3u l=8u ng=1
@@ -183,15 +183,15 @@ XTS2N tgg3 trim2 vcn VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XTS2P tgg3 trim2_b vcn VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XTP2 tgg3 trim2_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 Xlegs md mdac1_d mdac2_d mdac3_d pm VDD biasgen_legs
-XMC_1 pm vcl md VDD sg13_hv_pmos w=8u l=1u ng=1
-XMC_2 pm vcl md VDD sg13_hv_pmos w=8u l=1u ng=1
-XLC_mdac1_1 ibias_mdac1 mdac1_g mdac1_d VDD sg13_hv_pmos w=8u l=1u ng=1
-XLC_mdac1_2 ibias_mdac1 mdac1_g mdac1_d VDD sg13_hv_pmos w=8u l=1u ng=1
-XLC_mdac1_3 ibias_mdac1 mdac1_g mdac1_d VDD sg13_hv_pmos w=8u l=1u ng=1
-XLC_mdac1_4 ibias_mdac1 mdac1_g mdac1_d VDD sg13_hv_pmos w=8u l=1u ng=1
-XLC_mdac2_1 ibias_mdac2 mdac2_g mdac2_d VDD sg13_hv_pmos w=8u l=1u ng=1
-XLC_mdac2_2 ibias_mdac2 mdac2_g mdac2_d VDD sg13_hv_pmos w=8u l=1u ng=1
-XLC_mdac3_1 ibias_mdac3 mdac3_g mdac3_d VDD sg13_hv_pmos w=8u l=1u ng=1
+XMC_1 pm vcl md VDD sg13_hv_pmos w=4u l=1u ng=1
+XMC_2 pm vcl md VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac1_1 ibias_mdac1 mdac1_g mdac1_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac1_2 ibias_mdac1 mdac1_g mdac1_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac1_3 ibias_mdac1 mdac1_g mdac1_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac1_4 ibias_mdac1 mdac1_g mdac1_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac2_1 ibias_mdac2 mdac2_g mdac2_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac2_2 ibias_mdac2 mdac2_g mdac2_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac3_1 ibias_mdac3 mdac3_g mdac3_d VDD sg13_hv_pmos w=4u l=1u ng=1
 XRC0 vcl vcn rg0d VSS sg13_hv_nmos w=0.62u l=1u ng=1
 XRG0_1 rg0d ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
 XRC1 vcl tgg1 rg1d VSS sg13_hv_nmos w=0.62u l=1u ng=1

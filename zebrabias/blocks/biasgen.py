@@ -23,6 +23,8 @@ GRID_NM = 10
 # core cascodes: NMOS at L 1 um, this much W for each half unit they carry
 CASCODE_W_PER_HALF = 0.625
 CASCODE_L = 1
+# PMOS cascodes of the top pair, one under each pair unit
+PAIR_CASCODE = (8.0, 2.0)
 # the drains of M1, M2 and the trim array sit this far below M1's Vgs
 DRAIN_ROOM = 0.3
 # the top pair's drain keeps this much above its Vdsat
@@ -32,7 +34,9 @@ BIAS_L = 8
 PBIAS_HALF_UNITS = 4
 # start-up: an injector from VDD into M1's gate. Its gate is held low by a weak sink (a stack of
 # long NMOS with their gates on VDD) until a copy of the top pair's current lifts it to VDD.
-STARTUP_INJECTOR = (0.3, 4)
+# 2/2 um brings every leg into its 1 % band within 1.73 us of the ramp's start at every corner
+# (0.3/4 um took 2.2 us at ss_hot and code 0).
+STARTUP_INJECTOR = (2.0, 2)
 STARTUP_SINK = (0.3, 8)
 STARTUP_STACK = 4
 # logic and switches, thin enough to stay small and long enough for the HV rules
@@ -107,7 +111,7 @@ class BiasGen:
         pair_w, pair_l = sizing.MIRROR_UNIT
         pair = gmid.point(PMOS, "tt", 27, pair_l, 1.0, 0.0, id_ua_um=iref / (sizing.MIRROR_PER_SIDE * pair_w))
         pair_vsd = pair["vdsat_v"] + PAIR_ROOM
-        cascode_w, cascode_l = sizing.CASCODE_UNIT
+        cascode_w, cascode_l = PAIR_CASCODE
         pcascode = gmid.point(PMOS, "tt", 27, cascode_l, 0.7, min(pair_vsd, 0.7),
                               id_ua_um=iref / (sizing.MIRROR_PER_SIDE * cascode_w))
         self.vsg_pbias_target = pair_vsd + pcascode["vgs_v"]
@@ -159,10 +163,9 @@ class BiasGen:
 
         # top pair: A is the diode side on M2's branch, B returns the current into M1's branch
         body.add(f"Xpair pa pb pg pg VDD VDD {prims['pair'].name}")
-        cascode_w, cascode_l = sizing.CASCODE_UNIT
         for k in range(sizing.MIRROR_PER_SIDE):
-            body.device(f"XCPA_{k + 1}", "pg", "vcp", "pa", "VDD", PMOS, cascode_w, cascode_l)
-            body.device(f"XCPB_{k + 1}", "ng", "vcp", "pb", "VDD", PMOS, cascode_w, cascode_l)
+            body.device(f"XCPA_{k + 1}", "pg", "vcp", "pa", "VDD", PMOS, *PAIR_CASCODE)
+            body.device(f"XCPB_{k + 1}", "ng", "vcp", "pb", "VDD", PMOS, *PAIR_CASCODE)
 
         # wide-swing cascode bias: a pair unit into an NMOS diode, an NMOS copy out of a PMOS diode
         pair_w, pair_l = sizing.MIRROR_UNIT
@@ -195,6 +198,7 @@ class BiasGen:
         # master diode and legs in one array; the master's gate is on its cascode's drain
         leg_drains = ["md"] + [f"{leg}_d" for leg in self.legs]
         body.add(f"Xlegs {' '.join(leg_drains)} pm VDD {prims['legs'].name}")
+        cascode_w, cascode_l = sizing.CASCODE_UNIT
         for k in range(sizing.MASTER_UNITS):
             body.device(f"XMC_{k + 1}", "pm", "vcl", "md", "VDD", PMOS, cascode_w, cascode_l)
         for leg in self.legs:

@@ -35,7 +35,10 @@ CASCODE_ROOM = 0.2
 MIRROR_UNIT = (8.0, 8.0)     # top mirror, ABBA: two units on each side
 MIRROR_PER_SIDE = 2
 LEG_UNIT = (8.0, 8.0)
-CASCODE_UNIT = (8.0, 1.0)    # one for each leg unit; at L 1 um the table has Vds and Vsb points
+# one for each leg unit, at L 1 um where the table has Vds and Vsb points. A powered-down leg leaks
+# in proportion to its cascodes' W, so the unit is narrow (mdac1 leaks 1.07 nA at ff_hot with 8/2 um
+# units and 0.75 nA with 4/1 um). 4/2 um leaks less but leaves the master 15 mV above Vdsat at code 0.
+CASCODE_UNIT = (4.0, 1.0)
 
 # the design size() chose from the candidates below: M1's half unit W, L and the rppd unit length (um),
 # and the master stack's cascode bias diode (W, L in um)

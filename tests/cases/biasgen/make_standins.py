@@ -1,4 +1,5 @@
-"""Write the biasgen stand-in netlists (*.spice in this folder) that tests/test_biasgen_benches.py runs.
+"""Write the biasgen stand-in netlists (*.spice in this folder) that tests/test_biasgen_benches.py
+and tests/test_biasgen_startup.py run.
 
     cd tests/cases/biasgen && python3 make_standins.py
 
@@ -7,9 +8,12 @@ current sources from VDD into ibias_mdac1..3, so we know exactly what the benche
 print. The benches also probe XC2, XLC_mdac1_1, XMC_1 and the net mdac1_d, and set
 nodesets on the core's inner nets, and ngspice stops on a probe or nodeset that has
 nothing behind it. So every stand-in holds those nets at VSS through 1 MOhm, and every
-one except mismatch_no_probes carries idle kit devices under those names.
+one except mismatch_no_probes carries idle kit devices under those names. The start-up
+bench also probes the injectors XSU and XSUN, so its stand-ins (startup_* and running_*)
+carry idle ones of those too, except startup_dead_no_injectors.
 """
 
+import math
 from pathlib import Path
 
 PORTS = "VDD VSS ibias_mdac1 ibias_mdac2 ibias_mdac3 pd_mdac1 pd_mdac2 pd_mdac3 cyclic trim0 trim1 trim2"
@@ -25,6 +29,11 @@ DEVICES = [
     "XLC_mdac1_1 mdac1_d VDD VDD VDD sg13_hv_pmos w=1u l=1u ng=1",
     "XMC_1 pm VDD VDD VDD sg13_hv_pmos w=1u l=1u ng=1",
 ]
+INJECTORS = [
+    "XSU ng VDD VDD VDD sg13_hv_pmos w=1u l=1u ng=1",
+    "XSUN vcn VDD VDD VDD sg13_hv_pmos w=1u l=1u ng=1",
+]
+STARTUP_CASES = ("startup_", "running_")
 
 # trim pins as logic levels, and the code they make
 BITS = {f"b{bit}": f"u(v(trim{bit}, VSS) - v(VDD, VSS) / 2)" for bit in range(3)}
@@ -33,7 +42,85 @@ CODE3 = "{b0} * {b1} * (1 - {b2})".format(**BITS)
 CODE5 = "{b0} * (1 - {b1}) * {b2}".format(**BITS)
 TRIMMED = f"5u * (1 + {CODE})"
 
-# name: (what it is, mdac1, mdac2, mdac3); a number is an I source in A, a string a B source expression
+# the legs follow VDD up to 3 V, so an operating point at any sign-off supply sees their full current
+SUPPLY = "min(1, v(VDD, VSS) / 3)"
+PD = {leg: f"u(v(pd_{leg}, VSS) - v(VDD, VSS) / 2)" for leg in ("mdac1", "mdac2", "mdac3")}
+CYCLIC = "u(v(cyclic, VSS) - v(VDD, VSS) / 2)"
+OFF = {"mdac1": f"max({PD['mdac1']}, {CYCLIC})", "mdac2": f"max({PD['mdac2']}, {CYCLIC})", "mdac3": PD["mdac3"]}
+PINS = {**{f"pd_{leg}": level for leg, level in PD.items()}, "cyclic": CYCLIC}
+RAMP = 1e-6
+
+
+def settling(current, entry, side):
+    """A leg that moves to current from the end of the ramp, from below (side -1) or above (+1),
+    with a time constant of (entry - 1 us) / ln 100, so that it is 1 % away at entry.
+
+    The operating point runs at time 0, where (time > 0) is 0, so it sees the full current.
+    u(time) would not do, because u(0) is 0.5 in ngspice."""
+    tau = (entry - RAMP) / math.log(100)
+    away = f"(time > 0) * min(1, exp(({RAMP:g} - time) / {tau:.6g}))"
+    return f"{current:g} * {SUPPLY} * (1 {'+' if side > 0 else '-'} {away})"
+
+
+def running(factor, units):
+    """A leg at factor times its nominal 10 uA x units x (code + 1) / 8."""
+    return f"{factor * units * 1.25e-6:g} * (1 + {CODE}) * {SUPPLY}"
+
+
+def leaking(leg, current, off, moves=()):
+    """A leg that sources off when powered down, and moves by (fraction, pin) while on."""
+    on = "".join(f" {'-' if fraction < 0 else '+'} {abs(fraction):g} * {pin}" for fraction, pin in moves)
+    scale = f" * (1{on})" if moves else ""
+    return f"{off:g} * {OFF[leg]} + {current:g} * (1 - {OFF[leg]}){scale}"
+
+
+def fed(leg, current, slope, resistance, inductance, capacitance):
+    """A leg whose current rises by slope per volt of VDD, plus the current of a series RLC from VDD.
+
+    The RLC ends in a 0 V source, and an F source copies its current into the leg."""
+    expression = f"{current:g} * (1 {'-' if slope < 0 else '+'} {abs(slope):g} * (v(VDD, VSS) - 3.3))"
+    lines = [
+        f"Rfeed_{leg} VDD feed_{leg}_r {resistance}",
+        f"Lfeed_{leg} feed_{leg}_r feed_{leg}_l {inductance}",
+        f"Cfeed_{leg} feed_{leg}_l feed_{leg}_c {capacitance}",
+        f"Vfeed_{leg} feed_{leg}_c VSS 0",
+        f"Ffeed_{leg} VDD ibias_{leg} Vfeed_{leg} 1",
+    ]
+    return expression, lines
+
+
+# the pd and cyclic moves of the powered legs, each 0.8 % in one sense or the other
+SMALL_MOVES = {
+    "mdac1": ((0.008, PD["mdac2"]), (-0.008, PD["mdac3"])),
+    "mdac2": ((-0.008, PD["mdac1"]), (0.008, PD["mdac3"])),
+    "mdac3": ((0.008, PD["mdac1"]), (-0.008, PD["mdac2"]), (0.008, CYCLIC)),
+}
+OFF_CURRENTS = {"mdac1": 0.5e-9, "mdac2": 0.3e-9, "mdac3": 0.2e-9}
+NOMINAL = {"mdac1": 40e-6, "mdac2": 20e-6, "mdac3": 10e-6}
+# a leg that moves 1.2 % when a pin is asserted: stand-in name, leg, pin, sense
+LARGE_MOVES = [
+    ("leak_pd1_moves_mdac2", "mdac2", "pd_mdac1", 1),
+    ("leak_pd1_moves_mdac3", "mdac3", "pd_mdac1", -1),
+    ("leak_pd2_moves_mdac1", "mdac1", "pd_mdac2", -1),
+    ("leak_pd2_moves_mdac3", "mdac3", "pd_mdac2", 1),
+    ("leak_pd3_moves_mdac1", "mdac1", "pd_mdac3", 1),
+    ("leak_pd3_moves_mdac2", "mdac2", "pd_mdac3", -1),
+    ("leak_cyclic_moves_mdac3", "mdac3", "cyclic", 1),
+]
+
+
+def leak_legs(moved=None, pin=None, sense=0):
+    legs = []
+    for leg in ("mdac1", "mdac2", "mdac3"):
+        moves = SMALL_MOVES[leg] if moved is None else ()
+        if leg == moved:
+            moves = ((0.012 * sense, PINS[pin]),)
+        legs.append(leaking(leg, NOMINAL[leg], OFF_CURRENTS[leg], moves))
+    return legs
+
+
+# name: (what it is, mdac1, mdac2, mdac3); a number is an I source in A, a string a B source
+# expression, and an (expression, lines) pair a B source with more elements of its own
 CASES = {
     "mismatch_nominal": ("legs at their nominal 40, 20 and 10 uA", 40e-6, 20e-6, 10e-6),
     "mismatch_mdac2_high": ("mdac2 1 % high (20.2 uA)", 40e-6, 20.2e-6, 10e-6),
@@ -48,10 +135,86 @@ CASES = {
                     "40u * (1 + 0.01 * (v(VDD, VSS) - 3.3) / 0.3)", 20e-6, 10e-6),
     "line_falling": ("mdac1 40 uA at 3.3 V, 1.02 % down for every 0.3 V of VDD",
                      "40u * (1 - 0.0102 * (v(VDD, VSS) - 3.3) / 0.3)", 20e-6, 10e-6),
+    "startup_settle_1p5us": ("legs rise after the ramp, mdac2 last, into its 1 % band from below at 1.5 us",
+                             settling(40e-6, 1.3e-6, 1), settling(20e-6, 1.5e-6, -1), settling(10e-6, 1.2e-6, -1)),
+    "startup_settle_2p5us": ("legs rise after the ramp, mdac3 last, into its 1 % band from above at 2.5 us",
+                             settling(40e-6, 2.2e-6, -1), settling(20e-6, 1.5e-6, 1), settling(10e-6, 2.5e-6, 1)),
+    "startup_dead_no_injectors": ("legs at nominal in the operating point, off in the transient, no XSU or XSUN",
+                                  *(f"{current:g} * {SUPPLY} * (1 - (time > 0))" for current in (40e-6, 20e-6, 10e-6))),
 }
+
+# running currents against nominal
+UNITS = {"mdac1": 4, "mdac2": 2, "mdac3": 1}
+for factor, leg in [(0.4, "mdac1"), (2.2, "mdac1"), (0.4, "mdac2"), (2.2, "mdac2"), (0.4, "mdac3"), (2.2, "mdac3"),
+                    (0.48, "mdac3"), (2.04, "mdac1")]:
+    CASES[f"running_{factor:g}_{leg}".replace(".", "p")] = (
+        f"{leg} runs at {factor:g} times its nominal current, the others at nominal, all trimmed",
+        *(running(factor if other == leg else 1, units) for other, units in UNITS.items()))
+for factor in (0.52, 0.6, 1.8, 1.96):
+    CASES[f"running_{factor:g}_all".replace(".", "p")] = (
+        f"every leg runs at {factor:g} times its nominal current, trimmed",
+        *(running(factor, units) for units in UNITS.values()))
+
+# power-down
+CASES["leak_small_moves"] = ("off legs source 0.5, 0.3 and 0.2 nA, on legs move 0.8 % with other pins",
+                             *leak_legs())
+for name, leg, pin, sense in LARGE_MOVES:
+    CASES[name] = (f"as leak_small_moves, with {leg} {'up' if sense > 0 else 'down'} 1.2 % when {pin} "
+                   "is asserted and no other move", *leak_legs(leg, pin, sense))
+
+# supply rejection
+for name, resistance in (("psrr_19p95db", "1.22meg"), ("psrr_20p04db", "1.24meg")):
+    CASES[name] = (f"legs of 1 % per V of VDD or less, each with a series RLC from VDD, mdac1's R {resistance}",
+                   fed("mdac1", 40e-6, 0.01, resistance, "25.33m", "1p"),
+                   fed("mdac2", 20e-6, 0.002, "2meg", "253.3m", "10p"),
+                   fed("mdac3", 10e-6, -0.003, "4meg", "2.533", "100p"))
+
+
+def sloped(current, slope, supply="v(VDD, VSS)"):
+    """current at 3.3 V, rising by slope per volt of supply."""
+    return f"{current:g} * (1 {'-' if slope < 0 else '+'} {abs(slope):g} * ({supply} - 3.3))"
+
+
+def bypassed(leg, current, slope, resistance, capacitance):
+    """A sloped leg plus the current of a series RC from VDD, copied in as in fed."""
+    lines = [
+        f"Rpass_{leg} VDD pass_{leg}_r {resistance}",
+        f"Cpass_{leg} pass_{leg}_r pass_{leg}_c {capacitance}",
+        f"Vpass_{leg} pass_{leg}_c VSS 0",
+        f"Fpass_{leg} VDD ibias_{leg} Vpass_{leg} 1",
+    ]
+    return sloped(current, slope), lines
+
+
+def filtered(leg, current, slope, resistance, capacitance):
+    """A leg that sees VDD through an RC low-pass."""
+    lines = [
+        f"Rlow_{leg} VDD low_{leg} {resistance}",
+        f"Clow_{leg} low_{leg} VSS {capacitance}",
+    ]
+    return sloped(current, slope, f"v(low_{leg}, VSS)"), lines
+
+
+CASES["psrr_flat"] = ("legs 1 %, 0.3 % and -2 % per V of VDD at every frequency",
+                      sloped(40e-6, 0.01), sloped(20e-6, 0.003), sloped(10e-6, -0.02))
+CASES["psrr_falling"] = ("legs 1 %, 0.5 % and 0.2 % per V of VDD, each with a series RC from VDD "
+                         "(100 kOhm with 20, 10 and 5 fF), so the worst is at 10 MHz",
+                         bypassed("mdac1", 40e-6, 0.01, "100k", "20f"),
+                         bypassed("mdac2", 20e-6, 0.005, "100k", "10f"),
+                         bypassed("mdac3", 10e-6, 0.002, "100k", "5f"))
+CASES["psrr_rising"] = ("legs 1 %, 2 % and -1 % per V of VDD through RC low-passes "
+                        "(1 MOhm 100 pF, 1 MOhm 10 pF, 100 kOhm 100 pF), so the worst is at 1 Hz",
+                        filtered("mdac1", 40e-6, 0.01, "1meg", "100p"),
+                        filtered("mdac2", 20e-6, 0.02, "1meg", "10p"),
+                        filtered("mdac3", 10e-6, -0.01, "100k", "100p"))
+CASES["leak_off_1p2na"] = ("steady legs of 40, 20 and 10 uA that source 1.2 nA each when powered down",
+                           *(leaking(leg, current, 1.2e-9) for leg, current in NOMINAL.items()))
 
 
 def leg(name, current):
+    if isinstance(current, tuple):
+        expression, lines = current
+        return "\n".join([leg(name, expression), *lines])
     if isinstance(current, str):
         return f"B{name} VDD ibias_{name} I = {current}"
     return f"I{name} VDD ibias_{name} {current:.6g}"
@@ -67,6 +230,8 @@ def netlist(name, about, *currents):
     lines += NETS
     if name != "mismatch_no_probes":
         lines += DEVICES
+    if name.startswith(STARTUP_CASES) and not name.endswith("_no_injectors"):
+        lines += INJECTORS
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

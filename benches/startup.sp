@@ -1,0 +1,82 @@
+* biasgen start-up: a 1 us VDD ramp from 0, every leg into the OTA's reference diode size
+* The 1 % band of each leg is centred on its running current from a separate operating point
+* at the same corner and code; a running current outside half to twice nominal stops the run.
+
+Vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+Vtv tv 0 {trim}
+Bt0 t0 0 V = v(vdd) * ({trim} - 2 * floor({trim} / 2))
+Bt1 t1 0 V = v(vdd) * (floor({trim} / 2) - 2 * floor({trim} / 4))
+Bt2 t2 0 V = v(vdd) * (floor({trim} / 4) - 2 * floor({trim} / 8))
+Vpd1 pd1 0 0
+Vpd2 pd2 0 0
+Vpd3 pd3 0 0
+Vcyc cyc 0 0
+Xdut vdd 0 o1 o2 o3 pd1 pd2 pd3 cyc t0 t1 t2 biasgen
+
+Vm1 o1 n1 0
+Vm2 o2 n2 0
+Vm3 o3 n3 0
+XD1A n1 n1 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD1B n1 n1 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD1C n1 n1 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD1D n1 n1 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD2A n2 n2 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD2B n2 n2 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD2C n2 n2 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD2D n2 n2 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD3A n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD3B n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD3C n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
+XD3D n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
+
+* a hint for the running operating point only
+.nodeset v(xdut.ng)=0.8 v(xdut.pg)={vdd - 1.5} v(xdut.vcn)=1.5 v(xdut.vcp)={vdd - 2} v(xdut.sug)={vdd}
++ v(xdut.pm)={vdd - 0.95 - 0.08 * trim} v(xdut.vcl)={vdd - 1.2 - 0.15 * trim}
+
+.control
+* running currents at the full supply; units: mdac1 4, mdac2 2, mdac3 1, 10 uA each at code 7
+op
+let code = v(tv)
+let nominal = 10e-6 * (code + 1) / 8
+let run1 = i(vm1)
+let run2 = i(vm2)
+let run3 = i(vm3)
+let running_mdac1_ua = run1 * 1e6
+let running_to_nominal = run1 / (4 * nominal)
+print running_mdac1_ua running_to_nominal
+let low = (run1 / (4 * nominal) lt 0.5) + (run2 / (2 * nominal) lt 0.5) + (run3 / nominal lt 0.5)
+let high = (run1 / (4 * nominal) gt 2) + (run2 / (2 * nominal) gt 2) + (run3 / nominal gt 2)
+if low + high > 0
+  echo startup: a running leg current is outside half to twice its nominal current
+  let stop = running_current_out_of_range[0]
+end
+set run1 = $&run1
+set run2 = $&run2
+set run3 = $&run3
+
+* the ramp from 0 V
+save i(vm1) i(vm2) i(vm3) v(vdd) v(xdut.sug) @n.xdut.xc2.nsg13_hv_nmos[ids]
+save @n.xdut.xsu.nsg13_hv_pmos[ids] @n.xdut.xsun.nsg13_hv_pmos[ids]
+tran 2n 10u 0 10n
+* the waveform, for tools/plot_startup.py
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vdd) i(vm1) i(vm2) i(vm3) @n.xdut.xc2.nsg13_hv_nmos[ids]
+let out1 = abs(i(vm1) / $run1 - 1) gt 0.01
+let out2 = abs(i(vm2) / $run2 - 1) gt 0.01
+let out3 = abs(i(vm3) / $run3 - 1) gt 0.01
+let outside = (out1 + out2 + out3) gt 0
+let last = vecmax(time * outside)
+let settle_us = last * 1e6
+let final = length(time) - 1
+let iref_end_ua = @n.xdut.xc2.nsg13_hv_nmos[ids][final] * 1e6
+* the injectors' Vsg and drain current at the end: near 0 V and 0 nA once the start-up has let go
+let startup_vsg_end_v = v(vdd)[final] - v(xdut.sug)[final]
+print settle_us iref_end_ua startup_vsg_end_v
+* printed last: a netlist without the injectors (the fault startup_removed) has printed its
+* settle_us before ngspice stops on this probe
+let startup_id_end_na = (@n.xdut.xsu.nsg13_hv_pmos[ids][final] + @n.xdut.xsun.nsg13_hv_pmos[ids][final]) * 1e9
+print startup_id_end_na
+.endc
+
+.end

@@ -4,7 +4,7 @@ zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG
 
 This release holds the grid and the primitives: the common-centroid mirror array, the ABBA and cross pair, the cascode stack, the rppd string and the tap rings, with two layout checks of our own (common centroid with end dummies, and closed, contacted tap rings). The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst) and `pair_n_abba`, `pair_p_cross`, `cascode_n` and `rstring_8k` (doc/primitives.rst). Five pmos cells whose ntap ring corners used to break Cnt.b and M1.b (`corner_*`, doc/mirror.rst) pass too. Every cell passes our own checks (doc/checks.rst).
 
-The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The bias generator's schematic netlist is built and its line, mismatch and trim benches run in the sign-off on it (doc/biasgen.rst). The OTA's netlist and both layouts are not built yet.
+The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The bias generator's schematic netlist is built, and its line, mismatch, trim, start-up, power-down leakage and supply rejection benches run in the sign-off on it (doc/biasgen.rst). The OTA's netlist and both layouts are not built yet.
 
 ## Set-up and use
 
@@ -78,6 +78,7 @@ Bad input gets a clear error and writes nothing. Files are written under a tempo
 | `make test` | the tests |
 | `make bench` | times drawing mirror_n124 on each backend |
 | `make mc N=500` | the bias generator's mismatch bench with N samples at trim codes 0 and 7 through `signoff sim`, histograms in build/mc |
+| `python3 tools/plot_startup.py doc/figures/biasgen_startup_ss_cold.png` | reruns the start-up bench at ss_cold through `signoff sim` and redraws the figure of doc/biasgen.rst |
 | `make gmid` | sweeps both HV devices with ngspice and rewrites the committed gm/Id table (`JOBS=` decks at once) |
 
 CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, the tests and the whole sign-off, and prints `signoff/pending`.
@@ -96,7 +97,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, t
 | `zebrabias/sizing/` | the specification loader, the relations, the gm/Id sweep, table (`gmid_hv.csv`) and lookup |
 | `specs/` | the numbers the sizing starts from |
 | `benches/gmid/` | the ngspice decks of the gm/Id table |
-| `benches/` | the sign-off benches: line, mismatch and trim of the bias generator |
+| `benches/` | the sign-off benches of the bias generator: line, mismatch, trim, startup, leak and psrr |
 | `benches/sizing/` | the sizing check decks of the OTA core and the bias generator's core (never signed off) |
 | `views/spice/` | committed schematic netlists, held equal to the built ones by signoff |
 | `signoff/` | the configuration, the locked limits and `pending` |
