@@ -193,7 +193,7 @@ exists, and case 2 names the runs that show it.
        logs settle_us = 10 us at tt and ss_cold, codes 0 and 7. signoff does not judge the
        stretch row under a fault, so ``zebrabias:faults:startup_removed`` stays pending as
        a 'tool:' row.
-     - built on the schematic; the fault judged by hand only
+     - built on the schematic; the fault run only with ``signoff sim`` on a patched copy
    * - 3
      - Monte Carlo covers only the leg ratios, and a ratio cancels every error of the core.
        At ff_hot the budget is 1.95 mA against the 2.0 mA limit. With K = 4 and about 0.23 V
@@ -286,7 +286,7 @@ and trim switches, no layout), which found three more (P1 to P3).
        failing on the band. In ``signoff run`` the healthy core runs at 0.78 (ss_cold) to
        1.47 (ff_hot) times nominal and passes the guard. ``tests/test_biasgen_startup.py``
        stops the run on stand-ins at 0.4 and 2.2 times nominal and passes them at 0.6 and
-       1.8, at codes 0 and 7. The fault is shown by hand, as in case 2 of the second review.
+       1.8, at codes 0 and 7. The fault run is the one of case 2 of the second review.
      - built on the schematic
    * - T4
      - At code 7 the 16 trim half units equal M1, so M1 at 2.8/1 um makes half units of
@@ -355,7 +355,8 @@ OPEN because the rest of the specification is on the pending list. The faults
 the same run. The bias generator's line and trim benches run on its schematic
 at every corner in that run, with its start-up, power-down leakage and supply
 rejection benches, and its mismatch bench at tt with 50 samples. The fault
-``startup_removed`` is not judged by signoff and was run by hand. The OTA has been simulated only in its
+``startup_removed`` is not judged by signoff, and its run is a ``signoff sim`` on
+a patched copy. The OTA has been simulated only in its
 sizing check deck, with ideal bias, and no layout of a block exists yet. Every
 row marked "not built yet" stays on ``signoff/pending`` until its part exists
 and passes.

@@ -8,8 +8,22 @@ from zebrabias.sizing import limits, ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
+STANDINS = os.path.join(ROOT, "tests", "cases", "biasgen")
+NETLIST = os.path.join(ROOT, "views", "spice", "biasgen.spice")
 
 PRINT = re.compile(r"^\s*print\s+(.*)$", re.IGNORECASE)
+
+
+def standin(name):
+    """A stand-in biasgen netlist of tests/cases/biasgen."""
+    with open(os.path.join(STANDINS, f"{name}.spice")) as handle:
+        return handle.read()
+
+
+def committed():
+    """The committed biasgen netlist."""
+    with open(NETLIST) as handle:
+        return handle.read()
 
 
 def read_bench(name):

@@ -11,19 +11,11 @@ from zebrabias.errors import ZebrabiasError
 from zebrabias.sizing import biasgen, gmid, limits, ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases", "biasgen")
-NETLIST = os.path.join(ROOT, "views", "spice", "biasgen.spice")
 CONFIG = os.path.join(ROOT, "signoff", "zebrabias.toml")
 
 
-def standin(name):
-    with open(os.path.join(CASES, f"{name}.spice")) as handle:
-        return handle.read()
-
-
-def committed():
-    with open(NETLIST) as handle:
-        return handle.read()
+standin = benchrun.standin
+committed = benchrun.committed
 
 
 def own_row(name, bound):

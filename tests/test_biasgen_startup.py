@@ -10,19 +10,11 @@ from zebrabias.errors import ZebrabiasError
 from zebrabias.sizing import limits, ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases", "biasgen")
-NETLIST = os.path.join(ROOT, "views", "spice", "biasgen.spice")
 PLOT_STARTUP = os.path.join(ROOT, "tools", "plot_startup.py")
 
 
-def standin(name):
-    with open(os.path.join(CASES, f"{name}.spice")) as handle:
-        return handle.read()
-
-
-def committed():
-    with open(NETLIST) as handle:
-        return handle.read()
+standin = benchrun.standin
+committed = benchrun.committed
 
 
 def every(text, names, where):
