@@ -3,9 +3,10 @@
 * the range for each leg, printed with the frequency where it is lowest.
 
 Vsup vdd 0 dc {vdd} ac 1
-Vt0 t0 0 {vdd * (trim - 2 * floor(trim / 2))}
-Vt1 t1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
-Vt2 t2 0 {vdd * (floor(trim / 4) - 2 * floor(trim / 8))}
+* the trim bits are logic levels on VDD, so they carry its ripple
+Bt0 t0 0 V = v(vdd) * ({trim} - 2 * floor({trim} / 2))
+Bt1 t1 0 V = v(vdd) * (floor({trim} / 2) - 2 * floor({trim} / 4))
+Bt2 t2 0 V = v(vdd) * (floor({trim} / 4) - 2 * floor({trim} / 8))
 Vpd1 pd1 0 0
 Vpd2 pd2 0 0
 Vpd3 pd3 0 0
@@ -42,7 +43,8 @@ set supply = $&supply
 set dc1 = $&dc1
 set dc2 = $&dc2
 set dc3 = $&dc3
-ac dec 10 1 10meg
+* 50 points a decade, because the dip near 2.5 MHz is narrower than a tenth of a decade
+ac dec 50 1 10meg
 let frequency_hz = real(frequency)
 let psrr1 = db($dc1 / ($supply * abs(i(vm1))))
 let psrr2 = db($dc2 / ($supply * abs(i(vm2))))

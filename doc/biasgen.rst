@@ -49,7 +49,7 @@ trim        a DC sweep of the code from 0 to 7, each bit a logic level          
 startup     an operating point for the running currents, then a 1 us VDD ramp      settle_us; the running mdac1 current and its ratio to nominal; at
             from 0 V and 10 us of transient                                         the end the core current, the injectors' Vsg and drain current
 leak        operating points with each pd asserted in turn, then with cyclic        ileg_off_na for each leg that is down, mdac3_move_pct under cyclic
-psrr        AC on VDD from 1 Hz to 10 MHz, 10 points a decade                       leg_psrr_db and worst_hz for each leg, low_hz_db of mdac1 at 1 Hz
+psrr        AC on VDD from 1 Hz to 10 MHz, 50 points a decade                       leg_psrr_db and worst_hz for each leg, low_hz_db of mdac1 at 1 Hz
 =========== ======================================================================= ==================================================================
 
 Two rows are our own. ``trim_error`` holds every code within 5 % at every corner. ``mdac1_spread`` holds the sigma over mean of imdac1_ua, over 50 samples at tt and code 7, to the 1.35 % that doc/sizing.rst states.
@@ -152,11 +152,11 @@ The figures come from ``signoff sim signoff/zebrabias.toml psrr --schematic --at
 ======== ====================== ====================== ===================== ===================
 Corner   leg_psrr_db, code 0    leg_psrr_db, code 7    worst_hz, code 0 / 7  low_hz_db, code 7
 ======== ====================== ====================== ===================== ===================
-tt       11.2                   20.29                  10 MHz / 2.5 MHz      51.2
-ss_hot   12.6                   20.23                  10 MHz / 2.5 MHz      51.0
-ss_cold  9.4                    18.41                  10 MHz / 2.5 MHz      48.7
-ff_hot   14.1                   22.01                  10 MHz / 2.5 MHz      53.2
+tt       11.2                   20.24                  10 MHz / 2.4 MHz      51.2
+ss_hot   12.6                   20.15                  10 MHz / 2.4 MHz      51.0
+ss_cold  9.4                    18.36                  10 MHz / 2.4 MHz      48.7
+ff_hot   14.1                   21.92                  10 MHz / 2.5 MHz      53.2
 ======== ====================== ====================== ===================== ===================
 
-The three legs agree within 0.1 dB, so the table gives mdac1. The row asks for 20 dB and is missed at ss_cold (18.4 dB at code 7) and at every corner at code 0. At DC the legs reject the supply by 49 to 53 dB. At code 7 the dip at 2.5 MHz comes from the core, because a capacitor on pg and pm lifts it and one on pm alone does not (a 10/10 or 20/20 um PMOS on pm alone changed it by less than 0.1 dB). At code 0 the PSRR falls steadily to 10 MHz. There a leg unit carries 1.25 uA, and the supply couples into its output through the cascodes' drain capacitance to the NWell on VDD. Going from 8/2 to 4/1 um cascodes, which halves their drain area, raised the code 0 figure by about 5 dB at every corner. Three changes have been run against this row (the decoupling capacitor on pg and pm, the capacitor on pm alone, and the narrower cascodes), and none reaches 20 dB without breaking the start-up row. The row stays missed with these figures.
+The three legs agree within 0.1 dB, so the table gives mdac1. The trim pins are driven from VDD, so at code 7 they carry its ripple, and the sweep has 50 points a decade to find the bottom of the dip. With 10 points a decade and quiet trim pins, tt read 0.05 dB higher. The row asks for 20 dB and is missed at ss_cold (18.36 dB at code 7) and at every corner at code 0. At DC the legs reject the supply by 49 to 53 dB. At code 7 the dip near 2.4 MHz comes from the core, because a capacitor on pg and pm lifts it and one on pm alone does not (a 10/10 or 20/20 um PMOS on pm alone changed it by less than 0.1 dB). At code 0 the PSRR falls steadily to 10 MHz. There a leg unit carries 1.25 uA, and the supply couples into its output through the cascodes' drain capacitance to the NWell on VDD. Going from 8/2 to 4/1 um cascodes, which halves their drain area, raised the code 0 figure by about 5 dB at every corner. Three changes have been run against this row (the decoupling capacitor on pg and pm, the capacitor on pm alone, and the narrower cascodes), and none reaches 20 dB without breaking the start-up row. The row stays missed with these figures.
 

@@ -181,7 +181,8 @@ PSRR_LEGS = [
     (20e-6, 0.002, 2e6, 253.3e-3, 10e-12),
     (10e-6, -0.003, 4e6, 2.533, 100e-12),
 ]
-FREQUENCIES = [10 ** (step / 10) for step in range(71)]
+# the bench's AC sweep, 50 points a decade
+FREQUENCIES = [10 ** (step / 50) for step in range(351)]
 
 
 def hand_psrr_db(current, slope, resistance, inductance, capacitance, frequency):
