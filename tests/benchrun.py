@@ -99,13 +99,27 @@ def samples(folder, name, cells, count, seed=1, corner="tt", trim=7):
     text = text[:match.start()] + control + text[match.end():]
 
     output = ngspice.run(str(folder), text, name=f"{name}.sp", files={"cells.spice": cells})
-    names = figures(text)
-    found = {figure.lower(): [] for figure in names}
-    for line in output.splitlines():
+    found = collect(output, figures(text))
+    short = [figure for figure, values in found.items() if len(values) != count]
+    if short:
+        raise ZebrabiasError(f"{folder}/ngspice.log: {', '.join(short)} printed for fewer or more than {count} samples")
+    return found
+
+
+def collect(text, names):
+    """Every value printed under each name, in order: {name: [values]}."""
+    found = {name.lower(): [] for name in names}
+    for line in text.splitlines():
         value = ngspice.VALUE.match(line)
         if value and value.group(1).lower() in found:
             found[value.group(1).lower()].append(float(value.group(2)))
-    short = [figure for figure in names if len(found[figure.lower()]) != count]
-    if short:
-        raise ZebrabiasError(f"{folder}/ngspice.log: {', '.join(short)} printed for fewer or more than {count} samples")
-    return {figure: found[figure.lower()] for figure in names}
+    return {name: found[name.lower()] for name in names}
+
+
+def every(text, names, where):
+    """As collect(), and a name printed never fails."""
+    found = collect(text, names)
+    missing = [name for name, values in found.items() if not values]
+    if missing:
+        raise ZebrabiasError(f"{where} printed no value for {', '.join(missing)}")
+    return found

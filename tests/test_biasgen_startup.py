@@ -15,19 +15,7 @@ PLOT_STARTUP = os.path.join(ROOT, "tools", "plot_startup.py")
 
 standin = benchrun.standin
 committed = benchrun.committed
-
-
-def every(text, names, where):
-    """Every value printed under each name, in order; a name printed never fails."""
-    found = {name.lower(): [] for name in names}
-    for line in text.splitlines():
-        match = ngspice.VALUE.match(line)
-        if match and match.group(1).lower() in found:
-            found[match.group(1).lower()].append(float(match.group(2)))
-    missing = [name for name in names if not found[name.lower()]]
-    if missing:
-        raise ZebrabiasError(f"{where} printed no value for {', '.join(missing)}")
-    return {name: found[name.lower()] for name in names}
+every = benchrun.every
 
 
 def printed(folder, name, cells, trim=7):
