@@ -1,6 +1,6 @@
 * biasgen power-down: each leg with its pd asserted, then every leg but mdac3 with cyclic asserted
-* Prints the current out of every powered-down leg; a powered leg that moves more than 1 % from
-* its normal current stops the run.
+* Prints the current out of every powered-down leg, in nA and as a percentage of its current when
+* on; a powered leg that moves more than 1 % from its normal current stops the run.
 
 Vsup vdd 0 {vdd}
 Vt0 t0 0 {vdd * (trim - 2 * floor(trim / 2))}
@@ -49,7 +49,8 @@ let moved = 0
 alter vpd1 dc = $high
 op
 let ileg_off_na = i(vm1) * 1e9
-print ileg_off_na
+let off_pct = i(vm1) / $on1 * 100
+print ileg_off_na off_pct
 let moved = (abs(i(vm2) / $on2 - 1) gt 0.01) + (abs(i(vm3) / $on3 - 1) gt 0.01)
 set moved1 = $&moved
 alter vpd1 dc = 0
@@ -58,7 +59,8 @@ alter vpd1 dc = 0
 alter vpd2 dc = $high
 op
 let ileg_off_na = i(vm2) * 1e9
-print ileg_off_na
+let off_pct = i(vm2) / $on2 * 100
+print ileg_off_na off_pct
 let moved = (abs(i(vm1) / $on1 - 1) gt 0.01) + (abs(i(vm3) / $on3 - 1) gt 0.01)
 set moved2 = $&moved
 alter vpd2 dc = 0
@@ -67,7 +69,8 @@ alter vpd2 dc = 0
 alter vpd3 dc = $high
 op
 let ileg_off_na = i(vm3) * 1e9
-print ileg_off_na
+let off_pct = i(vm3) / $on3 * 100
+print ileg_off_na off_pct
 let moved = (abs(i(vm1) / $on1 - 1) gt 0.01) + (abs(i(vm2) / $on2 - 1) gt 0.01)
 set moved3 = $&moved
 alter vpd3 dc = 0
@@ -76,9 +79,11 @@ alter vpd3 dc = 0
 alter vcyc dc = $high
 op
 let ileg_off_na = i(vm1) * 1e9
-print ileg_off_na
+let off_pct = i(vm1) / $on1 * 100
+print ileg_off_na off_pct
 let ileg_off_na = i(vm2) * 1e9
-print ileg_off_na
+let off_pct = i(vm2) / $on2 * 100
+print ileg_off_na off_pct
 let mdac3_move_pct = (i(vm3) / $on3 - 1) * 100
 print mdac3_move_pct
 let moved = (abs(i(vm3) / $on3 - 1) gt 0.01) + $moved1 + $moved2 + $moved3

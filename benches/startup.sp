@@ -1,6 +1,8 @@
 * biasgen start-up: a 1 us VDD ramp from 0, every leg into the OTA's reference diode size
 * The 1 % band of each leg is centred on its running current from a separate operating point
 * at the same corner and code; a running current outside half to twice nominal stops the run.
+* Only ports, bench sources and the labelled net sug are probed, so the deck runs to its end
+* without the injectors and on the extracted netlist.
 
 Vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vtv tv 0 {trim}
@@ -55,28 +57,29 @@ set run2 = $&run2
 set run3 = $&run3
 
 * the ramp from 0 V
-save i(vm1) i(vm2) i(vm3) v(vdd) v(xdut.sug) @n.xdut.xc2.nsg13_hv_nmos[ids]
-save @n.xdut.xsu.nsg13_hv_pmos[ids] @n.xdut.xsun.nsg13_hv_pmos[ids]
+save i(vm1) i(vm2) i(vm3) v(vdd) v(xdut.sug)
 tran 2n 10u 0 10n
 * the waveform, for tools/plot_startup.py
 set wr_singlescale
 set wr_vecnames
-wrdata startup_wave.txt v(vdd) i(vm1) i(vm2) i(vm3) @n.xdut.xc2.nsg13_hv_nmos[ids]
+wrdata startup_wave.txt v(vdd) i(vm1) i(vm2) i(vm3) v(xdut.sug)
 let out1 = abs(i(vm1) / $run1 - 1) gt 0.01
 let out2 = abs(i(vm2) / $run2 - 1) gt 0.01
 let out3 = abs(i(vm3) / $run3 - 1) gt 0.01
 let outside = (out1 + out2 + out3) gt 0
 let last = vecmax(time * outside)
 let settle_us = last * 1e6
+* how far each leg ends from its running current; a core that never started ends near 100 %
 let final = length(time) - 1
-let iref_end_ua = @n.xdut.xc2.nsg13_hv_nmos[ids][final] * 1e6
-* the injectors' Vsg and drain current at the end: near 0 V and 0 nA once the start-up has let go
+let worst = abs(i(vm1)[final] / $run1 - 1)
+let end2 = abs(i(vm2)[final] / $run2 - 1)
+let worst = worst + (end2 - worst) * (end2 gt worst)
+let end3 = abs(i(vm3)[final] / $run3 - 1)
+let worst = worst + (end3 - worst) * (end3 gt worst)
+let end_error_pct = worst * 100
+* the start-up gate sug is at VDD once the injectors have let go
 let startup_vsg_end_v = v(vdd)[final] - v(xdut.sug)[final]
-print settle_us iref_end_ua startup_vsg_end_v
-* printed last: a netlist without the injectors (the fault startup_removed) has printed its
-* settle_us before ngspice stops on this probe
-let startup_id_end_na = (@n.xdut.xsu.nsg13_hv_pmos[ids][final] + @n.xdut.xsun.nsg13_hv_pmos[ids][final]) * 1e9
-print startup_id_end_na
+print settle_us end_error_pct startup_vsg_end_v
 .endc
 
 .end

@@ -49,19 +49,25 @@ def test_startup_band_entry(tmp_path, name, tau_us, within):
     assert (found["settle_us"] <= limits.row("startup", "max")) == within
 
 
-@pytest.mark.xfail(strict=True, raises=ZebrabiasError,
-                   reason="startup.sp probes the drain currents of XSU and XSUN after it prints settle_us, and "
-                   "without the injectors that probe is an ngspice error, which voids the run")
 def test_startup_dead_core_reads_late(tmp_path):
-    found = benchrun.run(tmp_path, "startup", standin("startup_dead_no_injectors"))
+    found = benchrun.run(tmp_path, "startup", standin("startup_dead_core"))
     assert found["settle_us"] == pytest.approx(10, abs=STEP_US)
+    assert found["end_error_pct"] == pytest.approx(100, abs=1e-6)
+    assert found["end_error_pct"] > limits.row("startup_reached", "max")
 
 
-def test_startup_without_injectors_fails(tmp_path):
-    with pytest.raises(ZebrabiasError, match="xsu"):
-        benchrun.run(tmp_path, "startup", standin("startup_dead_no_injectors"))
-    # the deck prints settle_us before it probes the injectors
-    assert logged(tmp_path, ["settle_us"])["settle_us"] == pytest.approx([10], abs=STEP_US)
+# each stand-in's legs end the transient at fixed offsets from their running currents;
+# the worst leg is first, in the middle or last
+@pytest.mark.parametrize("name, worst_pct", [
+    ("startup_end_0p9pct_mdac2", 0.9),
+    ("startup_end_0p9pct_mdac1", 0.9),
+    ("startup_end_1p1pct_mdac3", 1.1),
+    ("startup_end_1p1pct_mdac1", 1.1),
+])
+def test_startup_end_error(tmp_path, name, worst_pct):
+    found = benchrun.run(tmp_path, "startup", standin(name))
+    assert found["end_error_pct"] == pytest.approx(worst_pct, rel=1e-6)
+    assert (found["end_error_pct"] <= limits.row("startup_reached", "max")) == (worst_pct < 1)
 
 
 def plot_startup():
@@ -142,6 +148,19 @@ def test_leak_above_limit_reads_off_current(tmp_path):
     assert found["ileg_off_na"] == pytest.approx([1.2] * 5, rel=1e-6)
     assert found["mdac3_move_pct"] == pytest.approx([0], abs=1e-6)
     assert min(found["ileg_off_na"]) > limits.row("pd_leakage", "max")
+
+
+# off currents as fractions of each leg's on current, mdac1 to mdac3; cyclic repeats mdac1 and mdac2
+@pytest.mark.parametrize("name, fractions", [
+    ("leak_off_0p9pct_mdac2", (0.5, 0.9, 0.7)),
+    ("leak_off_1p1pct_mdac3", (0.4, 0.6, 1.1)),
+    ("leak_off_1p1pct_mdac1", (1.1, 0.3, 0.3)),
+])
+def test_leak_off_percent(tmp_path, name, fractions):
+    found = printed(tmp_path, "leak", standin(name))
+    expected = list(fractions) + list(fractions[:2])
+    assert found["off_pct"] == pytest.approx(expected, rel=1e-6)
+    assert (max(found["off_pct"]) <= limits.row("pd_off", "max")) == (max(fractions) < 1)
 
 
 @pytest.mark.parametrize("name", [
@@ -287,7 +306,6 @@ def test_low_frequency_psrr_against_supply_sweep(tmp_path):
 def test_startup_on_committed_netlist(tmp_path):
     found = benchrun.run(tmp_path, "startup", committed())
     assert found["settle_us"] < limits.row("startup", "max")
+    assert found["end_error_pct"] < limits.row("startup_reached", "max")
+    # the start-up gate has gone to VDD, so the injectors have let go
     assert found["startup_vsg_end_v"] < 0.5
-    # the injectors have let go, and the core runs at its reference current
-    assert found["startup_id_end_na"] < 1
-    assert 10 < found["iref_end_ua"] < 40

@@ -3,7 +3,7 @@
     python3 tools/plot_startup.py doc/figures/biasgen_startup_ss_cold.png
 
 Runs the start-up bench through signoff sim at ss_cold, codes 0 and 7, and plots the
-supply, the core current and the mdac1 leg current from the waveform the bench writes.
+supply, the start-up gate sug and the mdac1 leg current from the waveform the bench writes.
 """
 
 import os
@@ -57,9 +57,9 @@ def main(argv):
     axes[0].set_ylabel("VDD (V)")
     for code, wave in waves.items():
         time_us = [t * 1e6 for t in wave["time"]]
-        axes[1].plot(time_us, [i * 1e6 for i in wave["@n.xdut.xc2.nsg13_hv_nmos[ids]"]], label=f"code {code}")
+        axes[1].plot(time_us, wave["v(xdut.sug)"], label=f"code {code}")
         axes[2].plot(time_us, [i * 1e6 for i in wave["i(vm1)"]], label=f"code {code}")
-    axes[1].set_ylabel("core current (uA)")
+    axes[1].set_ylabel("start-up gate sug (V)")
     axes[2].set_ylabel("mdac1 leg (uA)")
     axes[2].set_xlabel("time from the start of the 1 us ramp (us)")
     for axis in axes[1:]:

@@ -8,9 +8,7 @@ current sources from VDD into ibias_mdac1..3, so we know exactly what the benche
 print. The benches also probe XC2, XLC_mdac1_1, XMC_1 and the net mdac1_d, and set
 nodesets on the core's inner nets, and ngspice stops on a probe or nodeset that has
 nothing behind it. So every stand-in holds those nets at VSS through 1 MOhm, and every
-one except mismatch_no_probes carries idle kit devices under those names. The start-up
-bench also probes the injectors XSU and XSUN, so its stand-ins (startup_* and running_*)
-carry idle ones of those too, except startup_dead_no_injectors.
+one except mismatch_no_probes carries idle kit devices under those names.
 """
 
 import math
@@ -29,11 +27,6 @@ DEVICES = [
     "XLC_mdac1_1 mdac1_d VDD VDD VDD sg13_hv_pmos w=1u l=1u ng=1",
     "XMC_1 pm VDD VDD VDD sg13_hv_pmos w=1u l=1u ng=1",
 ]
-INJECTORS = [
-    "XSU ng VDD VDD VDD sg13_hv_pmos w=1u l=1u ng=1",
-    "XSUN vcn VDD VDD VDD sg13_hv_pmos w=1u l=1u ng=1",
-]
-STARTUP_CASES = ("startup_", "running_")
 
 # trim pins as logic levels, and the code they make
 BITS = {f"b{bit}": f"u(v(trim{bit}, VSS) - v(VDD, VSS) / 2)" for bit in range(3)}
@@ -139,7 +132,7 @@ CASES = {
                              settling(40e-6, 1.3e-6, 1), settling(20e-6, 1.5e-6, -1), settling(10e-6, 1.2e-6, -1)),
     "startup_settle_2p5us": ("legs rise after the ramp, mdac3 last, into its 1 % band from above at 2.5 us",
                              settling(40e-6, 2.2e-6, -1), settling(20e-6, 1.5e-6, 1), settling(10e-6, 2.5e-6, 1)),
-    "startup_dead_no_injectors": ("legs at nominal in the operating point, off in the transient, no XSU or XSUN",
+    "startup_dead_core": ("legs at nominal in the operating point, off in the transient",
                                   *(f"{current:g} * {SUPPLY} * (1 - (time > 0))" for current in (40e-6, 20e-6, 10e-6))),
 }
 
@@ -154,6 +147,22 @@ for factor in (0.52, 0.6, 1.8, 1.96):
     CASES[f"running_{factor:g}_all".replace(".", "p")] = (
         f"every leg runs at {factor:g} times its nominal current, trimmed",
         *(running(factor, units) for units in UNITS.values()))
+
+
+
+def ending(current, offset):
+    """A leg at its current in the operating point that ends the transient offset (a fraction) away."""
+    return f"{current:g} * {SUPPLY} * (1 {'-' if offset < 0 else '+'} {abs(offset):g} * (time > 0))"
+
+
+# how far each leg ends from its running current: the worst first, in the middle and last
+for name, offsets in [("startup_end_0p9pct_mdac2", (0.004, -0.009, 0.002)),
+                      ("startup_end_1p1pct_mdac3", (-0.003, 0.005, -0.011)),
+                      ("startup_end_1p1pct_mdac1", (0.011, -0.005, 0.003)),
+                      ("startup_end_0p9pct_mdac1", (-0.009, 0.006, -0.002))]:
+    CASES[name] = (f"legs end the transient {', '.join(f'{100 * offset:+g} %' for offset in offsets)} "
+                   "from their running currents", *(ending(current, offset) for current, offset
+                                                     in zip(NOMINAL.values(), offsets)))
 
 # power-down
 CASES["leak_small_moves"] = ("off legs source 0.5, 0.3 and 0.2 nA, on legs move 0.8 % with other pins",
@@ -207,6 +216,12 @@ CASES["psrr_rising"] = ("legs 1 %, 2 % and -1 % per V of VDD through RC low-pass
                         filtered("mdac1", 40e-6, 0.01, "1meg", "100p"),
                         filtered("mdac2", 20e-6, 0.02, "1meg", "10p"),
                         filtered("mdac3", 10e-6, -0.01, "100k", "100p"))
+for name, fractions in [("leak_off_0p9pct_mdac2", (0.005, 0.009, 0.007)),
+                        ("leak_off_1p1pct_mdac3", (0.004, 0.006, 0.011)),
+                        ("leak_off_1p1pct_mdac1", (0.011, 0.003, 0.003))]:
+    CASES[name] = (f"steady legs of 40, 20 and 10 uA that source {', '.join(f'{100 * f:g} %' for f in fractions)} "
+                   "of it when powered down", *(leaking(leg, current, current * fraction)
+                                                for (leg, current), fraction in zip(NOMINAL.items(), fractions)))
 CASES["leak_off_1p2na"] = ("steady legs of 40, 20 and 10 uA that source 1.2 nA each when powered down",
                            *(leaking(leg, current, 1.2e-9) for leg, current in NOMINAL.items()))
 
@@ -230,8 +245,6 @@ def netlist(name, about, *currents):
     lines += NETS
     if name != "mismatch_no_probes":
         lines += DEVICES
-    if name.startswith(STARTUP_CASES) and not name.endswith("_no_injectors"):
-        lines += INJECTORS
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
