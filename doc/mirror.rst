@@ -60,7 +60,7 @@ Rules that bound the sizes
 A few rules only bite at the ends of the size range, and the generator handles them itself.
 
 * A Metal2 riser is at least 0.72 um long (Mn.d at 0.2 um width). A short gate riser is extended downwards, where its track is free.
-* The Metal1 pad under each Via1 is 0.32 x 0.29 um, so it meets M1.d on its own. At W = 0.3 um the drain strip adds almost nothing.
+* The Metal1 pad under each Via1 is 0.32 x 0.29 um, so it meets M1.d on its own. At W = 0.3 um the drain strip adds almost nothing. Only the riser Via1 of the source bus of a pair or cascode stack has none, because it sits on the bus itself (doc/primitives.rst).
 * A stand-alone ring refuses an opening whose inner implant edge would break a rule. For ptap the pSD hole must hold 0.25 um\ :sup:`2` (pSD.l), so 0.48 x 0.42 um is refused and 0.48 x 0.84 um is accepted. For ntap the nBuLay hole must be 1.5 um across (NBL.b), so the opening must be at least 2.4 x 2.1 um. The kit's DRC deck did not flag an opening of 1.92 um, so the ntap limit rests on the rule text alone.
 
 Sign-off

@@ -10,7 +10,7 @@ def signed_off():
         # trim-array shape: 2 + 2 + 4 + 8 half units in two rows
         Mirror(dev="sg13_hv_pmos", units=[2, 2, 4, 8], rows=2, pattern="centroid", ring="ntap",
                name="mirror_p2248"),
-    ] + sizes() + primitives() + corners()
+    ] + sizes() + primitives() + corners() + spacings()
 
 
 def sizes():
@@ -55,6 +55,18 @@ def corners():
         # this one needs 10.56 x 7.14 um; the opening is widened to 38.4 um
         Mirror(dev="sg13_hv_pmos", units=[1, 2], dummies=False, opening=(38400, 7140),
                name="corner_ring_38400x7140"),
+    ]
+
+
+def spacings():
+    """Three sizes at which a source bus broke M1.b or rppd units broke Sal.b, before
+    the bus carried its riser's Via1 and the units kept Sal.b between their boxes."""
+    return [
+        Pair(dev="sg13_hv_nmos", w=7950, l=3190, units=6, pattern="ABBA", dummies=False, ring="ptap",
+             name="bus_pair_n6"),
+        CascodeStack(dev="sg13_hv_nmos", w=5000, l=5280, wc=5000, lc=7430, units=3, ring="ptap",
+                     name="bus_cascode_n3"),
+        ResistorString(w=4000, l=8440, units=2, connect="series", dummies=False, ring="ptap", name="rstring_w4"),
     ]
 
 

@@ -65,6 +65,8 @@ RULES = {r.name: r for r in [
     _rule("pSD.c1", 0.03, "5.10 pSD"),
     _rule("pSD.b", 0.31, "5.10 pSD"),
     _rule("pSD.l", 0.25, "5.10 pSD", area=True),
+    _rule("EXTB.b", 0.31, "5.12 EXTBlock"),
+    _rule("Sal.b", 0.42, "5.13 SalBlock"),
     _rule("Cnt.a", 0.16, "5.14 Cont"),
     _rule("Cnt.b", 0.18, "5.14 Cont"),
     _rule("Cnt.b1", 0.20, "5.14 Cont"),

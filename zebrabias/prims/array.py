@@ -216,7 +216,10 @@ class MosArray(Prim):
             riser_x = active[0][0][0] + drain_x - unit_w + grid.TRACK
             bus_right = active[-1][0][0] + shape.source[2]
             canvas.box("Metal1", riser_x - M1_PATCH[0], base, bus_right, base + RAIL_TOP)
-            self._via_stack(canvas, riser_x, base + RAIL_TOP // 2, tracks[plan["bus"]])
+            # The riser's Via1 lands on the bus itself. A pad of its own would stand
+            # 15 nm above the bus and leave a notch to the first source strip (M1.b)
+            # at every L that puts the strip less than 0.18 um to its right.
+            self._via_stack(canvas, riser_x, base + RAIL_TOP // 2, tracks[plan["bus"]], pad=False)
             if places[0][1] is DUMMY:
                 canvas.box("Metal1", rail_x[0], base, places[0][0][0] + shape.drain[2], base + RAIL_TOP)
             if places[-1][1] is DUMMY:
@@ -260,10 +263,12 @@ class MosArray(Prim):
         device = self.devices[slot]
         self._via_stack(canvas, (drain[0] + drain[1]) // 2, y + plan["row"].w // 2, plan["tracks"][device.drain])
 
-    def _via_stack(self, canvas, x, y_m1, y_track):
-        """Metal1 pad, Via1, a Metal2 riser up to a Metal3 track, Via2."""
+    def _via_stack(self, canvas, x, y_m1, y_track, pad=True):
+        """Metal1 pad (unless the Via1 sits on a wider strip), Via1, a Metal2 riser
+        up to a Metal3 track, Via2."""
         px, py = M1_PATCH
-        canvas.box("Metal1", x - px, y_m1 - py, x + px, y_m1 + py)
+        if pad:
+            canvas.box("Metal1", x - px, y_m1 - py, x + px, y_m1 + py)
         canvas.box("Via1", x - VIA_HALF, y_m1 - VIA_HALF, x + VIA_HALF, y_m1 + VIA_HALF)
         top = y_track + M2_END
         canvas.box("Metal2", x - 100, min(y_m1 - M2_END, top - RISER_MIN), x + 100, top)

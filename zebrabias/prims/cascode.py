@@ -1,6 +1,7 @@
 from ..devices import check_finger, um
 from ..errors import ZebrabiasError
 from .array import Device, MosArray, Row
+from .pattern import check_total
 from .base import check_name
 from .pattern import DUMMY
 
@@ -16,6 +17,7 @@ class CascodeStack(MosArray):
         check_finger(dev, wc, lc)
         if not isinstance(units, int) or isinstance(units, bool) or units < 1:
             raise ZebrabiasError(f"cascode units {units!r}: must be a positive whole number")
+        check_total(2 * units, f"cascode stack of {units} units")
         self.w, self.l, self.wc, self.lc = w, l, wc, lc
         self.units = units
         self.dummies = bool(dummies)

@@ -2,7 +2,7 @@ from ..devices import check_finger, um
 from ..errors import ZebrabiasError
 from .array import Device, MosArray, Row
 from .base import check_name
-from .pattern import DUMMY, render
+from .pattern import DUMMY, check_total, render
 
 PATTERNS = ("ABBA", "cross")
 
@@ -17,6 +17,7 @@ def pair_pattern(units, pattern, dummies=True):
         raise ZebrabiasError(f"unknown pair pattern '{pattern}'; known: {', '.join(PATTERNS)}")
     if not isinstance(units, int) or isinstance(units, bool) or units < 2 or units % 2:
         raise ZebrabiasError(f"pair units {units!r}: each device needs an even number of units, at least 2")
+    check_total(2 * units, f"pair of {units} units a side")
     if pattern == "ABBA":
         rows = [[(0, 1, 1, 0)[k % 4] for k in range(2 * units)]]
     else:

@@ -1,11 +1,16 @@
-from .. import grid
+from .. import grid, tech
 from ..devices import rppd_shape, rppd_template, um
 from ..errors import ZebrabiasError
 from . import ring as rings
 from .base import Prim, check_name
+from .pattern import check_total
 
 CONNECTIONS = ("series", "parallel")
-UNIT_GAP = 200          # each side of the PCell box, so EXTBlock and pSD of neighbours keep their space
+# Every layer of the rppd PCell lies inside its box, and SalBlock and EXTBlock
+# reach its edge. Boxes kept the widest of these spaces apart hold them all,
+# whatever the snap to the placement pitch adds.
+UNIT_SPACE = max(tech.rule("Sal.b"), tech.rule("EXTB.b"), tech.rule("pSD.b"))
+UNIT_GAP = -(-UNIT_SPACE // 2)  # each side of the PCell box
 MARGIN = 480            # unit boxes to the ptap ring
 
 
@@ -17,6 +22,7 @@ class ResistorString(Prim):
         rppd_shape(w, l)
         if not isinstance(units, int) or isinstance(units, bool) or units < 1:
             raise ZebrabiasError(f"resistor units {units!r}: must be a positive whole number")
+        check_total(units, f"resistor string of {units} units")
         if connect not in CONNECTIONS:
             raise ZebrabiasError(f"unknown connection '{connect}'; known: {', '.join(CONNECTIONS)}")
         self.ring = rings.check_kind(ring)
