@@ -6,7 +6,22 @@ DRC, LVS and extraction cannot see whether a mirror's units share one centroid o
     python3 -m zebrabias.checks centroid build/gds/mirror_n124.gds
     python3 -m zebrabias.checks ring build/gds/mirror_n124.gds --cell mirror_n124
 
-The exit status is 0 when the check passes, 1 when it fails and 2 when it cannot run. A missing or unreadable GDS, a cell that is not in it and a shape that the check cannot classify all give 2, and never a pass.
+Without ``--cell`` the check takes the only top cell of the file, or, when there are several, the one named like the file. Either check reads the cell flattened and on a 1 nm database unit, so a GDS written on another unit is scaled first.
+
+The exit status tells a file that cannot be read from a layout that is broken. A layout that can be read is always judged, so a broken one fails and never reads as "cannot be checked".
+
+====== ============================ ===============================================================
+Status Meaning                      When
+====== ============================ ===============================================================
+0      PASS                         the cell meets every rule of the check
+1      FAIL                         the cell can be read and breaks a rule, or has a fault that
+                                    stops the check before it can measure
+2      ERROR, cannot be checked     no such file, not a GDS stream or cut short, no top cell,
+                                    several top cells and none named like the file, no cell of
+                                    the ``--cell`` name, a cell that holds no shapes
+====== ============================ ===============================================================
+
+Every FAIL line says what is wrong and where, in um. When a fault stops the check (a gate that forms no transistor, for example), its line comes last, after the faults found before it. A crash of the check itself also gives 2 with the error, because it says nothing about the layout, and it is a fault of the check to be reported.
 
 Centroid check
 --------------
@@ -26,14 +41,32 @@ Each group's centroid is the mean of its gate centres weighted by gate area. It 
 
 The gate centres of that cell are 1.71 + 2.40 c um along the row for slot c. The test of the check writes that arithmetic out in its comments and holds the printed lines to it.
 
+The groups are only as good as the wiring they are read from, so the check fails a layout whose wiring cannot give them:
+
+- a gate that is neither HV device, or a gate area that forms no transistor because it has no source or drain beside it, or one diffusion only,
+- a label that is not inside or on the edge of a shape of its metal, labels of two names on one net (a short), a label whose net reaches no transistor, and a label on two unconnected nets of the transistors,
+- a source or drain net without a label, units of one group on two gate nets, a gate on the source, and a gate that floats (no label, no other transistor),
+- no diffusion net common to every active unit, a unit with both diffusions on the source, fewer than two groups, and active units of two sizes in one row,
+- a dummy between the units of a row, and a row of dummies only.
+
+For example, when the d0 unit of mirror_n124 is moved 0.5 um up, the Metal1 on its source and drain reaches the gate strip. The unit then reads as a dummy on the joined net of d0 and g, and the two groups left still share one centroid. On that copy, which the tests build, the check prints
+
+::
+
+    FAIL labels 'd0' at (23.040, 4.545) um and 'g' at (22.560, 4.065) um are on one net, so those nets are shorted; sg13_hv_nmos at (11.310, 2.900) um has its gate, source and drain on it
+    FAIL row y 1.900..3.900 um: dummies only, at (11.310, 2.900) um; a dummy must end a row of units
+    centroid: FAIL
+
+Before these rules the check passed that layout.
+
 The check found one fault of the generator when it was first run. The three rows of mirror_n1248_wide started on the 0.42 um placement pitch after tracks on the 0.48 um pitch, so they were 14.28 and 13.86 um apart and d0, alone in the middle row, sat 140 nm above the common centre. Rows of one geometry now keep the first row's track offset from their own base, so they repeat at one pitch and every mirror passes with an offset of 0.0 nm. This moved the tracks of the multi-row cells and changed their areas (doc/mirror.rst).
 
 Ring check
 ----------
 
-Tap active is Activ that touches no GatPoly. Each piece of it must be one closed ring, that is one polygon with one hole. A ptap ring has pSD over all of it and no NWell, an ntap ring NWell over all of it and no pSD. The Metal1 over the ring must itself be closed, every contact on the ring must be under Metal1, and no stretch of the ring may run longer than 2 um without a contact. The stretch is measured edge to edge along the ring's centre line, round the corners too. Every gate of the cell must lie inside a ring, and a cell with no ring fails.
+Tap active is Activ that no GatPoly overlaps. Each piece of it must be one closed ring, that is one polygon with one hole. Activ with a hole that GatPoly crosses is a ring that a gate crosses or a unit has run into, and it fails. A ptap ring has pSD over all of it and no NWell, an ntap ring NWell over all of it and no pSD. The Metal1 over the ring must itself be closed, every contact on the ring must be under Metal1, and no stretch of the ring may run longer than 2 um without a contact. The stretch is measured edge to edge along the ring's centre line, round the corners too. Every gate of the cell must lie inside a ring, and a cell with no ring fails.
 
-The check reads rectangular rings only, which is what our generators draw. The longest stretch of mirror_n124's ptap ring is 0.23 um, at each corner between the last contact column of the side bar and the first contact of the bottom bar. The ntap ring of mirror_p2248 has 0.22 um.
+A ring that is neither ptap nor ntap fails, and the line names where the implant is missing or where the well lies on a ring that the other layer covers. Our generators draw rectangular rings only, so a ring of any other outline fails, with the place where its outer edge or the edge of its opening falls short of a rectangle (a corner cut away, for example), and its contacts are counted but the stretch is not measured. The longest stretch of mirror_n124's ptap ring is 0.23 um, at each corner between the last contact column of the side bar and the first contact of the bottom bar. The ntap ring of mirror_p2248 has 0.22 um.
 
 Planted faults
 --------------

@@ -8,7 +8,7 @@ from casegds import write_case
 from zebrabias.cells import signed_off
 from zebrabias.checks import centroid
 from zebrabias.checks.__main__ import main
-from zebrabias.checks.gds import CheckError
+from zebrabias.checks.gds import CheckError, LayoutFault
 from zebrabias.prims import Mirror, Ring
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -149,7 +149,7 @@ def test_end_dummy_of_another_w(tmp_path):
     ]
 
 
-# cannot run
+# faults that stop the check: FAIL, exit 1
 
 @pytest.mark.parametrize("name, message", [
     ("centroid_thin_gate", "1 gate area(s) that are neither HV NMOS"),
@@ -160,10 +160,14 @@ def test_end_dummy_of_another_w(tmp_path):
     ("centroid_mixed_l", "active units of mixed size"),
     ("centroid_split_label", "label 'd0' is on two unconnected nets"),
 ])
-def test_cannot_classify(tmp_path, name, message):
+def test_cannot_classify(tmp_path, capsys, name, message):
     with pytest.raises(CheckError) as error:
         run_case(tmp_path, name)
     assert message in str(error.value)
+    assert isinstance(error.value, LayoutFault)
+    assert main(["centroid", str(tmp_path / f"{name}.gds")]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1] == "centroid: FAIL" and message in out[-2]
 
 
 def test_no_transistors(tmp_path):
@@ -171,6 +175,10 @@ def test_no_transistors(tmp_path):
     Ring(kind="ptap").layout(str(path))
     with pytest.raises(CheckError, match="no transistors"):
         centroid.check(str(path))
+    assert main(["centroid", str(path)]) == 1
+
+
+# cannot run: exit 2
 
 
 def test_unknown_cell(tmp_path):

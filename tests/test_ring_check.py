@@ -92,12 +92,16 @@ def test_cell_without_ring(tmp_path):
 
 
 def test_ring_without_implant(tmp_path, capsys):
+    # a readable layout, so a failure and not a check that cannot run
     path = tmp_path / "ring.gds"
     write_case("ring_no_implant.txt", path)
-    with pytest.raises(CheckError, match="cannot classify the tap ring"):
-        ring.check(str(path))
-    assert main(["ring", str(path)]) == 2
-    assert "ring: ERROR" in capsys.readouterr().out
+    result = ring.check(str(path))
+    assert not result.ok
+    assert ("FAIL tap ring (0.000, 0.000; 4.400, 4.400) um is neither ptap nor ntap (pSD: untouched; "
+            "NWell: untouched); a ptap ring needs pSD over all of it and no NWell, an ntap ring NWell over "
+            "all of it and no pSD") in result.lines
+    assert main(["ring", str(path)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "ring: FAIL"
 
 
 def test_unknown_cell(tmp_path):

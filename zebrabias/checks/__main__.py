@@ -4,14 +4,14 @@
     python3 -m zebrabias.checks ring build/gds/mirror_n124.gds --cell mirror_n124
     python3 -m zebrabias.checks all --gds build/gds
 
-Exit status 0 when every check passes, 1 when one fails, 2 when one cannot run.
+Exit status 0 when every check passes, 1 when one fails, 2 when a file cannot be read.
 """
 
 import argparse
 import os
 import sys
 
-from .gds import CheckError
+from .gds import CheckError, LayoutFault, Result
 
 CHECKS = ("centroid", "ring")
 
@@ -28,8 +28,14 @@ def run_one(name, path, cell_name=None, prefix=""):
     """Run one check and print its lines; returns 0, 1 or 2."""
     try:
         result = _module(name).check(path, cell_name)
+    except LayoutFault as fault:
+        result = Result(False, fault.lines + [f"FAIL {fault}"])
     except CheckError as error:
         print(f"{prefix}{name}: ERROR {error}")
+        return 2
+    except Exception as error:
+        # a fault of the check itself says nothing about the layout
+        print(f"{prefix}{name}: ERROR the check stopped on an internal error: {type(error).__name__}: {error}")
         return 2
     for line in result.lines:
         print(f"{prefix}{line}")

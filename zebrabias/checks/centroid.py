@@ -6,7 +6,7 @@ from fractions import Fraction
 
 from .. import tech
 from . import gds
-from .gds import CheckError
+from .gds import LayoutFault
 
 LIMIT_NM = 5
 
@@ -34,6 +34,7 @@ class Unit:
         self.box = box          # bounding box of the gate area, nm
         self.dummy = gate == source == drain
         self.drain = None
+        self.polygons = []
 
     @property
     def centre(self):
@@ -45,17 +46,31 @@ class Unit:
 
 
 def check(path, cell_name=None):
-    """Check the named cell (default: the only top cell); CheckError when the check cannot run."""
+    """Check the named cell (default: the only top cell).
+
+    CheckError when the file or the cell cannot be read, LayoutFault when a
+    fault of the layout stops the check before it has a result.
+    """
     layout, cell = gds.load(path, cell_name)
-    units, names = _extract(layout, cell)
+    faults = []
+    try:
+        return _check(layout, cell, faults)
+    except LayoutFault as fault:
+        fault.lines = faults + fault.lines
+        raise
+
+
+def _check(layout, cell, faults):
+    units, names, labels = _extract(layout, cell, faults)
     active = [unit for unit in units if not unit.dummy]
     source = _source(active, names)
     groups = _groups(active, source, names)
+    _wiring(units, source, groups, names, labels, faults)
 
     dummies = len(units) - len(active)
     lines = [f"cell {cell.name}: {len(units)} transistors, {len(active)} active, "
              f"{dummies} dumm{'y' if dummies == 1 else 'ies'}; source {names[source]}"]
-    rows_ok, row_lines = _rows(units, names)
+    rows_ok, row_lines = _rows(units, names, faults)
     lines += row_lines
 
     total = sum(unit.area for unit in active)
@@ -76,13 +91,13 @@ def check(path, cell_name=None):
             worst = (net, square)
     centroid_ok = worst[1] <= LIMIT_NM ** 2
     lines.append(f"worst group: {names[worst[0]]}, offset {_nm(worst[1])} nm (limit {LIMIT_NM} nm)")
-    return gds.Result(rows_ok and centroid_ok, lines)
+    return gds.Result(rows_ok and centroid_ok and not faults, lines + faults)
 
 
 # extraction
 
-def _extract(layout, cell):
-    """The transistors of the cell, and a display name for each net key."""
+def _extract(layout, cell, faults):
+    """The transistors of the cell, a display name for each net key, and the labels."""
     import klayout.db as db
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -100,13 +115,13 @@ def _extract(layout, cell):
 
     gate = poly & activ
     if gate.is_empty():
-        raise CheckError(f"{cell.name}: no transistors (no GatPoly over Activ)")
+        raise LayoutFault(f"{cell.name}: no transistors (no GatPoly over Activ)")
     ngate = (gate & tgo) - psd - nwell
     pgate = gate & tgo & nwell & psd
     other = gate - ngate - pgate
     if not other.is_empty():
         where = ", ".join(_box_text(polygon.bbox()) for polygon in list(other.each())[:3])
-        raise CheckError(
+        raise LayoutFault(
             f"{cell.name}: {other.count()} gate area(s) that are neither HV NMOS (ThickGateOx, no pSD or NWell) "
             f"nor HV PMOS (ThickGateOx, NWell and pSD), at {where}")
     diff = activ - poly
@@ -129,55 +144,59 @@ def _extract(layout, cell):
     l2n.connect(bulk)
     l2n.connect_global(bulk, "BULK")
     l2n.extract_netlist()
-    errors = [entry.message for extractor in extractors for entry in extractor.each_log_entry()
-              if entry.severity == db.Severity.Error]
-    errors += [entry.message for entry in l2n.each_log_entry() if entry.severity == db.Severity.Error]
+    entries = [entry for extractor in extractors for entry in extractor.each_log_entry()]
+    entries += list(l2n.each_log_entry())
+    errors = [_logged(entry) for entry in entries if entry.severity == db.Severity.Error]
     if errors:
-        raise CheckError(f"{cell.name}: extraction failed: {'; '.join(errors[:3])}")
+        raise LayoutFault(f"{cell.name}: the transistors cannot be extracted: {'; '.join(errors[:3])}")
 
-    netlist = l2n.netlist()
-    netlist.flatten()
-    top = netlist.circuit_by_name(cell.name)
+    # The cell was flattened on loading, so every net and device is in its one circuit.
+    top = l2n.netlist().circuit_by_name(cell.name)
     if top is None:
-        raise CheckError(f"{cell.name}: the extracted netlist has no circuit for the cell")
+        raise RuntimeError(f"{cell.name}: the extracted netlist has no circuit for the cell")
     names = {}
     for net in top.each_net():
         key = net.cluster_id
         if key in names:
-            raise CheckError(f"{cell.name}: two extracted nets share cluster {key}")
+            raise RuntimeError(f"{cell.name}: two extracted nets share cluster {key}")
         names[key] = net.name or f"{net.expanded_name()} (no label)"
 
     internal = l2n.internal_layout()
     poly_index = l2n.layer_of(poly)
-    units = []
-    for device in top.each_device():
-        units.append(_unit(device, internal, poly_index, names))
-    if not units:
-        raise CheckError(f"{cell.name}: no transistors were extracted")
-    drawn = gate.area()
-    found = sum(unit.area for unit in units)
-    if found != drawn:
-        raise CheckError(f"{cell.name}: the extracted devices cover {found} of {drawn} nm2 of gate area")
-    _refuse_shared_labels(units, names, top)
-    return units, names
+    units = [_unit(device, internal, poly_index) for device in top.each_device()]
+    units.sort(key=lambda unit: (unit.centre[0], unit.centre[1]))
+    _refuse_lost_gates(layout, cell, units)
+    labels = _labels(layout, cell, l2n, regions, units, faults)
+    _refuse_shared_labels(labels, units)
+    return units, names, labels
 
 
-def _unit(device, internal, poly_index, names):
+def _logged(entry):
+    """An extraction log entry, with where it points to."""
+    text = entry.message
+    if not entry.geometry.bbox().empty():
+        box = entry.geometry.bbox()
+        text += f" at ({box.center().x:.3f}, {box.center().y:.3f}) um"
+    return text
+
+
+def _unit(device, internal, poly_index):
     """Nets, W, L and gate geometry of one extracted device."""
     kind = device.device_class().name
     terminals = {t.name: device.net_for_terminal(t.id()) for t in device.device_class().terminal_definitions()}
+    where = f"{kind} at ({device.trans.disp.x:.3f}, {device.trans.disp.y:.3f}) um"
     nets = {}
     for name in ("G", "S", "D"):
         net = terminals.get(name)
         if net is None:
-            raise CheckError(f"{kind} at {device.trans}: terminal {name} is not connected")
+            raise LayoutFault(f"{where}: terminal {name} is not connected")
         nets[name] = net.cluster_id
     trans = device.trans.to_itrans(internal.dbu)
     abstract = internal.cell(device.device_abstract.cell_index())
     polygons = [shape.polygon.transformed(trans) for shape in abstract.shapes(poly_index).each()
                 if shape.is_polygon() or shape.is_box() or shape.is_path()]
     if not polygons:
-        raise CheckError(f"{kind} at {device.trans}: no gate geometry in the extracted device")
+        raise LayoutFault(f"{where}: the extracted device has no gate")
     area = Fraction(0)
     mx = my = Fraction(0)
     box = polygons[0].bbox()
@@ -189,7 +208,38 @@ def _unit(device, internal, poly_index, names):
         box += polygon.bbox()
     w = round(device.parameter("W") * 1000)
     l = round(device.parameter("L") * 1000)
-    return Unit(kind, nets["G"], nets["S"], nets["D"], w, l, area, (mx, my), (box.left, box.bottom, box.right, box.top))
+    unit = Unit(kind, nets["G"], nets["S"], nets["D"], w, l, area, (mx, my),
+                (box.left, box.bottom, box.right, box.top))
+    unit.polygons = polygons
+    return unit
+
+
+def _refuse_lost_gates(layout, cell, units):
+    """Every gate area must form a transistor with a source and a drain of its own."""
+    import klayout.db as db
+
+    activ = gds.region(layout, cell, "Activ")
+    poly = gds.region(layout, cell, "GatPoly")
+    formed = db.Region()
+    for unit in units:
+        for polygon in unit.polygons:
+            formed.insert(polygon)
+    lost = (poly & activ) - formed
+    if lost.is_empty():
+        return
+    diff = activ - poly
+    reasons = []
+    for polygon in sorted(lost.each(), key=lambda polygon: _corner(polygon.bbox()))[:3]:
+        beside = diff.interacting(db.Region(polygon)).count()
+        if beside == 0:
+            why = "no source or drain beside it"
+        elif beside == 1:
+            why = "one diffusion beside it, so a source or drain is missing or both are one shape"
+        else:
+            why = f"{beside} diffusions beside it"
+        reasons.append(f"gate at {_box_text(polygon.bbox())} has {why}")
+    more = f" (and {lost.count() - 3} more)" if lost.count() > 3 else ""
+    raise LayoutFault(f"{cell.name}: {lost.count()} gate area(s) form no transistor: {'; '.join(reasons)}{more}")
 
 
 def _moments(polygon):
@@ -212,18 +262,88 @@ def _moments(polygon):
     return total
 
 
-def _refuse_shared_labels(units, names, top):
+class Label:
+    """One label: its text, metal, position in nm and net key (None when it is off its metal)."""
+
+    def __init__(self, text, metal, x, y, net):
+        self.text = text
+        self.metal = metal
+        self.x = x
+        self.y = y
+        self.net = net
+
+    def where(self):
+        return f"'{self.text}' at ({_um(self.x)}, {_um(self.y)}) um"
+
+
+def _labels(layout, cell, l2n, regions, units, faults):
+    """The labels of the cell; a label off its metal, labels of two names on one net
+    and a label that reaches no transistor are faults."""
+    import klayout.db as db
+
+    labels = []
+    for metal, layer in LABELS.items():
+        index = layout.find_layer(db.LayerInfo(*tech.LAYERS[layer]))
+        if index is None:
+            continue
+        drawn = list(gds.region(layout, cell, metal).each())
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
+                continue
+            text = shape.text
+            point = db.Point(text.x, text.y)
+            # probe_net finds metal up to 1 nm away, while a label names a net only
+            # from inside or on the edge of its shape
+            net = None
+            if any(polygon.bbox().contains(point) and polygon.inside(point) for polygon in drawn):
+                net = l2n.probe_net(regions[metal], point)
+            labels.append(Label(text.string, metal, text.x, text.y, None if net is None else net.cluster_id))
+    labels.sort(key=lambda label: (label.text, label.x, label.y))
+
+    for label in labels:
+        if label.net is None:
+            faults.append(f"FAIL label {label.where()} is not on {label.metal}")
+    by_net = {}
+    for label in labels:
+        if label.net is not None:
+            by_net.setdefault(label.net, {}).setdefault(label.text, label)
+    terminals = {net for unit in units for net in (unit.gate,) + unit.diffusions}
+    for net, named in sorted(by_net.items(), key=lambda item: sorted(item[1])):
+        if len(named) > 1:
+            faults.append(f"FAIL labels {' and '.join(label.where() for label in named.values())} "
+                          f"are on one net, so those nets are shorted{_tied(units, net)}")
+        if net not in terminals:
+            for label in named.values():
+                faults.append(f"FAIL label {label.where()} is on a net that reaches no transistor")
+    return labels
+
+
+def _tied(units, net):
+    """The transistor most likely to short a net: the first with two terminals on it, active ones first."""
+    tied = []
+    for unit in units:
+        terminals = [name for name, key in zip(("gate", "source", "drain"), (unit.gate,) + unit.diffusions)
+                     if key == net]
+        if len(terminals) > 1:
+            tied.append((unit.dummy, unit, terminals))
+    if not tied:
+        return ""
+    _, unit, terminals = min(tied, key=lambda item: item[0])
+    return f"; {unit.where()} has its {', '.join(terminals[:-1])} and {terminals[-1]} on it"
+
+
+def _refuse_shared_labels(labels, units):
     """A label on two unconnected device nets makes the groups ambiguous."""
     used = {net for unit in units for net in (unit.gate,) + unit.diffusions}
     seen = {}
-    for net in sorted(used):
-        label = top.net_by_cluster_id(net).name
-        if not label:
+    for label in labels:
+        if label.net not in used:
             continue
-        if label in seen:
-            raise CheckError(f"label '{label}' is on two unconnected nets of the transistors; "
-                             f"the check cannot tell which devices share it")
-        seen[label] = net
+        first = seen.setdefault(label.text, label)
+        if first.net != label.net:
+            raise LayoutFault(f"label '{label.text}' is on two unconnected nets of the transistors, "
+                              f"at ({_um(first.x)}, {_um(first.y)}) and ({_um(label.x)}, {_um(label.y)}) um; "
+                              f"the check cannot tell which devices share it")
 
 
 # grouping
@@ -231,7 +351,7 @@ def _refuse_shared_labels(units, names, top):
 def _source(active, names):
     """The diffusion net common to every active device."""
     if not active:
-        raise CheckError("fewer than two groups: every transistor is a dummy")
+        raise LayoutFault("fewer than two groups: every transistor is a dummy")
     common = set(active[0].diffusions)
     for unit in active[1:]:
         common &= set(unit.diffusions)
@@ -239,8 +359,9 @@ def _source(active, names):
         return common.pop()
     if common:
         both = " and ".join(sorted(names[net] for net in common))
-        raise CheckError(f"fewer than two groups: every active device sits between {both}, "
-                         f"so there is one drain net and no telling which is the source")
+        raise LayoutFault(f"fewer than two groups: every active device sits between {both}, "
+                          f"so there is one drain net and no telling which is the source; "
+                          f"active devices {_places(active)}")
     counts = {}
     for unit in active:
         for net in set(unit.diffusions):
@@ -248,8 +369,8 @@ def _source(active, names):
     best = max(sorted(counts), key=lambda net: counts[net])
     off = [unit for unit in active if best not in unit.diffusions]
     diffusions = " and ".join(names[net] for net in off[0].diffusions)
-    raise CheckError(f"no diffusion net common to every active device: {names[best]} is on {counts[best]} "
-                     f"of {len(active)}; {off[0].where()} has diffusions {diffusions}")
+    raise LayoutFault(f"no diffusion net common to every active device: {names[best]} is on {counts[best]} "
+                      f"of {len(active)}; {off[0].where()} has diffusions {diffusions}")
 
 
 def _groups(active, source, names):
@@ -258,14 +379,44 @@ def _groups(active, source, names):
     for unit in active:
         drains = [net for net in unit.diffusions if net != source]
         if not drains:
-            raise CheckError(f"{unit.where()} has both diffusions on the source {names[source]} "
-                             f"and its gate on {names[unit.gate]}: neither a dummy nor an active unit")
+            raise LayoutFault(f"{unit.where()} has both diffusions on the source {names[source]} "
+                              f"and its gate on {names[unit.gate]}: neither a dummy nor an active unit")
         unit.drain = drains[0]
         groups.setdefault(unit.drain, []).append(unit)
     if len(groups) < 2:
         found = ", ".join(names[net] for net in groups)
-        raise CheckError(f"fewer than two groups: the active devices have {len(groups)} drain net ({found})")
+        raise LayoutFault(f"fewer than two groups: the active devices have {len(groups)} drain net ({found}); "
+                          f"active devices {_places(active)}")
     return sorted(groups.items(), key=lambda item: _natural(names[item[0]]))
+
+
+def _wiring(units, source, groups, names, labels, faults):
+    """Faults of the wiring that the centroids cannot show: an unlabelled source or
+    drain, a group on two gate nets, a gate on the source and a floating gate."""
+    labelled = {label.net for label in labels}
+    if source not in labelled:
+        faults.append(f"FAIL the source {names[source]} carries no label")
+    for net, members in groups:
+        if net not in labelled:
+            faults.append(f"FAIL group {names[net]}: its drain net carries no label; units {_places(members)}")
+        first = members[0]
+        odd = [unit for unit in members if unit.gate != first.gate]
+        if odd:
+            faults.append(f"FAIL group {names[net]}: {first.where()} has its gate on {names[first.gate]}, "
+                          f"{odd[0].where()} on {names[odd[0].gate]}")
+        for unit in members:
+            reached = any(unit.gate in (other.gate,) + other.diffusions for other in units if other is not unit)
+            if unit.gate == source:
+                faults.append(f"FAIL the gate of {unit.where()} is on the source {names[source]}")
+            elif unit.gate not in labelled and unit.gate not in unit.diffusions and not reached:
+                faults.append(f"FAIL the gate of {unit.where()} floats: its net carries no label "
+                              f"and reaches no other transistor")
+
+
+def _places(units):
+    """Where some devices are, for a message."""
+    shown = ", ".join(f"({_um(unit.centre[0])}, {_um(unit.centre[1])})" for unit in units[:4])
+    return f"at {shown} um" + (f" and {len(units) - 4} more" if len(units) > 4 else "")
 
 
 def _natural(text):
@@ -274,7 +425,7 @@ def _natural(text):
 
 # rows
 
-def _rows(units, names):
+def _rows(units, names, faults):
     """Whether every row ends in dummies of its units' size, and a line for each row."""
     rows = {}
     for unit in units:
@@ -287,13 +438,19 @@ def _rows(units, names):
         where = f"row y {_um(y0)}..{_um(y1)} um"
         if len(sizes) > 1:
             mixed = ", ".join(f"W {_um(w)} L {_um(l)}" for w, l in sizes)
-            raise CheckError(f"{where}: active units of mixed size ({mixed} um) cannot be classified")
+            odd = [unit for unit in members if not unit.dummy and (unit.w, unit.l) == sizes[-1]][0]
+            raise LayoutFault(f"{where}: active units of mixed size ({mixed} um) cannot be classified; "
+                              f"{odd.where()} is W {_um(odd.w)} L {_um(odd.l)} um")
         slots = " ".join("dummy" if unit.dummy else names[unit.drain] for unit in members)
         if not sizes:
             lines.append(f"{where}: {slots}; no active units")
+            faults.append(f"FAIL {where}: dummies only, {_places(members)}; a dummy must end a row of units")
             continue
         w, l = sizes[0]
         problems = []
+        inside = [unit for unit in members[1:-1] if unit.dummy]
+        if inside:
+            problems.append(f"dummy between units {_places(inside)}")
         for side, unit in (("left", members[0]), ("right", members[-1])):
             if not unit.dummy:
                 problems.append(f"{side} end is {names[unit.drain]}, not a dummy"
@@ -332,6 +489,10 @@ def _um(value_nm):
 
 def _nm(square):
     return f"{math.sqrt(square):.1f}"
+
+
+def _corner(box):
+    return (box.left, box.bottom, box.right, box.top)
 
 
 def _box_text(box):

@@ -3,12 +3,13 @@
 import math
 
 from . import gds
-from .gds import CheckError, Result
+from .gds import Result
 
 STRETCH_UM = 2.0
 
 
 def check(path, cell_name=None):
+    """Check the named cell (default: the only top cell); CheckError when it cannot be read."""
     import klayout.db as db
 
     layout, cell = gds.load(path, cell_name)
@@ -16,25 +17,39 @@ def check(path, cell_name=None):
     layers = {name: gds.region(layout, cell, name)
               for name in ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")}
     active, poly = layers["Activ"], layers["GatPoly"]
-    taps = sorted(active.not_interacting(poly).each(), key=lambda polygon: _corner(polygon.bbox()))
+    taps = sorted(active.not_overlapping(poly).each(), key=lambda polygon: _corner(polygon.bbox()))
     gates = poly & active
 
     lines = []
     failures = []
     holes = db.Region()
     rings = 0
+
+    # active with a hole and GatPoly over it: a ring that a gate crosses or a unit runs into
+    for polygon in sorted(active.overlapping(poly).each(), key=lambda polygon: _corner(polygon.bbox())):
+        if polygon.holes() == 0:
+            continue
+        for index in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
+        crossings = sorted((poly & db.Region(polygon)).each(), key=lambda piece: _corner(piece.bbox()))
+        more = f" and {len(crossings) - 1} more" if len(crossings) > 1 else ""
+        failures.append(f"FAIL active {_box_um(polygon.bbox(), dbu)} is shaped like a tap ring "
+                        f"({_count(polygon.holes(), 'hole')}) but GatPoly crosses it at "
+                        f"{_box_um(crossings[0].bbox(), dbu)}{more}")
+
     for polygon in taps:
         where = _box_um(polygon.bbox(), dbu)
         if polygon.holes() != 1:
             failures.append(f"FAIL tap active {where} is not one closed ring ({_count(polygon.holes(), 'hole')})"
                             + _opening(polygon, dbu))
             continue
-        outer, hole = _rectangles(polygon, path, where)
         rings += 1
-        holes.insert(hole)
+        holes.insert(db.Polygon(list(polygon.each_point_hole(0))))
         ring = db.Region(polygon)
-        kind = _kind(ring, layers, path, where)
+        kind, problem = _kind(ring, layers, dbu)
         name = f"{kind} ring {where}"
+        if problem:
+            failures.append(f"FAIL {name} {problem}")
 
         # Metal1 over the ring
         metal = list((layers["Metal1"] & ring).each())
@@ -52,6 +67,12 @@ def check(path, cell_name=None):
             first = min((contact.bbox() for contact in bare.each()), key=_corner)
             failures.append(f"FAIL {name}: {bare.count()} contact(s) not covered by Metal1, "
                             f"first at {_box_um(first, dbu)}")
+        outer, hole, problem = _rectangles(polygon, dbu)
+        if problem:
+            lines.append(f"{name}: hole {_box_um(hole, dbu)}, {contacts.count()} contacts, "
+                         f"stretch without a contact not measured")
+            failures.append(f"FAIL {name} is not a rectangular annulus: {problem}")
+            continue
         covered = [contact.bbox() for contact in contacts.inside(layers["Metal1"]).each()]
         walk = _Walk(outer, hole)
         length, start, end = walk.longest_gap(covered)
@@ -105,33 +126,47 @@ def _opening(polygon, dbu):
     return f", open at {_box_um((closed - tap).bbox(), dbu)}"
 
 
-def _rectangles(polygon, path, where):
-    """Outer and hole boxes of a ring that is a rectangular annulus."""
+def _rectangles(polygon, dbu):
+    """Outer and hole boxes of a ring, and what keeps it from being a rectangular annulus, if anything."""
     import klayout.db as db
 
     outer = db.Polygon(list(polygon.each_point_hull()))
     hole = db.Polygon(list(polygon.each_point_hole(0)))
-    if not (outer.is_box() and hole.is_box()):
-        raise CheckError(f"{path}: the tap ring {where} is not a rectangular annulus; "
-                         f"this check measures rectangular rings only")
-    return outer.bbox(), hole.bbox()
+    problems = []
+    for part, text in ((outer, "its outer edge"), (hole, "the edge of its opening")):
+        if part.is_box():
+            continue
+        short = sorted((db.Region(part.bbox()) - db.Region(part)).each(), key=lambda piece: _corner(piece.bbox()))
+        at = " and ".join(_box_um(piece.bbox(), dbu) for piece in short[:2])
+        more = f" and {len(short) - 2} more" if len(short) > 2 else ""
+        problems.append(f"{text} falls short of a rectangle at {at}{more}")
+    return outer.bbox(), hole.bbox(), "; ".join(problems)
 
 
 def _cover(ring, layer):
     if (ring - layer).is_empty():
         return "covered"
-    return "partly covered" if not ring.interacting(layer).is_empty() else "untouched"
+    return "untouched" if (ring & layer).is_empty() else "partly covered"
 
 
-def _kind(ring, layers, path, where):
+def _kind(ring, layers, dbu):
+    """ptap or ntap and no problem, or tap and what is wrong with the implant and well."""
     implant, well = _cover(ring, layers["pSD"]), _cover(ring, layers["NWell"])
     if implant == "covered" and well == "untouched":
-        return "ptap"
+        return "ptap", ""
     if well == "covered" and implant == "untouched":
-        return "ntap"
-    raise CheckError(f"{path}: cannot classify the tap ring {where} "
-                     f"(pSD: {implant}, NWell: {well}); a ptap ring needs pSD over all of it and no NWell, "
-                     f"an ntap ring NWell over all of it and no pSD")
+        return "ntap", ""
+    # Where a layer covers part of the ring: on a ring that the other layer covers
+    # the stray part is news, otherwise the part that is missing.
+    states = []
+    for name, state, other in (("pSD", implant, well), ("NWell", well, implant)):
+        if state == "partly covered" and other == "covered":
+            state += f", over {_box_um((ring & layers[name]).bbox(), dbu)}"
+        elif state == "partly covered":
+            state += f", missing over {_box_um((ring - layers[name]).bbox(), dbu)}"
+        states.append(f"{name}: {state}")
+    return "tap", (f"is neither ptap nor ntap ({'; '.join(states)}); a ptap ring needs pSD over all of it "
+                   f"and no NWell, an ntap ring NWell over all of it and no pSD")
 
 
 class _Walk:
