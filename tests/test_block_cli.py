@@ -1,11 +1,22 @@
 import os
 
 import pytest
-from test_cli import listing
+from test_cli import listing, read_only
 
+from zebrabias.blocks import BiasGen
 from zebrabias.cli import main
+from zebrabias.errors import ZebrabiasError
+from zebrabias.sizing import biasgen, run, spec
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "specs")
+
+
+@pytest.fixture
+def no_sizing(monkeypatch):
+    """Bad input must be refused before the bias generator's sizing writes its run folders."""
+    def refused(*args, **kwargs):
+        raise AssertionError("the bias generator sizing ran")
+    monkeypatch.setattr(biasgen, "size", refused)
 
 
 @pytest.mark.parametrize("argv, words", [
@@ -25,8 +36,30 @@ CASES = os.path.join(os.path.dirname(__file__), "cases", "specs")
     (["block", "biasgen", "--trim-bits", "0"], ["trim_bits", "1 or more"]),
     (["block", "biasgen", "--trim-bits", "7"], ["0.3 um"]),
     (["block", "biasgen", "--legs", "mdac1,,mdac2"], ["leg"]),
+    (["block", "biasgen", "--trim-bits", "100000"], ["trim_bits 100000 is over 6", "0.3 um"]),
+    (["block", "fcota", "--spec", os.path.join(CASES, "mdac1_celsius.yaml")],
+     ["mdac1_celsius.yaml: noise_temperature_k must be 200 K or more, not 85", "200 to 450 K", "358.15 K"]),
+    (["block", "fcota", "--spec", os.path.join(CASES, "mdac1_tiny_cf.yaml")],
+     ["mdac1_tiny_cf.yaml: cf_pf must be 0.01 pF or more", "0.01 to 100 pF"]),
+    (["block", "fcota", "--spec", os.path.join(CASES, "mdac1_huge_resolution.yaml")],
+     ["mdac1_huge_resolution.yaml: resolution_bits must be 16 or less", "6 to 16"]),
+    (["block", "fcota", "--bias-spec", os.path.join(CASES, "biasgen_legs_422.yaml")],
+     ["leg mdac3 has 2 units", "S = 2", "eq. (4.5)"]),
+    (["block", "fcota", "--spec", os.path.join(CASES, "mdac1_stage_bits_2p5.yaml")],
+     ["S = 4", "eq. (4.5)"]),
+    (["block", "biasgen", "--spec", os.path.join(CASES, "biasgen_legs_422.yaml")],
+     ["leg mdac3 has 2 units", "S = 2", "eq. (4.5)"]),
+    (["block", "biasgen", "--mdac-spec", os.path.join(CASES, "mdac1_stage_bits_2p5.yaml")],
+     ["S = 4", "eq. (4.5)"]),
+    (["block", "biasgen", "--spec", os.path.join(CASES, "biasgen_leg_1p6ma.yaml")],
+     ["leg mdac1 carries 1600 uA", "limit of 1000 uA"]),
+    (["block", "fcota", "--bias-spec", os.path.join(CASES, "biasgen_leg_1p6ma.yaml")],
+     ["leg mdac1 carries 1600 uA", "limit of 1000 uA"]),
+    (["block", "fcota", "--spec", os.path.join(CASES, "mdac1_alias_bomb.yaml")], ["cs_pf must be a number"]),
+    (["block", "biasgen", "--spec", os.path.join(CASES, "biasgen_leg_99ma.yaml")],
+     ["biasgen_leg_99ma.yaml: unit_current_ua must be 100 uA or less, not 24750", "0.1 to 100 uA"]),
 ])
-def test_bad_block_input_writes_nothing(tmp_path, capsys, argv, words):
+def test_bad_block_input_writes_nothing(tmp_path, capsys, no_sizing, argv, words):
     extra = ["--out", str(tmp_path / "out")] if argv[1] == "biasgen" else []
     code = main(argv + ["--work", str(tmp_path / "work")] + extra)
     error = capsys.readouterr().err
@@ -37,8 +70,85 @@ def test_bad_block_input_writes_nothing(tmp_path, capsys, argv, words):
     assert listing(tmp_path) == []
 
 
-def test_fcota_report_at_one_section(tmp_path, capsys):
+# Output folders that cannot be written, found before the sizing
+
+@pytest.mark.parametrize("argv, words", [
+    (["block", "biasgen", "--out", "{tmp}/file"], "output folder '{tmp}/file' is a file"),
+    (["block", "biasgen", "--out", "{tmp}/file/out"], "'{tmp}/file' is a file, not a folder"),
+    (["block", "biasgen", "--out", "{tmp}/ro"], "the folder '{tmp}/ro' is not writable"),
+    (["block", "biasgen", "--out", "{tmp}/ro/out"], "the folder '{tmp}/ro' is not writable"),
+    (["block", "biasgen", "--out", "{tmp}/taken"], "'{tmp}/taken/biasgen.spice' is a folder"),
+    (["block", "biasgen", "--work", "{tmp}/file"], "'{tmp}/file' is a file, not a folder"),
+    (["block", "biasgen", "--work", "{tmp}/ro"], "the folder '{tmp}/ro' is not writable"),
+    (["block", "fcota", "--work", "{tmp}/file"], "'{tmp}/file' is a file, not a folder"),
+    (["block", "fcota", "--work", "{tmp}/ro"], "the folder '{tmp}/ro' is not writable"),
+])
+def test_bad_output_folder_refused_before_sizing(tmp_path, capsys, monkeypatch, no_sizing, argv, words):
+    (tmp_path / "file").write_text("")
+    (tmp_path / "taken" / "biasgen.spice").mkdir(parents=True)
+    read_only(tmp_path / "ro", monkeypatch)
+    argv = [part.format(tmp=tmp_path) for part in argv]
+    if "--work" not in argv:
+        argv += ["--work", str(tmp_path / "work")]
+    if argv[1] == "biasgen" and "--out" not in argv:
+        argv += ["--out", str(tmp_path / "out")]
+    before = listing(tmp_path)
+    assert main(argv) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("zebrabias: error: ")
+    assert words.format(tmp=tmp_path) in error
+    assert listing(tmp_path) == before
+
+
+def test_block_api_refuses_before_sizing(tmp_path, no_sizing):
+    (tmp_path / "file").write_text("")
+    before = listing(tmp_path)
+    with pytest.raises(ZebrabiasError, match="is a file"):
+        run.biasgen_block("biasgen", "mdac1,mdac2,mdac3", "per_leg", 3, out=str(tmp_path / "file"),
+                          work=str(tmp_path / "work"))
+    with pytest.raises(ZebrabiasError, match="is a file, not a folder"):
+        run.fcota_report("mdac1", "biasgen", "mos_tt", work=str(tmp_path / "file"))
+    with pytest.raises(ZebrabiasError, match="made from another spec than biasgen"):
+        run.fcota_report("mdac1", "biasgen", "mos_tt", work=str(tmp_path / "work"), bias=object())
+    with pytest.raises(ZebrabiasError, match="eq. \\(4.5\\)"):
+        run.fcota_report("mdac1", os.path.join(CASES, "biasgen_legs_422.yaml"), "mos_tt",
+                         work=str(tmp_path / "work"))
+    assert listing(tmp_path) == before
+
+
+# Leg checks of the block
+
+@pytest.mark.parametrize("case, mdac, words", [
+    ("biasgen_legs_422.yaml", None, "leg mdac3 has 2 units, but scaling by S = 2 from mdac1's 4 units gives 1"),
+    ("biasgen.yaml", "mdac1_stage_bits_2p5.yaml", "4 units scaled down by 4 give 0.25 units at stage 3"),
+    ("biasgen_leg_1p6ma.yaml", None, "leg mdac1 carries 1600 uA (16 units of 100 uA), over the limit of 1000 uA"),
+])
+def test_biasgen_block_refuses_bad_legs(case, mdac, words):
+    values = spec.load(os.path.join(CASES, case) if case != "biasgen.yaml" else "biasgen", kind="biasgen")
+    mdac_values = spec.load(os.path.join(CASES, mdac), kind="mdac") if mdac else None
+    with pytest.raises(ZebrabiasError) as error:
+        BiasGen(spec=values, mdac=mdac_values)
+    assert words in str(error.value)
+
+
+def test_leg_current_limit_ends():
+    at_limit = dict(spec.load("biasgen"), legs={"mdac1": 16, "mdac2": 8, "mdac3": 4}, unit_current_ua=62.5)
+    assert biasgen.check_leg_sizes(at_limit) is at_limit
+    with pytest.raises(ZebrabiasError, match="1000.16 uA"):
+        biasgen.check_leg_sizes(dict(at_limit, unit_current_ua=62.51))
+
+
+def test_fcota_report_at_one_section(tmp_path, capsys, monkeypatch):
+    sized = []
+    real = biasgen.size
+
+    def counted(*args, **kwargs):
+        sized.append(args)
+        return real(*args, **kwargs)
+
+    monkeypatch.setattr(biasgen, "size", counted)
     assert main(["block", "fcota", "--corners", "mos_tt", "--work", str(tmp_path / "work")]) == 0
+    assert len(sized) == 1
     out = capsys.readouterr().out
     assert "| gain bound, eq. (3.29) | 1024 V/V, 60.2 dB |" in out
     assert "| tt |" in out and "| ss_hot |" not in out

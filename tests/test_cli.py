@@ -5,13 +5,17 @@ import klayout.db
 import pytest
 
 from zebrabias.cli import main
+from zebrabias.devices import parse_length
+from zebrabias.errors import ZebrabiasError
+from zebrabias.prims import CascodeStack, Mirror, Pair, ResistorString, Ring
+from zebrabias.prims.base import least_extent
+from zebrabias.prims.pattern import make_pattern, parse_count, parse_units
 
 MIRROR = ["prim", "mirror"]
 RING = ["prim", "ring"]
 PAIR = ["prim", "pair"]
 CASCODE = ["prim", "cascode"]
 RSTRING = ["prim", "rstring"]
-
 
 
 def listing(folder):
@@ -144,3 +148,158 @@ def test_text_views_follow_umask(tmp_path):
     for name in ("m124.spice", "m124.report.txt"):
         mode = stat.S_IMODE(os.stat(tmp_path / name).st_mode)
         assert mode == 0o666 & ~umask
+
+
+# Lengths that are not numbers, or too long to draw
+
+LENGTH_OPTIONS = [
+    (MIRROR, "--w"), (MIRROR, "--l"), (PAIR, "--w"), (PAIR, "--l"), (CASCODE, "--w"), (CASCODE, "--l"),
+    (CASCODE, "--wc"), (CASCODE, "--lc"), (RSTRING, "--w"), (RSTRING, "--l"), (RING, "--width"),
+    (RING, "--height"), (MIRROR, "--opening"),
+]
+
+
+@pytest.mark.parametrize("value, words", [
+    ("nanu", "'nanu' is not a length"),
+    ("infu", "'infu' is not a length"),
+    ("-infu", "'-infu' is not a length"),
+    ("NaN", "'NaN' is not a length"),
+    ("1e400u", "'1e400u' is not a length"),
+    ("1000.001u", "'1000.001u' is over the limit of 1000 um for any length"),
+    ("-1000001n", "'-1000001n' is over the limit of 1000 um for any length"),
+])
+@pytest.mark.parametrize("command, option", LENGTH_OPTIONS)
+def test_bad_length_refused_and_nothing_written(tmp_path, capsys, command, option, value, words):
+    given = f"{value},6.72u" if option == "--opening" else value
+    code = main(command + [option, given, "-o", str(tmp_path / "build" / "cell.gds")])
+    assert code == 2
+    assert words in capsys.readouterr().err
+    assert listing(tmp_path) == []
+
+
+def test_length_limit_itself_is_a_length():
+    assert parse_length("1000u") == 1_000_000
+    assert parse_length("-1000u") == -1_000_000
+    for text in ("nan", "inf", "1000.001u"):
+        with pytest.raises(ZebrabiasError):
+            parse_length(text)
+
+
+# Output paths that cannot be written, found before any drawing
+
+def read_only(folder, monkeypatch):
+    """Make folder read-only. root writes into any folder, so there os.access plays the refusal."""
+    folder.mkdir(parents=True, exist_ok=True)
+    folder.chmod(0o555)
+    if os.geteuid() == 0:
+        real = os.access
+        monkeypatch.setattr(os, "access", lambda path, mode, **kw: False if os.path.abspath(path) ==
+                            str(folder) and mode & os.W_OK else real(path, mode, **kw))
+
+
+@pytest.mark.parametrize("setup, target, words", [
+    (lambda tmp: (tmp / "cell.gds").mkdir(), "cell.gds", "is a folder or a special file, not a file"),
+    (lambda tmp: (tmp / "cell.spice").mkdir(), "cell.gds", "'{tmp}/cell.spice' is a folder"),
+    (lambda tmp: (tmp / "cell.report.txt").mkdir(), "cell.gds", "'{tmp}/cell.report.txt' is a folder"),
+    (lambda tmp: (tmp / "file").write_text(""), "file/cell.gds", "'{tmp}/file' is a file, not a folder"),
+    (lambda tmp: (tmp / "file").write_text(""), "file/deeper/cell.gds", "'{tmp}/file' is a file, not a folder"),
+    (None, "ro/cell.gds", "the folder '{tmp}/ro' is not writable"),
+    (None, "ro/missing/cell.gds", "the folder '{tmp}/ro' is not writable"),
+])
+def test_bad_output_refused_before_drawing(tmp_path, capsys, monkeypatch, setup, target, words):
+    if setup is None:
+        read_only(tmp_path / "ro", monkeypatch)
+    else:
+        setup(tmp_path)
+    monkeypatch.setattr(Mirror, "draw", lambda *args: pytest.fail("drawing ran"))
+    before = listing(tmp_path)
+    assert main(MIRROR + ["-o", str(tmp_path / target)]) == 2
+    assert words.format(tmp=tmp_path) in capsys.readouterr().err
+    assert listing(tmp_path) == before
+
+
+def test_layout_api_refuses_a_folder(tmp_path, monkeypatch):
+    (tmp_path / "m.gds").mkdir()
+    (tmp_path / "n.spice").mkdir()
+    (tmp_path / "r.report.txt").mkdir()
+    monkeypatch.setattr(Mirror, "draw", lambda *args: pytest.fail("drawing ran"))
+    mirror = Mirror(units=[1, 2, 4])
+    before = listing(tmp_path)
+    with pytest.raises(ZebrabiasError, match="m.gds' is a folder"):
+        mirror.layout(tmp_path / "m.gds")
+    with pytest.raises(ZebrabiasError, match="r.report.txt' is a folder"):
+        mirror.layout(tmp_path / "r.gds")
+    with pytest.raises(ZebrabiasError, match="n.spice' is a folder"):
+        mirror.write_netlist(tmp_path / "n.spice")
+    assert listing(tmp_path) == before
+
+
+# Unit counts over the limit of one primitive
+
+@pytest.mark.parametrize("argv, words", [
+    (MIRROR + ["--units", "1000:25"], "units '1000:25': 1025 units in all"),
+    (MIRROR + ["--units", "1:" + "9" * 5000], "over the limit of 1024 units in one primitive"),
+    (PAIR + ["--units", "514"], "units '514': 1028 units in all"),
+    (CASCODE + ["--units", "513"], "units '513': 1026 units in all"),
+    (CASCODE + ["--units", "9" * 5000], "over the limit of 1024 units in one primitive"),
+    (RSTRING + ["--units", "1025"], "units '1025': 1025 units in all"),
+    (RSTRING + ["--units", "10000"], "units '10000': over the limit of 1024 units in one primitive"),
+])
+def test_too_many_units_refused(tmp_path, capsys, argv, words):
+    assert main(argv + ["-o", str(tmp_path / "build" / "cell.gds")]) == 2
+    error = capsys.readouterr().err
+    assert words in error and "1024" in error
+    assert listing(tmp_path) == []
+
+
+def test_unit_limit_ends():
+    assert parse_units("512:512") == [512, 512]
+    assert parse_count("512", 2) == 512
+    assert parse_count("0001024") == 1024
+    assert len(make_pattern([512, 512], rows=2)) == 2
+    with pytest.raises(ZebrabiasError, match="1026 units in all"):
+        make_pattern([512, 514], rows=2)
+    with pytest.raises(ZebrabiasError, match="1025 units in all"):
+        Mirror(units=[1000, 25])
+
+
+@pytest.mark.parametrize("make", [
+    pytest.param(lambda: Pair(units=514), id="pair"),
+    pytest.param(lambda: CascodeStack(units=513), id="cascode"),
+    pytest.param(lambda: ResistorString(units=1025), id="rstring"),
+])
+def test_too_many_units_refused_by_the_api(make):
+    with pytest.raises(ZebrabiasError, match="over the limit of 1024 units"):
+        make()
+
+
+# Cells whose units or opening span more than the length limit, refused before drawing
+
+@pytest.mark.parametrize("argv, words", [
+    (MIRROR + ["--units", "8:8", "--rows", "8", "--w", "1000u"], "at least 4 x 8000 um"),
+    (MIRROR + ["--units", "2:2", "--rows", "2", "--w", "500.01u"], "at least 4 x 1000.02 um"),
+    (PAIR + ["--pattern", "cross", "--w", "600u"], "at least 4 x 1200 um"),
+    (CASCODE + ["--w", "600u", "--wc", "400.01u"], "at least 8 x 1000.01 um"),
+    (RSTRING + ["--units", "600", "--w", "2u"], "at least 1200 x 5 um"),
+])
+def test_huge_cell_refused_before_drawing(tmp_path, capsys, argv, words):
+    assert main(argv + ["-o", str(tmp_path / "build" / "cell.gds")]) == 2
+    assert f"{words}, over the limit of 1000 um on a side" in capsys.readouterr().err
+    assert listing(tmp_path) == []
+
+
+@pytest.mark.parametrize("make, words", [
+    (lambda: Ring(width=480 * 2084, height=4200), "at least 1000.32 x 4.2 um"),
+    (lambda: Mirror(units=[2, 2], rows=2, w=500_010), "at least 4 x 1000.02 um"),
+    (lambda: Mirror(units=[1, 2, 4], opening=(24960, 420 * 2381)), "at least 24.96 x 1000.02 um"),
+    (lambda: ResistorString(units=600, w=2000), "at least 1200 x 5 um"),
+])
+def test_huge_cell_refused_by_the_api(tmp_path, make, words):
+    with pytest.raises(ZebrabiasError, match=f"{words}, over the limit"):
+        make().layout(tmp_path / "cell.gds")
+    assert listing(tmp_path) == []
+
+
+def test_cell_at_the_extent_limit_is_drawn(tmp_path):
+    assert least_extent(Ring(width=480 * 2083, height=4200)) == (999840, 4200)
+    assert least_extent(Mirror(units=[2, 2], rows=2, w=500_000)) == (4000, 1_000_000)

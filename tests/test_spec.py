@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from zebrabias.errors import ZebrabiasError
-from zebrabias.sizing import spec
+from zebrabias.sizing import relations, spec
 
 CASES = Path(__file__).parent / "cases" / "specs"
 
@@ -26,6 +26,7 @@ BAD_FILES = [
     ("biasgen_float_whole.yaml", "biasgen", "trim_bits must be a whole number"),
     ("biasgen_unknown_leg.yaml", "biasgen", "unknown key legs.mdac4"),
     ("biasgen_missing_leg.yaml", "biasgen", "missing key legs.mdac2"),
+    ("mdac1_alias_bomb.yaml", "mdac", "cs_pf must be a number, not [['x', 'x', 'x', 'x', 'x', 'x', ...], "),
 ]
 
 
@@ -37,6 +38,10 @@ def variant(values, **changes):
 
 def vdd(low, typical, high):
     return {"min": low, "typ": typical, "max": high}
+
+
+def listing(folder):
+    return sorted((path.name, path.stat().st_mtime_ns) for path in Path(folder).iterdir())
 
 
 # Committed specs
@@ -88,27 +93,125 @@ def test_kind_needed_for_other_names():
         spec.check({}, "nokit")
 
 
-# Limits of the mdac checks
+# Ranges of every key
 
-POSITIVE = ["cs_pf", "cf_pf", "load_pf", "cmfb_pf", "sample_rate_msps", "t2_ns", "full_scale_vpp", "noise_temperature_k"]
+def set_key(values, name, value):
+    values = copy.deepcopy(values)
+    *path, last = name.split(".")
+    target = values
+    for key in path:
+        target = target[key]
+    target[last] = value
+    return values
 
 
-@pytest.mark.parametrize("key", POSITIVE)
-def test_zero_refused_small_accepted(mdac, key):
-    with pytest.raises(ZebrabiasError, match=key):
-        spec.check(variant(mdac, **{key: 0}), "mdac")
-    spec.check(variant(mdac, **{key: 1e-6}), "mdac")
+def past(low, high):
+    """Values just below and just above a range: one step for whole bounds, 1 % otherwise."""
+    if isinstance(low, int) and isinstance(high, int):
+        return low - 1, high + 1
+    return low * 0.99, high * 1.01
 
+
+RANGE_CASES = [(kind, name, value) for kind in spec.RANGES for name, (low, high, _) in spec.RANGES[kind].items()
+               for value in past(low, high)]
+
+
+def test_every_key_has_a_range():
+    for kind, schema in spec.SCHEMAS.items():
+        names = [f"{key}.{inner}" if isinstance(value, dict) else key
+                 for key, value in schema.items() for inner in (value if isinstance(value, dict) else [None])]
+        assert sorted(names) == sorted(spec.RANGES[kind]), kind
+
+
+@pytest.mark.parametrize("kind, name, value", RANGE_CASES)
+def test_just_past_range_refused(mdac, biasgen, kind, name, value):
+    low, high, unit = spec.RANGES[kind][name]
+    values = set_key(mdac if kind == "mdac" else biasgen, name, value)
+    with pytest.raises(ZebrabiasError) as error:
+        spec.check(values, kind, source="case.yaml")
+    message = str(error.value)
+    assert message.startswith(f"case.yaml: {name} must be ")
+    assert f"its range is {low:g} to {high:g} {unit}".rstrip() in message
+
+
+# each end of every range, with the keys that the end contradicts moved along
+MDAC_ENDS = [
+    {"resolution_bits": 6, "n_left": 5, "stage": 1, "stage_bits": 1.5},
+    {"resolution_bits": 16, "n_left": 15},
+    {"resolution_bits": 16, "stage": 15, "n_left": 1},
+    {"stage_bits": 4.5, "n_left": 6},
+    {"cs_pf": 0.01, "cf_pf": 0.01, "load_pf": 0.01, "cmfb_pf": 0.001},
+    {"cs_pf": 100, "cf_pf": 100, "load_pf": 100, "cmfb_pf": 10},
+    {"sample_rate_msps": 0.1, "t2_ns": 4000},
+    {"sample_rate_msps": 1000, "t2_ns": 0.1},
+    {"full_scale_vpp": 0.1},
+    {"full_scale_vpp": 10},
+    {"vdd_v": vdd(1.0, 1.0, 1.0), "vcm_v": 0.1, "vin_cm_v": 0.1},
+    {"vdd_v": vdd(5.0, 5.0, 5.0), "vcm_v": 4.5, "vin_cm_v": 4.5},
+    {"noise_temperature_k": 200},
+    {"noise_temperature_k": 450},
+]
+BIASGEN_ENDS = [
+    {"legs": {"mdac1": 1, "mdac2": 1, "mdac3": 1}, "trim_bits": 1, "unit_current_ua": 0.1,
+     "vdd_v": vdd(1.0, 1.0, 1.0)},
+    {"legs": {"mdac1": 64, "mdac2": 64, "mdac3": 64}, "trim_bits": 6, "unit_current_ua": 100,
+     "vdd_v": vdd(5.0, 5.0, 5.0)},
+]
+
+
+def flat(values, prefix=""):
+    found = {}
+    for key, value in values.items():
+        if isinstance(value, dict):
+            found.update(flat(value, f"{prefix}{key}."))
+        else:
+            found[prefix + key] = value
+    return found
+
+
+def test_ends_cover_every_range():
+    for kind, ends in (("mdac", MDAC_ENDS), ("biasgen", BIASGEN_ENDS)):
+        given = [flat(changes) for changes in ends]
+        for name, (low, high, _) in spec.RANGES[kind].items():
+            for end in (low, high):
+                assert any(changes.get(name) == end for changes in given), (name, end)
+
+
+@pytest.mark.parametrize("changes", MDAC_ENDS)
+def test_mdac_range_ends_accepted(mdac, changes):
+    spec.check(variant(mdac, **changes), "mdac")
+
+
+@pytest.mark.parametrize("changes", BIASGEN_ENDS)
+def test_biasgen_range_ends_accepted(biasgen, changes):
+    spec.check(variant(biasgen, **changes), "biasgen")
+
+
+@pytest.mark.parametrize("value", [85, 27, -40, 199.9])
+def test_kelvin_key_refuses_celsius(mdac, value):
+    with pytest.raises(ZebrabiasError) as error:
+        spec.check(variant(mdac, noise_temperature_k=value), "mdac", source="case.yaml")
+    message = str(error.value)
+    assert "noise_temperature_k" in message and "200 to 450 K" in message
+    assert f"Celsius value ({value:g} C is {value + 273.15:g} K)" in message
+
+
+def test_huge_whole_number_refused(mdac):
+    with pytest.raises(ZebrabiasError, match=r"resolution_bits must be 16 or less, not 100000\.\.\. \(401 digits\)"):
+        spec.check(variant(mdac, resolution_bits=10 ** 400), "mdac")
+    with pytest.raises(ZebrabiasError, match="cs_pf must be 100 pF or less"):
+        spec.check(variant(mdac, cs_pf=10 ** 400), "mdac")
+
+
+# Rules between keys
 
 MDAC_ACCEPTED = [
     {"t2_ns": 24.99},
     {"vdd_v": vdd(3.3, 3.3, 3.6)},
     {"vdd_v": vdd(3.0, 3.6, 3.6)},
     {"vcm_v": 2.99},
-    {"vin_cm_v": 0.01},
     {"stage_bits": 2.5, "n_left": 8},
     {"stage": 2, "n_left": 8},
-    {"resolution_bits": 2, "n_left": 1},
 ]
 MDAC_REFUSED = [
     ({"t2_ns": 25}, "t2_ns"),  # half of 50 ns at 20 MS/s
@@ -122,7 +225,7 @@ MDAC_REFUSED = [
     ({"stage_bits": 0.5, "n_left": 10}, "stage_bits"),
     ({"stage": 0, "n_left": 10}, "stage"),
     ({"n_left": 10}, "n_left"),
-    ({"resolution_bits": 1, "n_left": 0}, "n_left"),
+    ({"resolution_bits": 6, "n_left": 0}, "n_left"),
     ({"t2_ns": float("nan")}, "t2_ns"),
 ]
 
@@ -138,7 +241,50 @@ def test_mdac_just_past_limit(mdac, changes, key):
         spec.check(variant(mdac, **changes), "mdac")
 
 
-# Limits of the biasgen checks
+# Values that would overflow the relations
+
+@pytest.mark.parametrize("relation, changes, words", [
+    ("min_gain", {"cf_pf": 1e-300}, "cf_pf must be 0.01 pF or more, not 1e-300; its range is 0.01 to 100 pF"),
+    ("min_gain_db", {"n_left": 2000}, "n_left must be 15 or less, not 2000; its range is 1 to 15"),
+    ("min_sampling_cap", {"resolution_bits": 5000}, "resolution_bits must be 16 or less, not 5000"),
+    ("stage_scale", {"stage_bits": 1e300}, "stage_bits must be 4.5 or less, not 1e+300"),
+    ("max_tau", {"t2_ns": 1e308, "n_left": 10 ** 400}, "n_left must be 15 or less"),
+])
+def test_overflow_refused_by_range(mdac, relation, changes, words):
+    with pytest.raises(ZebrabiasError) as error:
+        getattr(relations, relation)(variant(mdac, **changes))
+    assert str(error.value).startswith(f"{relation}: spec: ")
+    assert words in str(error.value)
+
+
+def test_overflow_of_device_figures_refused(mdac):
+    with pytest.raises(ZebrabiasError, match="tau overflows with these arguments: the result is not a finite number"):
+        relations.tau(mdac, 5e-324, 1e-15, 1e-15, 1e-15)
+
+
+def test_every_relation_is_guarded():
+    public = [name for name, value in vars(relations).items()
+              if callable(value) and not name.startswith("_") and getattr(value, "__module__", "") == relations.__name__]
+    assert public
+    for name in public:
+        assert getattr(relations, name).__wrapped__, name
+
+
+@pytest.mark.parametrize("name, words", [
+    ("mdac1_celsius.yaml", "noise_temperature_k must be 200 K or more, not 85; its range is 200 to 450 K. "
+                           "A kelvin key takes no Celsius value (85 C is 358.15 K)"),
+    ("mdac1_tiny_cf.yaml", "cf_pf must be 0.01 pF or more, not 1e-300; its range is 0.01 to 100 pF"),
+    ("mdac1_huge_resolution.yaml", "resolution_bits must be 16 or less, not 100000; its range is 6 to 16"),
+])
+def test_range_file_refused_and_nothing_written(name, words):
+    before = listing(CASES) + listing(spec.SPEC_DIR)
+    with pytest.raises(ZebrabiasError) as error:
+        spec.load(CASES / name, kind="mdac")
+    assert str(error.value) == f"{CASES / name}: {words}"
+    assert listing(CASES) + listing(spec.SPEC_DIR) == before
+
+
+# Biasgen keys
 
 @pytest.mark.parametrize("changes, key", [
     ({"legs": {"mdac1": 4, "mdac2": 2, "mdac3": 0}}, "legs.mdac3"),
@@ -148,10 +294,6 @@ def test_mdac_just_past_limit(mdac, changes, key):
 def test_biasgen_just_past_limit(biasgen, changes, key):
     with pytest.raises(ZebrabiasError, match=key):
         spec.check(variant(biasgen, **changes), "biasgen")
-
-
-def test_biasgen_just_inside_limit(biasgen):
-    spec.check(variant(biasgen, trim_bits=1, unit_current_ua=1e-6), "biasgen")
 
 
 def test_bits_per_stage():

@@ -7,8 +7,8 @@ import sys
 from .devices import parse_length
 from .errors import ZebrabiasError
 from .prims import CascodeStack, Mirror, Pair, ResistorString, Ring
-from .prims.base import check_name, report_path
-from .prims.pattern import parse_units
+from .prims.base import check_name, check_output, report_path
+from .prims.pattern import parse_count, parse_units
 
 
 class ArgumentError(ZebrabiasError):
@@ -26,13 +26,6 @@ def _mirror(args):
                   opening=parse_opening(args.opening), name=args.name)
 
 
-def parse_count(text):
-    value = str(text).strip()
-    if not (value.isascii() and value.isdigit()) or int(value) <= 0:
-        raise ZebrabiasError(f"units '{text}' must be a positive whole number")
-    return int(value)
-
-
 def parse_opening(text):
     """'8.16u,12.18u' to (8160, 12180) nm; None stays None."""
     if text is None:
@@ -44,14 +37,14 @@ def parse_opening(text):
 
 
 def _pair(args):
-    return Pair(dev=args.dev, w=parse_length(args.w), l=parse_length(args.l), units=parse_count(args.units),
+    return Pair(dev=args.dev, w=parse_length(args.w), l=parse_length(args.l), units=parse_count(args.units, 2),
                 pattern=args.pattern, dummies=args.dummies, ring=args.ring, opening=parse_opening(args.opening),
                 name=args.name)
 
 
 def _cascode(args):
     return CascodeStack(dev=args.dev, w=parse_length(args.w), l=parse_length(args.l), wc=parse_length(args.wc),
-                        lc=parse_length(args.lc), units=parse_count(args.units), dummies=args.dummies,
+                        lc=parse_length(args.lc), units=parse_count(args.units, 2), dummies=args.dummies,
                         ring=args.ring, opening=parse_opening(args.opening), name=args.name)
 
 
@@ -131,6 +124,8 @@ def build_parser():
     fcota.set_defaults(report=_fcota)
     biasgen = blocks.add_parser("biasgen", help="size the bias generator")
     biasgen.add_argument("--spec", default="specs/biasgen.yaml", help="spec file (default specs/biasgen.yaml)")
+    biasgen.add_argument("--mdac-spec", default="specs/mdac1.yaml",
+                         help="MDAC spec file whose scaling S the legs must follow (default specs/mdac1.yaml)")
     biasgen.add_argument("--legs", default="mdac1,mdac2,mdac3", help="legs, for example mdac1,mdac2,mdac3")
     biasgen.add_argument("--pd-mode", default="per_leg", help="per_leg or cyclic")
     biasgen.add_argument("--trim-bits", type=int, default=3, help="trim bits (default 3)")
@@ -148,7 +143,8 @@ def _fcota(args):
 
 def _biasgen(args):
     from .sizing import run as sizing
-    return sizing.biasgen_block(args.spec, args.legs, args.pd_mode, args.trim_bits, out=args.out, work=args.work)
+    return sizing.biasgen_block(args.spec, args.legs, args.pd_mode, args.trim_bits, out=args.out, work=args.work,
+                                mdac_spec_path=args.mdac_spec)
 
 
 VALUE_OPTIONS = ("--units", "--w", "--l", "--wc", "--lc", "--width", "--height", "--opening", "--corners", "--legs")
@@ -176,10 +172,12 @@ def run(argv):
         return
     if not args.output.endswith(".gds"):
         raise ZebrabiasError(f"output '{args.output}' must end in .gds")
+    netlist_path = os.path.splitext(args.output)[0] + ".spice"
+    for path in (args.output, netlist_path, report_path(args.output)):
+        check_output(path)
     prim = args.make(args)
     if args.name is None:
         prim.name = check_name(os.path.splitext(os.path.basename(args.output))[0])
-    netlist_path = os.path.splitext(args.output)[0] + ".spice"
     report = prim.layout(args.output, backend=args.backend)
     prim.write_netlist(netlist_path)
     print(report, end="")

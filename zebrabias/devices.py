@@ -1,6 +1,7 @@
 """Unit templates on the kit's SG13_dev PCells, drawn through klayout.db."""
 
 import functools
+import math
 import os
 import sys
 import tempfile
@@ -82,6 +83,10 @@ def check_finger(dev, w, l):
             f"L = {l} nm is not drawable for {dev}; use at least {info['lmin']} nm in steps of {tech.FINGER_STEP} nm")
 
 
+# no primitive needs a length near 1 mm, and a ring or row that long takes minutes to draw
+LENGTH_LIMIT_NM = 1_000_000
+
+
 def parse_length(text):
     """'2u', '2um', '0.45' (um) or '450n' to nm."""
     value = str(text).strip().lower()
@@ -94,7 +99,11 @@ def parse_length(text):
         number = float(value)
     except ValueError:
         raise ZebrabiasError(f"'{text}' is not a length (examples: 2u, 450n)") from None
+    if not math.isfinite(number):
+        raise ZebrabiasError(f"'{text}' is not a length (examples: 2u, 450n)")
     nm = number * scale
+    if abs(nm) > LENGTH_LIMIT_NM:
+        raise ZebrabiasError(f"'{text}' is over the limit of {LENGTH_LIMIT_NM // 1000} um for any length")
     if abs(nm - round(nm)) > 1e-6:
         raise ZebrabiasError(f"'{text}' is finer than 1 nm")
     return int(round(nm))

@@ -2,7 +2,67 @@ import os
 
 from ..backend import select
 from ..backend.canvas import write_atomic, write_text_atomic
+from ..devices import LENGTH_LIMIT_NM
 from ..errors import ZebrabiasError
+
+
+def check_output(path):
+    """Refuse a file path that cannot be written: one that is a folder, or whose folder cannot be made or written."""
+    text = _path_text(path, "an output file")
+    if os.path.isdir(text) or os.path.lexists(text) and not os.path.isfile(text):
+        raise ZebrabiasError(f"output '{text}' is a folder or a special file, not a file")
+    _check_parent(text, os.path.dirname(os.path.abspath(text)))
+    return path
+
+
+def check_folder(path):
+    """Refuse an output folder that is a file, or that cannot be made or written."""
+    text = _path_text(path, "an output folder")
+    if os.path.lexists(text) and not os.path.isdir(text):
+        raise ZebrabiasError(f"output folder '{text}' is a file")
+    _check_parent(text, os.path.abspath(text))
+    return path
+
+
+def _path_text(path, what):
+    if not isinstance(path, (str, os.PathLike)) or not os.fspath(path):
+        raise ZebrabiasError(f"{what} must be a path, not {path!r}")
+    return os.fspath(path)
+
+
+def _check_parent(path, folder):
+    # the folders that do not exist yet are made, so the nearest one that does must take them
+    existing = folder
+    while not os.path.lexists(existing):
+        existing = os.path.dirname(existing)
+    if not os.path.isdir(existing):
+        raise ZebrabiasError(f"cannot write '{path}': '{existing}' is a file, not a folder")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        raise ZebrabiasError(f"cannot write '{path}': the folder '{existing}' is not writable")
+
+
+def least_extent(prim):
+    """Width and height in nm that a primitive needs at least: its units side by side, or its opening."""
+    sides = [(0, 0)]
+    rows = getattr(prim, "rows", None)
+    if rows:
+        sides.append((max(len(row.slots) * row.l for row in rows), sum(row.w for row in rows)))
+    elif all(hasattr(prim, key) for key in ("units", "w", "l")):
+        sides.append((prim.units * prim.w, prim.l))
+    if getattr(prim, "opening", None):
+        sides.append(tuple(prim.opening))
+    if hasattr(prim, "width") and hasattr(prim, "height"):
+        sides.append((prim.width, prim.height))
+    return max(side[0] for side in sides), max(side[1] for side in sides)
+
+
+def check_extent(prim):
+    # the ring's contacts and the rows grow with the sides, so a huge cell takes minutes and gigabytes to draw
+    width, height = least_extent(prim)
+    if max(width, height) > LENGTH_LIMIT_NM:
+        raise ZebrabiasError(
+            f"cell {prim.name} would span at least {width / 1000:g} x {height / 1000:g} um, over the limit of "
+            f"{LENGTH_LIMIT_NM // 1000} um on a side")
 
 
 def check_name(name):
@@ -42,6 +102,9 @@ class Prim:
         """Write the GDS and its report (same stem, .report.txt); returns the report text."""
         if not str(path).endswith(".gds"):
             raise ZebrabiasError(f"layout path '{path}' must end in .gds")
+        check_output(path)
+        check_output(report_path(path))
+        check_extent(self)
         canvas, reason = self.build(backend)
         layout, top = canvas.layout()
         report = self.report(canvas, reason, top.bbox())
@@ -50,6 +113,7 @@ class Prim:
         return report
 
     def write_netlist(self, path):
+        check_output(path)
         write_text_atomic(path, self.netlist())
 
 

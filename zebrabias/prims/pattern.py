@@ -12,18 +12,41 @@ from ..errors import ZebrabiasError
 DUMMY = None
 PATTERNS = ("centroid", "interdigitated")
 
+# Units of all devices of one primitive, dummies not counted. The largest primitive of
+# the blocks is the bias generator's core array, 32 units at 3 trim bits and 256 at 6,
+# the most it takes. A mirror of 512:512 draws in about 20 s and 260 MB.
+UNIT_LIMIT = 1024
+
+
+def check_total(total, what):
+    if total > UNIT_LIMIT:
+        raise ZebrabiasError(f"{what}: {total} units in all, over the limit of {UNIT_LIMIT} units in one primitive")
+    return total
+
+
+def _whole(text, part, refusal):
+    """A positive whole number. Its digits are counted first, because int() refuses very long strings."""
+    if not (part.isascii() and part.isdigit()) or not part.strip("0"):
+        raise ZebrabiasError(refusal)
+    if len(part.lstrip("0")) > len(str(UNIT_LIMIT)):
+        raise ZebrabiasError(f"units '{text}': over the limit of {UNIT_LIMIT} units in one primitive")
+    return int(part)
+
 
 def parse_units(text):
-    parts = str(text).split(":")
-    units = []
-    for part in parts:
-        part = part.strip()
-        if not (part.isascii() and part.isdigit()) or int(part) <= 0:
-            raise ZebrabiasError(f"units '{text}': every entry must be a positive whole number, as in 1:2:4")
-        units.append(int(part))
+    refusal = f"units '{text}': every entry must be a positive whole number, as in 1:2:4"
+    units = [_whole(text, part.strip(), refusal) for part in str(text).split(":")]
     if len(units) < 2:
         raise ZebrabiasError(f"units '{text}': a mirror needs at least two devices, as in 1:2:4")
+    check_total(sum(units), f"units '{text}'")
     return units
+
+
+def parse_count(text, devices=1):
+    """Units of each device as --units of the pair, cascode and rstring gives them; devices is the device count."""
+    count = _whole(text, str(text).strip(), f"units '{text}' must be a positive whole number")
+    check_total(count * devices, f"units '{text}'")
+    return count
 
 
 def _text(units):
@@ -41,7 +64,7 @@ def _check(units, rows, pattern):
         raise ZebrabiasError(f"units {units}: every entry must be a positive whole number")
     if not isinstance(rows, int) or isinstance(rows, bool) or rows <= 0:
         raise ZebrabiasError(f"rows must be a positive whole number, got {rows!r}")
-    total = sum(units)
+    total = check_total(sum(units), f"units {_text(units)}")
     if total % rows:
         raise ZebrabiasError(f"{total} units do not fill {rows} rows evenly")
     if pattern == "interdigitated":

@@ -12,6 +12,7 @@ import math
 
 from ..errors import ZebrabiasError
 from . import gmid, limits, mismatch, relations
+from . import spec as specs
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 FINGER_UM = 10           # the table's finger; every device is drawn from such fingers
@@ -312,6 +313,9 @@ def fingers_for_margin(dev, l_um, current_ua, conditions, margin, corners, scale
 def size(spec, bias, supply_limit_ma=None, gain_target_db=GAIN_TARGET_DB, limits_path=limits.LIMITS):
     """Size the OTA; bias is the bias generator's design (corner_ratio, terms,
     leg_current_ua). Targets above the locked limits are refused."""
+    if not isinstance(spec, dict):
+        raise ZebrabiasError(f"spec must be the dict of spec.load('mdac1'), not {spec!r}")
+    specs.check({key: dict(value) if isinstance(value, dict) else value for key, value in spec.items()}, "mdac")
     corners = limits.corners(limits_path)
     missing = [name for name in ("tt", "ss_hot", "ss_cold", "ff_hot") if name not in corners]
     if missing:

@@ -3,10 +3,12 @@
 Every function reads the spec dict of zebrabias.sizing.spec.load() on each
 call. Results and device arguments are in SI units (F, s, S, A, W).
 """
+import functools
 import math
 import numbers
 
 from zebrabias.errors import ZebrabiasError
+from zebrabias.sizing import spec as specs
 from zebrabias.sizing.spec import bits_per_stage
 
 BOLTZMANN = 1.380649e-23  # J/K
@@ -14,29 +16,69 @@ PICO = 1e-12
 NANO = 1e-9
 
 
+def _guarded(relation):
+    """Hold every spec argument to its ranges first, and refuse an overflow of the rest.
+
+    The relations also take spec dicts that spec.load() never checked. A huge
+    stage_bits would make 2^(B - 1) a whole number too large to compute, and a
+    float overflow either raises or returns inf without a word.
+    """
+    @functools.wraps(relation)
+    def checked(*args, **kwargs):
+        for spec in list(args) + list(kwargs.values()):
+            if isinstance(spec, dict):
+                try:
+                    specs.check_ranges(spec, "biasgen" if "legs" in spec else "mdac")
+                except ZebrabiasError as error:
+                    raise ZebrabiasError(f"{relation.__name__}: {error}") from None
+        try:
+            result = relation(*args, **kwargs)
+        except (OverflowError, ZeroDivisionError) as error:
+            raise ZebrabiasError(f"{relation.__name__} overflows with these arguments: {error}") from None
+        if not _finite(result):
+            raise ZebrabiasError(f"{relation.__name__} overflows with these arguments: the result is not a finite number")
+        return result
+    return checked
+
+
+def _finite(result):
+    if isinstance(result, dict):
+        return all(_finite(value) for value in result.values())
+    if isinstance(result, (list, tuple)):
+        return all(_finite(value) for value in result)
+    if isinstance(result, float):
+        return math.isfinite(result)
+    return True
+
+
 # Gain and settling, section 3.4.2
 
+@_guarded
 def feedback_ratio(spec):
     """a = Cf / Cs of section 3.4.2."""
     return _spec_number(spec, "cf_pf") / _spec_number(spec, "cs_pf")
 
 
+@_guarded
 def min_gain(spec):
     """Smallest open-loop gain in V/V, eq. (3.29): A > 2^(N_left - 1) (1 + 1/a)^2."""
     return 2 ** (_spec_number(spec, "n_left") - 1) * (1 + 1 / feedback_ratio(spec)) ** 2
 
 
+@_guarded
 def min_gain_db(spec):
     """min_gain() in dB."""
     return 20 * math.log10(min_gain(spec))
 
 
+@_guarded
 def max_tau(spec):
     """Largest closed-loop time constant in s, eq. (3.30): t2 > (N_left + 1) tau ln 2."""
     t2 = _spec_number(spec, "t2_ns") * NANO
     return t2 / ((_spec_number(spec, "n_left") + 1) * math.log(2))
 
 
+@_guarded
 def loading(spec, cdd, cgg, cgd, miller_gain=1.0, cswitch=0.0):
     """Return a, b and p of eq. (3.28), all relative to Cs.
 
@@ -58,6 +100,7 @@ def loading(spec, cdd, cgg, cgd, miller_gain=1.0, cswitch=0.0):
     return feedback_ratio(spec), load / cs, summing_node / cs
 
 
+@_guarded
 def tau_gm(spec, cdd, cgg, cgd, miller_gain=1.0, cswitch=0.0):
     """tau * gm in F, eq. (3.28): (C / gm) ((a + b)(1 + p) + ab) / a with C = Cs."""
     a, b, p = loading(spec, cdd, cgg, cgd, miller_gain, cswitch)
@@ -65,12 +108,14 @@ def tau_gm(spec, cdd, cgg, cgd, miller_gain=1.0, cswitch=0.0):
     return cs * ((a + b) * (1 + p) + a * b) / a
 
 
+@_guarded
 def tau(spec, gm, cdd, cgg, cgd, miller_gain=1.0, cswitch=0.0):
     """Closed-loop time constant in s, eq. (3.28), for an input pair of gm in S."""
     _positive("gm", gm)
     return tau_gm(spec, cdd, cgg, cgd, miller_gain, cswitch) / gm
 
 
+@_guarded
 def settling_gm(spec, cdd, cgg, cgd, miller_gain=1.0, cswitch=0.0):
     """Smallest gm in S for which tau of eq. (3.28) meets max_tau() of eq. (3.30)."""
     return tau_gm(spec, cdd, cgg, cgd, miller_gain, cswitch) / max_tau(spec)
@@ -78,6 +123,7 @@ def settling_gm(spec, cdd, cgg, cgd, miller_gain=1.0, cswitch=0.0):
 
 # Noise, eq. (3.30)
 
+@_guarded
 def min_sampling_cap(spec):
     """Smallest sampling capacitance in F for kT/C, eq. (3.30): C > 3 k T 2^(2N - 2) / Vswing^2.
 
@@ -91,6 +137,7 @@ def min_sampling_cap(spec):
 
 # Power and capacitor scaling, section 4.2
 
+@_guarded
 def stage_power(spec, gm, gm_id, k, vdd="typ"):
     """Return the stage power P in W and the input device current I_D in A, eq. (4.4).
 
@@ -111,19 +158,25 @@ def stage_power(spec, gm, gm_id, k, vdd="typ"):
     return k * supply * current, current
 
 
+@_guarded
 def stage_scale(spec):
     """S = 2^(B - 1), the capacitor and power scaling from one stage to the next (2 for 1.5-bit stages)."""
     return 2 ** (bits_per_stage(_spec_field(spec, "stage_bits")) - 1)
 
 
+@_guarded
 def scale_down(first, scale, count):
     """Values of count stages from the first one, eq. (4.5): C_L(i+1) = C_L(i) / S, P(i+1) = P(i) / S."""
     _positive("first", first)
     _at_least_one("scale", scale)
     _count("count", count)
+    most = specs.RANGES["mdac"]["resolution_bits"][1]
+    if count > most:
+        raise ZebrabiasError(f"count {count} is over {most}, the most stages a pipeline of the spec's range holds")
     return [first / scale ** stage for stage in range(count)]
 
 
+@_guarded
 def total_power_ratio(spec, power_ratio, scale=None):
     """Total power over one comparator's power, F of eq. (4.5).
 
@@ -145,6 +198,7 @@ def total_power_ratio(spec, power_ratio, scale=None):
 
 # Bias legs
 
+@_guarded
 def leg_units(first_units, scale, count=3):
     """Whole leg units of stages 1 to count, scaled down by S from the first stage's units."""
     _count("first_units", first_units)
@@ -158,6 +212,7 @@ def leg_units(first_units, scale, count=3):
     return units
 
 
+@_guarded
 def check_legs(biasgen, mdac):
     """Check the legs of the biasgen spec against capacitor scaling by the S of the mdac spec.
 
@@ -168,7 +223,10 @@ def check_legs(biasgen, mdac):
     if not isinstance(legs, dict) or "mdac1" not in legs:
         raise ZebrabiasError(f"legs must be a mapping that holds mdac1, not {legs!r}")
     scale = stage_scale(mdac)
-    expected = leg_units(legs["mdac1"], scale, len(legs))
+    try:
+        expected = leg_units(legs["mdac1"], scale, len(legs))
+    except ZebrabiasError as error:
+        raise ZebrabiasError(f"legs break the scaling by S = {scale} of eq. (4.5): {error}") from None
 
     wanted = {f"mdac{stage}": units for stage, units in enumerate(expected, start=1)}
     for leg, units in legs.items():
@@ -176,7 +234,8 @@ def check_legs(biasgen, mdac):
             raise ZebrabiasError(f"leg {leg} is not one of {', '.join(wanted)}")
         if units != wanted[leg]:
             raise ZebrabiasError(
-                f"leg {leg} has {units} units, but scaling by S = {scale} from mdac1's {legs['mdac1']} units gives {wanted[leg]}")
+                f"leg {leg} has {units} units, but scaling by S = {scale} from mdac1's {legs['mdac1']} units "
+                f"gives {wanted[leg]}, eq. (4.5)")
     return wanted
 
 

@@ -2,7 +2,9 @@
 
 import os
 
+from ..backend.canvas import write_text_atomic
 from ..errors import ZebrabiasError
+from ..prims.base import check_folder, check_output
 from . import biasgen, fcota, ota_check, spec
 
 # kit sections the sign-off corners use
@@ -28,11 +30,21 @@ def parse_sections(text):
     return [corner for name in names for corner in SECTIONS[name]]
 
 
-def fcota_report(spec_path, bias_spec_path, sections, work="build/sizing"):
+def fcota_report(spec_path, bias_spec_path, sections, work="build/sizing", bias=None):
+    """Size the OTA, run its check deck at the corners of sections and return the report.
+
+    bias is a bias generator sizing of the same spec to reuse. When None, the
+    bias generator is sized once here and that one result serves every step."""
+    for folder in ("biasgen", "fcota"):
+        check_folder(os.path.join(work, folder))
     corners = parse_sections(sections)
     mdac = spec.load(spec_path, kind="mdac")
     bias_spec = spec.load(bias_spec_path, kind="biasgen")
-    bias = biasgen.size(bias_spec, work=os.path.join(work, "biasgen"))
+    biasgen.check_leg_sizes(bias_spec, mdac)
+    if bias is None:
+        bias = biasgen.size(bias_spec, work=os.path.join(work, "biasgen"))
+    elif getattr(bias, "spec", None) != bias_spec:
+        raise ZebrabiasError(f"the bias sizing given was made from another spec than {bias_spec_path}")
     design = fcota.size(mdac, bias)
     checks = run_checks(design, corners, os.path.join(work, "fcota"))
     return fcota.report(design, corners, checks)
@@ -52,14 +64,24 @@ def run_checks(design, corner_names, work):
     return found
 
 
-def biasgen_block(bias_spec_path, legs, pd_mode, trim_bits, out="build/blocks", work="build/sizing"):
-    """Write the bias generator's netlist and report into out; returns the report."""
-    from ..backend.canvas import write_text_atomic
+def biasgen_block(bias_spec_path, legs, pd_mode, trim_bits, out="build/blocks", work="build/sizing",
+                  mdac_spec_path="mdac1"):
+    """Write the bias generator's netlist and report into out; returns the report.
+
+    The legs must follow the scaling S of the MDAC spec at mdac_spec_path."""
     from ..blocks import BiasGen
 
     names = [part.strip() for part in str(legs).split(",")]
     bias_spec = spec.load(bias_spec_path, kind="biasgen")
-    block = BiasGen(legs=names, trim_bits=trim_bits, pd_mode=pd_mode, spec=bias_spec)
+    mdac = spec.load(mdac_spec_path, kind="mdac")
+    block = BiasGen(legs=names, trim_bits=trim_bits, pd_mode=pd_mode, spec=bias_spec, mdac=mdac)
+    netlist_path = os.path.join(out, f"{block.name}.spice")
+    report_path = os.path.join(out, f"{block.name}.report.txt")
+    check_folder(out)
+    check_folder(os.path.join(work, "biasgen"))
+    for path in (netlist_path, report_path):
+        check_output(path)
+
     design = biasgen.size(bias_spec, legs=names, pd_mode=pd_mode, work=os.path.join(work, "biasgen"))
     counts = {}
     for model, w, l in block.devices():
@@ -71,6 +93,6 @@ def biasgen_block(bias_spec_path, legs, pd_mode, trim_bits, out="build/blocks", 
              "| Device | W | L | Count |", "|---|---|---|---|"]
     lines += [f"| {model} | {w} | {l} | {count} |" for (model, w, l), count in sorted(counts.items())]
     report = "\n".join(lines) + "\n\n" + design.report()
-    write_text_atomic(os.path.join(out, f"{block.name}.spice"), block.netlist())
-    write_text_atomic(os.path.join(out, f"{block.name}.report.txt"), report)
-    return report + f"wrote {os.path.join(out, block.name + '.spice')} and its report\n"
+    write_text_atomic(netlist_path, block.netlist())
+    write_text_atomic(report_path, report)
+    return report + f"wrote {netlist_path} and its report\n"

@@ -7,6 +7,7 @@ their keys (pF, ns, MS/s, V, uA, K). Reading a spec writes nothing.
 import math
 import numbers
 import re
+import reprlib
 from pathlib import Path
 
 import yaml
@@ -43,6 +44,43 @@ SCHEMAS = {
         "trim_bits": WHOLE,
         "unit_current_ua": NUMBER,
         "vdd_v": VDD,
+    },
+}
+
+
+# Plausible range of every key, both ends allowed: low, high and the unit of the key.
+# A value outside it is a typing or unit slip (pF for fF, C for K), and the relations
+# stay finite inside it.
+VDD_RANGE = (1.0, 5.0, "V")
+RANGES = {
+    "mdac": {
+        "resolution_bits": (6, 16, ""),
+        "stage": (1, 15, ""),
+        "stage_bits": (1.5, 4.5, ""),
+        "n_left": (1, 15, ""),
+        "cs_pf": (0.01, 100, "pF"),
+        "cf_pf": (0.01, 100, "pF"),
+        "load_pf": (0.01, 100, "pF"),
+        "cmfb_pf": (0.001, 10, "pF"),
+        "sample_rate_msps": (0.1, 1000, "MS/s"),
+        "t2_ns": (0.1, 4000, "ns"),
+        "full_scale_vpp": (0.1, 10, "V"),
+        "vdd_v.min": VDD_RANGE,
+        "vdd_v.typ": VDD_RANGE,
+        "vdd_v.max": VDD_RANGE,
+        "vcm_v": (0.1, 4.5, "V"),
+        "vin_cm_v": (0.1, 4.5, "V"),
+        "noise_temperature_k": (200, 450, "K"),
+    },
+    "biasgen": {
+        "legs.mdac1": (1, 64, ""),
+        "legs.mdac2": (1, 64, ""),
+        "legs.mdac3": (1, 64, ""),
+        "trim_bits": (1, 6, ""),
+        "unit_current_ua": (0.1, 100, "uA"),
+        "vdd_v.min": VDD_RANGE,
+        "vdd_v.typ": VDD_RANGE,
+        "vdd_v.max": VDD_RANGE,
     },
 }
 
@@ -84,6 +122,9 @@ def load(name_or_path, kind=None):
         where = f" at line {mark.line + 1}" if mark is not None else ""
         problem = getattr(error, "problem", None) or str(error)
         raise ZebrabiasError(f"{path}: garbled YAML{where}: {problem}") from None
+    except ValueError as error:
+        # a whole number of more than 4300 digits, which int() refuses
+        raise ZebrabiasError(f"{path}: garbled YAML: {error}") from None
 
     return check(values, kind, source=str(path))
 
@@ -98,11 +139,10 @@ def check(values, kind, source="spec"):
         raise ZebrabiasError(f"{source}: the top level must be a mapping of keys, not a {type(values).__name__}")
 
     _check_keys(values, SCHEMAS[kind], source, "")
+    check_ranges(values, kind, source)
     _check_vdd(values, source)
     if kind == "mdac":
         _check_mdac(values, source)
-    else:
-        _check_biasgen(values, source)
     return values
 
 
@@ -160,10 +200,16 @@ def _check_keys(values, schema, source, prefix):
         value = values[key]
         if isinstance(kind, dict):
             if not isinstance(value, dict):
-                raise ZebrabiasError(f"{source}: {name} must be a mapping with keys {', '.join(kind)}, not {value!r}")
+                raise ZebrabiasError(f"{source}: {name} must be a mapping with keys {', '.join(kind)}, "
+                                     f"not {_shown(value)}")
             _check_keys(value, kind, source, name + ".")
         elif not _is_type(value, kind):
-            raise ZebrabiasError(f"{source}: {name} must be {kind}, not {value!r}")
+            raise ZebrabiasError(f"{source}: {name} must be {kind}, not {_shown(value)}")
+
+
+def _shown(value):
+    # YAML aliases can nest one list in itself many times over, and its full repr would take minutes
+    return reprlib.repr(value)
 
 
 def _is_type(value, kind):
@@ -171,30 +217,47 @@ def _is_type(value, kind):
         return False
     if kind == WHOLE:
         return isinstance(value, int)
-    return isinstance(value, (int, float)) and math.isfinite(value)
+    return isinstance(value, int) or isinstance(value, float) and math.isfinite(value)
+
+
+# Ranges
+
+def check_ranges(values, kind, source="spec"):
+    """Refuse a key outside its range in RANGES. A key that is missing or not a number is left to check()."""
+    for name, (low, high, unit) in RANGES[kind].items():
+        value = values
+        for key in name.split("."):
+            value = value.get(key) if isinstance(value, dict) else None
+        if not _is_type(value, NUMBER) or low <= value <= high:
+            continue
+        bound = f"{low:g} {unit}".rstrip() + " or more" if value < low else f"{high:g} {unit}".rstrip() + " or less"
+        message = (f"{source}: {name} must be {bound}, not {_text(value)}; "
+                   f"its range is " + f"{low:g} to {high:g} {unit}".rstrip())
+        if unit == "K" and -273.15 <= value < low:
+            message += f". A kelvin key takes no Celsius value ({value:g} C is {value + 273.15:g} K)"
+        raise ZebrabiasError(message)
+
+
+def _text(value):
+    if isinstance(value, float):
+        return f"{value:g}"
+    digits = str(value)
+    return digits if len(digits) <= 12 else f"{digits[:6]}... ({len(digits)} digits)"
 
 
 # Values that contradict each other
 
 def _check_vdd(values, source):
     vdd = values["vdd_v"]
-    for corner in ("min", "typ", "max"):
-        _positive(vdd[corner], f"vdd_v.{corner}", source)
     if not vdd["min"] <= vdd["typ"] <= vdd["max"]:
         raise ZebrabiasError(f"{source}: vdd_v must hold min <= typ <= max, not {vdd['min']}, {vdd['typ']}, {vdd['max']}")
 
 
 def _check_mdac(values, source):
-    for key in ("cs_pf", "cf_pf", "load_pf", "cmfb_pf", "sample_rate_msps", "t2_ns",
-                "full_scale_vpp", "noise_temperature_k"):
-        _positive(values[key], key, source)
-
     for key in ("vcm_v", "vin_cm_v"):
-        if not 0 < values[key] < values["vdd_v"]["min"]:
-            raise ZebrabiasError(f"{source}: {key} {values[key]} V must lie between 0 and vdd_v.min {values['vdd_v']['min']} V")
+        if not values[key] < values["vdd_v"]["min"]:
+            raise ZebrabiasError(f"{source}: {key} {values[key]} V must lie below vdd_v.min {values['vdd_v']['min']} V")
 
-    if values["stage"] < 1:
-        raise ZebrabiasError(f"{source}: stage must be 1 or more, not {values['stage']}")
     try:
         bits = bits_per_stage(values["stage_bits"])
     except ZebrabiasError as error:
@@ -204,8 +267,6 @@ def _check_mdac(values, source):
         raise ZebrabiasError(
             f"{source}: n_left {values['n_left']} contradicts resolution_bits {values['resolution_bits']}, "
             f"stage {values['stage']} and stage_bits {values['stage_bits']}, which give {n_left}")
-    if n_left < 1:
-        raise ZebrabiasError(f"{source}: n_left must be 1 or more, not {n_left}")
 
     # phase 2 gets at most half of the sample period
     half_period_ns = 1e3 / (2 * values["sample_rate_msps"])
@@ -213,17 +274,3 @@ def _check_mdac(values, source):
         raise ZebrabiasError(
             f"{source}: t2_ns {values['t2_ns']} must be below half the sample period, {half_period_ns:g} ns "
             f"at sample_rate_msps {values['sample_rate_msps']}")
-
-
-def _check_biasgen(values, source):
-    for leg, units in values["legs"].items():
-        if units < 1:
-            raise ZebrabiasError(f"{source}: legs.{leg} must be 1 unit or more, not {units}")
-    if values["trim_bits"] < 1:
-        raise ZebrabiasError(f"{source}: trim_bits must be 1 or more, not {values['trim_bits']}")
-    _positive(values["unit_current_ua"], "unit_current_ua", source)
-
-
-def _positive(value, key, source):
-    if value <= 0:
-        raise ZebrabiasError(f"{source}: {key} must be positive, not {value}")

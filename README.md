@@ -2,9 +2,9 @@
 
 zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and the rppd resistor. Primitives are laygo2 templates of the kit's SG13_dev PCells on our own grid, with tap rings of our own drawing, and the GDS is written through klayout.db. When laygo2 cannot be imported, the same calls place the templates with klayout.db alone; every build report names the backend that ran and why.
 
-This release holds the grid and the primitives: the common-centroid mirror array, the ABBA and cross pair, the cascode stack, the rppd string and the tap rings, with two layout checks of our own (common centroid with end dummies, and closed, contacted tap rings). The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst) and `pair_n_abba`, `pair_p_cross`, `cascode_n` and `rstring_8k` (doc/primitives.rst). Five pmos cells whose ntap ring corners used to break Cnt.b and M1.b (`corner_*`, doc/mirror.rst) pass too. Every cell passes our own checks (doc/checks.rst).
+This release holds the grid and the primitives: the common-centroid mirror array, the ABBA and cross pair, the cascode stack, the rppd string and the tap rings, with two layout checks of our own (common centroid with end dummies, and closed, contacted tap rings). The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst) and `pair_n_abba`, `pair_p_cross`, `cascode_n` and `rstring_8k` (doc/primitives.rst). Five pmos cells whose ntap ring corners used to break Cnt.b and M1.b (`corner_*`, doc/mirror.rst) pass too. Three more (`bus_pair_n6`, `bus_cascode_n3`, `rstring_w4`) hold the sizes at which a source bus or an rppd string used to break M1.b or Sal.b (doc/primitives.rst). Every cell passes our own checks (doc/checks.rst).
 
-The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The bias generator's schematic netlist is built, and its line, mismatch, trim, start-up, power-down leakage and supply rejection benches run in the sign-off on it (doc/biasgen.rst). The OTA's netlist and both layouts are not built yet.
+The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The bias generator's schematic netlist is built, and its line, mismatch, trim, start-up, power-down leakage and supply rejection benches run in the sign-off on it (doc/biasgen.rst). A core that never starts fails the binding row startup_reached, and a leg that power-down leaves on fails pd_off. The OTA's netlist and both layouts are not built yet.
 
 ## Set-up and use
 
@@ -26,7 +26,7 @@ The command line draws one primitive and writes the GDS, the netlist beside it a
 
 `--opening` (or `opening=(width, height)` in nm) gives a mirror, pair or cascode stack a ring opening larger than it needs, on the 0.48 x 0.42 um placement grid.
 
-The two layout checks read a GDS (exit status 0 pass, 1 fail, 2 cannot run):
+The two layout checks read a GDS (exit status 0 pass, 1 fail, 2 when the file cannot be read):
 
     python3 -m zebrabias.checks centroid build/m124.gds
     python3 -m zebrabias.checks ring build/m124.gds
@@ -52,9 +52,9 @@ The sizing relations and the gm/Id table, in Python:
     zebrabias block fcota --spec specs/mdac1.yaml --corners mos_tt,mos_ss,mos_ff
     zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic
 
-`block biasgen` writes the bias generator's netlist and report into build/blocks (`--trim-bits` changes the trim width). `block fcota` also runs the OTA sizing check deck (`benches/sizing/ota.cir`) at the corners of the named kit sections and prints its gains and supply beside the estimates (doc/sizing.rst).
+`block biasgen` writes the bias generator's netlist and report into build/blocks (`--trim-bits` changes the trim width, `--mdac-spec` names the MDAC spec whose scaling the legs must follow). `block fcota` also runs the OTA sizing check deck (`benches/sizing/ota.cir`) at the corners of the named kit sections and prints its gains and supply beside the estimates (doc/sizing.rst).
 
-Bad input gets a clear error and writes nothing. Files are written under a temporary name and renamed, so an interrupted build leaves no half-written view.
+Bad input gets a clear error and writes nothing: the command line prints `zebrabias: error: ...` and exits with 2, and the Python calls raise `ZebrabiasError`. Every output path is checked before any drawing or sizing runs, so a path that is a folder, or a folder that is a file or cannot be written, is refused at once. Lengths on the command line must be finite and at most 1000 um, and no primitive may span more than 1000 um on a side (its units side by side, or its ring opening). Every primitive refuses more than 1024 units, counting every unit of every device but not the dummies. That is four times the largest array the bias generator uses (256 units at 6 trim bits), and a mirror of 512:512 draws in about 20 s. Every key of the spec files has a range (doc/sizing.rst), and the block commands refuse legs that break the stage scaling or carry more than 1 mA. Files are written under a temporary name and renamed, so an interrupted build leaves no half-written view.
 
 ## Tools the project needs
 
