@@ -26,6 +26,30 @@ noise_temperature_k     300                            temperature of the kT/C b
 
 ``biasgen.yaml`` gives the legs mdac1, mdac2 and mdac3 with 4, 2 and 1 units, 3 trim bits, a leg unit of 10 uA at trim code 7 and the same supply range. A missing key, a key of the wrong type, an unknown key, a duplicated key, an empty or garbled file and a missing file each give an error that names the key, or the file and line. Values that contradict each other are refused as well. For example n_left must equal resolution_bits minus stage times (B - 1), where a 1.5-bit stage has B = 2.
 
+Every key also has a plausible range, given below and in ``RANGES`` of ``zebrabias.sizing.spec``. A value outside it is refused with an error that names the file, the key and the range. The ranges catch a value typed in the wrong unit (a capacitance in fF, a temperature in Celsius), and within them every relation stays finite. A kelvin key below its range gets the Celsius reading in its error, so ``noise_temperature_k: 85`` is reported as 85 C, which is 358.15 K. trim_bits stops at 6 because M1 is split into 2^(b+1) half units, each at least 0.3 um wide.
+
+==================================== ============= =====================
+Key                                  Range         Unit
+==================================== ============= =====================
+resolution_bits                      6 to 16       bits
+stage                                1 to 15
+stage_bits                           1.5 to 4.5    bits
+n_left                               1 to 15       bits
+cs_pf, cf_pf, load_pf                0.01 to 100   pF
+cmfb_pf                              0.001 to 10   pF
+sample_rate_msps                     0.1 to 1000   MS/s
+t2_ns                                0.1 to 4000   ns, below half a period
+full_scale_vpp                       0.1 to 10     V
+vcm_v, vin_cm_v                      0.1 to 4.5    V, below vdd_v.min
+noise_temperature_k                  200 to 450    K
+vdd_v min, typ and max (both files)  1 to 5        V
+legs mdac1, mdac2 and mdac3          1 to 64       leg units
+trim_bits                            1 to 6
+unit_current_ua                      0.1 to 100    uA
+==================================== ============= =====================
+
+The legs must also follow the capacitor scaling of section 4.2, eq. (4.5). With the S of the MDAC spec (2 for 1.5-bit stages), mdac2 has half the units of mdac1 and mdac3 a quarter. No leg may carry more than 1 mA at trim code 7, half of the 2 mA that the OTA and its leg share. ``zebrabias block biasgen`` (against ``--mdac-spec``, by default ``specs/mdac1.yaml``), ``block fcota`` and ``BiasGen`` refuse other legs before any sizing runs.
+
 Relations
 ---------
 
@@ -134,50 +158,65 @@ The hot corners cost the input pair a fifth of its gm/Id. The NMOS cascode at th
 Sizing the bias generator
 -------------------------
 
-``zebrabias.sizing.biasgen.size()`` (``zebrabias block biasgen``) sizes the beta multiplier with a check deck of its core, ``benches/sizing/core.cir``. The deck holds M1 and M2 on the kit's models and the resistor as kit rppd units, with an ideal 1:1 mirror on top and the drains held at a fixed voltage in place of the cascodes. It is a sizing check and is never signed off. For each candidate half unit of M1 the code sets the rppd unit length for 20 uA at tt, then runs ff_hot. The spread of the mdac1 current comes from the deck's sensitivities (per mV of Vth and per % of beta of M1 and M2, and per % of the top mirror's gain) times the Pelgrom sigmas of the kit's mismatch parameters. The trim array and the master-to-leg mirror add their own Pelgrom terms.
+``zebrabias.sizing.biasgen.size()`` (``zebrabias block biasgen``) sizes the beta multiplier with a check deck of its core, ``benches/sizing/core.cir``. The deck holds M1 and M2 on the kit's models and the resistor as kit rppd units, with an ideal 1:1 mirror on top and the drains held at a fixed voltage in place of the cascodes. It is a sizing check and is never signed off. For each candidate half unit of M1 the code sets the rppd unit length for 20 uA at tt, then runs ff_hot. The spread of the mdac1 current comes from the deck's sensitivities (per mV of Vth and per % of beta of M1 and M2, per % of the top mirror's gain and per % of the rppd string's resistance) times the sigmas of the kit's mismatch parameters. The trim array and the master-to-leg mirror add their own Pelgrom terms, and so does each group of cascodes.
 
-The core's current rises most at ff_hot, where the supply row is judged, and it rises less the wider the half unit is (the core moves toward weak inversion). Among the half units within 2 % sigma at code 7, those within 3 % of the least ff_hot supply factor, Iref(ff_hot) / Iref(tt) x (1 + 3 sigma), are taken as equal, and the smallest is drawn. The smallest half unit that meets the sigma target (0.3/8 um) would give a ratio of 1.641 at ff_hot, and the chosen one gives 1.453.
+The core's current rises most at ff_hot, where the supply row is judged, and it rises less the wider the half unit is (the core moves toward weak inversion). The sigma target is 1.2 % at code 7. The ``mdac1_spread`` row allows 1.35 %, but it judges a sigma of 50 samples, which has about 10 % standard error and is drawn afresh with every change of the netlist. Among the half units within the target, those within 3 % of the least ff_hot supply factor, Iref(ff_hot) / Iref(tt) x (1 + 3 sigma), are taken as equal, and the smallest is drawn. The smallest half unit that meets the target (0.6/8 um) would give a ratio of 1.572 at ff_hot, and the chosen one gives 1.452. A longer half unit matches better at the same area, because the core moves toward strong inversion, where its current depends less on Vth. The rppd units are 2 um wide, which halves the string's term against 1 um units of the same resistance.
 
 The figures below are printed by ``zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic``.
 
 ==================== =========================================================================
 Device               Size
 ==================== =========================================================================
-M1                   16 half units of 2.4/4 um (153.6 um\ :sup:`2`)
+M1                   16 half units of 2.4/5 um (192 um\ :sup:`2`)
 M2                   64 half units, K = 4
-R                    6 rppd units of 1 x 2.98 um in series, 5.01 kOhm at tt
+R                    6 rppd units of 2 x 6.8 um in series, 5.48 kOhm at tt
 trim array           half units 2 + 2 + 4 + 8 of M1's size
 top mirror           ABBA, 2 units of 8/8 um on each side
 master diode         2 leg units
 leg unit             PMOS 8/8 um; mdac1 4, mdac2 2 and mdac3 1 units
 cascode unit         PMOS 4/1 um, one for each leg unit
+core cascodes        NMOS at L 1 um, 0.625 um of W for each half unit below (10 um on M1 and on M2)
+pair cascodes        PMOS 8/2 um, one under each unit of the top mirror
 cascode bias         a PMOS diode of 2.4/8 um, fed by a half-size replica of the trim array
 ==================== =========================================================================
 
 ======== ========= =============== ================== ==================
 Corner   Iref (uA) Iref / Iref(tt) mdac1, code 0 (uA) mdac1, code 7 (uA)
 ======== ========= =============== ================== ==================
-tt       19.96     1.000           4.95               39.64
-ss_hot   22.67     1.136           5.64               45.08
-ss_cold  15.28     0.765           3.78               30.24
-ff_hot   29.00     1.453           7.22               57.75
+tt       19.98     1.000           4.97               39.74
+ss_hot   22.36     1.119           5.56               44.50
+ss_cold  15.33     0.767           3.80               30.42
+ff_hot   29.01     1.452           7.23               57.80
 ======== ========= =============== ================== ==================
 
-The one-sigma relative spread of the mdac1 current is 1.35 % at trim code 7 and 1.86 % at code 0 at tt. The biasgen netlist and its mismatch bench are held to these two figures.
+The one-sigma relative spread of the mdac1 current at tt is 1.18 % at trim code 7 and 1.61 % at code 0, term by term as below. The ``mdac1_spread`` row holds the mismatch bench to 1.35 % at code 7, and the bench's own figures stand beside these in Bias generator, section Figures.
 
 =============================== ======== ========
 Term of the mdac1 spread        Code 0   Code 7
 =============================== ======== ========
-M1, through the core and the    1.151 %  1.151 %
+M1, through the core and the    0.961 %  0.961 %
 trim array's copy of its gate
-M2                              0.340 %  0.340 %
-top mirror                      0.361 %  0.361 %
-trim array                      1.339 %  0.473 %
+M2                              0.282 %  0.282 %
+top mirror                      0.364 %  0.364 %
+trim array                      1.126 %  0.398 %
 master diode to the mdac1 leg   0.308 %  0.126 %
-all (root sum of squares)       1.860 %  1.346 %
+rppd string                     0.285 %  0.285 %
+core cascodes (on M1 and M2)    0.019 %  0.019 %
+cascodes of the top mirror      0.003 %  0.003 %
+trim cascodes                   0.020 %  0.007 %
+master and leg cascodes         0.004 %  0.002 %
+all (root sum of squares)       1.606 %  1.179 %
 =============================== ======== ========
 
-M1's mismatch moves both the core current and the trim array's copy of M1's gate voltage, in the same direction, so the two effects add into one term. The core deck moved the trim current by 0.708 % per mV of M1's Vth, against 0.718 % predicted by the combined term and 0.53 % by two separate terms. The leg unit has 0.356 % sigma at code 0 (1.24 uA, gm/Id 6.2) and 0.146 % at code 7. The worst leg pair is mdac3 against mdac2 at 1.31 % (code 0) and 0.54 % (code 7) at 3 sigma, against 3 %. The master cascode keeps 0.37 V above Vdsat at code 0 and 3.0 V (ss_hot, the least). The master itself keeps only 73 mV above Vdsat at ss_cold and code 0 and 91 mV at tt, under the report's 100 mV target, and the report marks both UNMET. The narrow cascode unit costs this room, and it was chosen for the power-down leakage (doc/biasgen.rst). At code 7 the master's Vds lies beyond the table's Vsb of 0.7 V at tt, ss_hot and ff_hot, so the report gives ranges there whose low ends are negative at ss_hot and ff_hot. Saturation of the master stack at code 7 is therefore not known from the table and must come from the biasgen netlist's benches.
+M1's mismatch moves both the core current and the trim array's copy of M1's gate voltage, in the same direction, so the two effects add into one term.
+
+The rppd term is the string's relative sigma times the deck's sensitivity of Iref to the resistance, -1.57 % per % (between -1 in weak and -2 in strong inversion). Every unit draws its sheet resistance, W and L on its own (the kit's res_typ_mismatch section: 1.5 % um for the sheet, 0.01 um\ :sup:`1.5` each for W and L, over the square root of the area, of L and of W). The heads do not vary, so only the bodies count, 96.2 % of the string's resistance in the deck. For a unit of 2 x 6.8 um this gives 0.46 % a unit, and 0.18 % for the six once the heads are taken out.
+
+A cascode's Vgs error moves the drain of the device below it, whose current then moves by its gds/Id times that error. Under M1 and M2 this acts as a change of their beta, and the deck's beta sensitivities weight it (M1's with the trim array's copy, as above). Under the top mirror it is a change of the mirror's gain, under a trim group a change of that group's share of the array, and under the master a shift of the legs' common gate. The core deck reads gds/Id of M1, M2 and the trim array at its drain voltage. A second deck, ``benches/sizing/probes.cir``, reads that of a pair unit and of a leg unit, each held at the Vsd it runs at (0.80 V for the pair from its Vdsat and 0.25 V of room, 0.32 V and 0.84 V for a leg unit at codes 0 and 7 from the master stack in the table). It runs once for every sizing, because these devices do not change with the half unit. The cascodes' bias branches move both sides of each cascoded pair together, so they are left out. The cascode terms are small, because gds/Id is 0.007 to 0.046 per V and a cascode's Vgs sigma a few mV, and together they add less than 0.001 % to the total.
+
+``tests/test_biasgen_sizing.py`` checks these weights on the committed netlist. Moving the gates of a cascode group by 20 mV in the mismatch bench moves the mdac1 current by 0.92 to 1.27 times the sizing's weight (the test allows 30 %), and making every rppd unit 1 % longer moves it by the sizing's resistance sensitivity within 0.4 % (the test allows 10 %). A Monte Carlo of the string alone (400 samples) gives its sigma within 0.2 % of the formula (the test allows 15 %).
+
+The leg unit has 0.355 % sigma at code 0 (1.24 uA, gm/Id 6.2) and 0.146 % at code 7. The worst leg pair is mdac3 against mdac2 at 1.31 % (code 0) and 0.54 % (code 7) at 3 sigma, against 3 %. The master cascode keeps 0.37 V above Vdsat at code 0 and 3.0 V (ss_hot, the least). The master itself keeps only 74 mV above Vdsat at ss_cold and code 0 and 91 mV at tt, under the report's 100 mV target, and the report marks both UNMET. The narrow cascode unit costs this room, and it was chosen for the power-down leakage (doc/biasgen.rst). At code 7 the master's Vds lies beyond the table's Vsb of 0.7 V at tt, ss_hot and ff_hot, so the report gives ranges there whose low ends are negative at ss_hot and ff_hot. Saturation of the master stack at code 7 is therefore not known from the table and must come from the biasgen netlist's benches.
 
 Sizing the OTA
 --------------
@@ -195,17 +234,17 @@ The figures below are printed by ``zebrabias block fcota --corners mos_tt,mos_ss
 ======= ================= ======== ======= ==================
 Device  Role              W/L (um) Fingers Current at tt (uA)
 ======= ================= ======== ======= ==================
-M1, M2  input pair        250/0.45 25      230
-MT      tail              120/1    12      460
-M3, M4  folding sources   110/1    11      483
-M5, M6  PMOS cascodes     160/2    16      253
-M7, M8  NMOS cascodes     60/1     6       253
-M9, M10 sinks             80/2     8       253
+M1, M2  input pair        250/0.45 25      235
+MT      tail              120/1    12      470
+M3, M4  folding sources   120/1    12      494
+M5, M6  PMOS cascodes     160/2    16      258
+M7, M8  NMOS cascodes     60/1     6       258
+M9, M10 sinks             90/2     9       258
 MR      reference diode   40/4     4       40, the mdac1 leg
-MF3     feed of M3's bias 40/4     4       44
+MF3     feed of M3's bias 40/4     4       41
 ======= ================= ======== ======= ==================
 
-The gates are biased from replica branches of 105 uA in all at tt. The tail and the folding sources mirror one finger of their own. The cascode gates and the CMFB reference take a quarter finger, because they only need a voltage.
+The gates are biased from replica branches of 102 uA in all at tt. The tail and the folding sources mirror one finger of their own. The cascode gates and the CMFB reference take a quarter finger, because they only need a voltage.
 
 ================================================ ============================
 Figure at ss_hot                                 Value
@@ -213,45 +252,45 @@ Figure at ss_hot                                 Value
 a, b, p of eq. (3.28)                            1.00, 2.364, 0.572
 feedback factor                                  0.389
 gm needed for the largest tau, 2.885 ns          2.65 mS
-gm reached (gm/Id 13.1)                          3.43 mS
-slewing, 0.445 V differential on 261 uA a side   2.53 ns
-tau against its budget after slewing             2.234 ns against 2.520 ns
+gm reached (gm/Id 13.1)                          3.44 mS
+slewing, 0.444 V differential on 263 uA a side   2.51 ns
+tau against its budget after slewing             2.223 ns against 2.523 ns
 ================================================ ============================
 
 ======== ====================== ======================= ============================
 Corner   Half-circuit gain (dB) Differential gain, dB   Check deck, dB
          at 1.15 / 1.4 / 1.65 V at -0.5 / 0 / +0.5 V    at -0.5 / 0 / +0.5 V
 ======== ====================== ======================= ============================
-tt       81.6 / 83.3 / 83.2     82.4 / 83.3 / 82.4      82.2 / 83.1 / 82.2
-ss_hot   73.2 / 75.1 / 67.4     70.8 / 75.1 / 70.8      72.3 / 76.2 / 72.3
-ss_cold  84.2 / 84.8 / 83.1     83.6 / 84.8 / 83.6      83.2 / 84.2 / 83.2
-ff_hot   71.2 / 76.2 / 77.2     74.7 / 76.2 / 74.7      75.5 / 77.5 / 75.5
+tt       81.5 / 83.3 / 83.1     82.4 / 83.3 / 82.4      82.1 / 83.1 / 82.1
+ss_hot   73.8 / 75.6 / 67.6     71.3 / 75.6 / 71.3      72.6 / 76.6 / 72.6
+ss_cold  83.9 / 84.7 / 82.9     83.4 / 84.7 / 83.4      83.0 / 84.0 / 83.0
+ff_hot   71.7 / 76.8 / 77.7     75.2 / 76.8 / 75.2      75.8 / 77.8 / 75.8
 ======== ====================== ======================= ============================
 
 ======== ========= ======================= ============================= ====================================
 Corner   Tail (uA) Cascode branch (uA)     OTA supply without leg (mA)   Vds - Vdsat at 1.15 / 1.65 V (V):
                                                                          M3 | M5 | M7 | M9 | tail
 ======== ========= ======================= ============================= ====================================
-tt       460       253                     1.071                         0.34 | 1.11 / 0.60 | 0.29 / 0.80 |
-                                                                         0.30 | 0.19
-ss_hot   523       287                     1.216                         0.24 | 0.71 / 0.21 | 0.23 / 0.73 |
-                                                                         0.23 | 0.10
-ss_cold  352       194                     0.820                         0.41 | 0.88 / 0.38 | 0.34 / 0.84 |
-                                                                         0.35 | 0.15
-ff_hot   668       368                     1.555                         0.20 | 1.28 / 0.78 | 0.21 / 0.71 |
-                                                                         0.20 | 0.19
+tt       470       258                     1.089                         0.35 | 1.10 / 0.60 | 0.29 / 0.79 |
+                                                                         0.31 | 0.18
+ss_hot   526       289                     1.219                         0.26 | 0.71 / 0.21 | 0.23 / 0.73 |
+                                                                         0.24 | 0.10
+ss_cold  361       198                     0.836                         0.42 | 0.87 / 0.37 | 0.34 / 0.84 |
+                                                                         0.36 | 0.15
+ff_hot   682       375                     1.581                         0.22 | 1.27 / 0.77 | 0.20 / 0.71 |
+                                                                         0.22 | 0.19
 ======== ========= ======================= ============================= ====================================
 
-The lowest estimate is 67.4 dB, one half circuit at ss_hot with its output at 1.65 V, where the PMOS cascode keeps 0.21 V above Vdsat. The differential gain averages the two halves, because at a differential output of -0.5 V one output sits at each end of the swing. Every Rout device keeps at least 0.20 V above Vdsat at every corner and both ends, and the tail keeps 0.103 V at ss_hot.
+The lowest estimate is 67.6 dB, one half circuit at ss_hot with its output at 1.65 V, where the PMOS cascode keeps 0.21 V above Vdsat. The differential gain averages the two halves, because at a differential output of -0.5 V one output sits at each end of the swing. Every Rout device keeps at least 0.20 V above Vdsat at every corner and both ends, and the tail keeps 0.102 V at ss_hot.
 
-The supply is judged at ff_hot and 3.3 V with the mdac1 leg. It is 1.613 mA nominal, and its one-sigma spread is 1.55 %. The mdac1 terms above move all of it, and the OTA's own mirrors (0.51 % from the reference diode to the folding bias, 0.62 % from the folding replica to M3 and M4) move the OTA's part. That gives 1.688 mA at mean plus 3 sigma, 312 uA under the 2 mA row.
+The supply is judged at ff_hot and 3.3 V with the mdac1 leg. It is 1.639 mA nominal, and its one-sigma spread is 1.42 %. The mdac1 terms above move all of it, and the OTA's own mirrors (0.52 % from the reference diode to the folding bias, 0.63 % from the folding replica to M3 and M4) move the OTA's part. That gives 1.709 mA at mean plus 3 sigma, 291 uA under the 2 mA row.
 
 What was traded
 ---------------
 
 * Settling against supply. The least tail current that settles at ss_hot with 10 % to spare sets the supply at ff_hot. Every extra 10 uA of tail costs about 30 uA of supply there, because the folding sources carry 1.05 times the tail each and the current is 1.45 times higher.
 * Pair width against its capacitance. Beyond 25 fingers tau falls by less than 1 % while Cgg keeps growing, so the pair stops there.
-* Gain against area. The Rout devices are the smallest that keep 67 dB in the estimate and 0.2 V of saturation margin. Gain is therefore held at the target, not above it, and the check deck reads up to 1.5 dB more.
+* Gain against area. The Rout devices are the smallest that keep 67 dB in the estimate and 0.2 V of saturation margin. Gain is therefore held at the target, not above it, and the check deck reads up to 1.3 dB more.
 * The core's matching and its ff_hot current against area. A larger half unit lowers both, and the sizing stops within 3 % of the least supply.
 
 The check deck
@@ -259,4 +298,4 @@ The check deck
 
 ``benches/sizing/ota.cir`` simulates the sized OTA core with the kit's models and ideal bias: replica diodes fed by ideal currents scaled by the bias generator's corner ratio, an ideal common-mode servo on the sinks, and a DC loop through a 1 GH inductor that holds the differential output at -0.5, 0 and +0.5 V while the AC run at 10 Hz sees the open loop. It prints the three gains and the supply current, and it fails when the loop or the servo misses its target by more than 10 or 20 mV. It is a sizing check and is never signed off.
 
-The estimates agree with the deck within 2 dB and 5 % at tt, ss_hot and ff_hot. The largest gain difference is 1.5 dB at ss_hot, where the estimate is the lower. The OTA supply at ff_hot and 3.3 V without the leg is 1.555 mA in the estimate and 1.533 mA in the deck. ``tests/test_ota_check.py`` runs the same deck on the plan's two OTA points, biased as the plan describes, at tt, ss_hot and ff_hot. It reads within 0.3 dB of the plan's gains, for example 63.3 / 66.0 dB at ss_hot for the first point (the plan gave 63.0 / 65.7) and 76.3 / 78.3 dB for the feasible point (76.3 / 78.3).
+The estimates agree with the deck within 2 dB and 5 % at tt, ss_hot and ff_hot. The largest gain difference is 1.3 dB at ss_hot, where the estimate is the lower. The OTA supply at ff_hot and 3.3 V without the leg is 1.581 mA in the estimate and 1.560 mA in the deck. ``tests/test_ota_check.py`` runs the same deck on the plan's two OTA points, biased as the plan describes, at tt, ss_hot and ff_hot. It reads within 0.3 dB of the plan's gains, for example 63.3 / 66.0 dB at ss_hot for the first point (the plan gave 63.0 / 65.7) and 76.3 / 78.3 dB for the feasible point (76.3 / 78.3).

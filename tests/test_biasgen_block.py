@@ -67,14 +67,17 @@ def test_devices_the_sizing_asks_for(legs, trim_bits, pd_mode):
     active = [entry for entry in core if entry[0].startswith("XM")]
     assert len(active) == 2 ** (trim_bits + 1) * 2
     assert all(f"w={entry[2]}".startswith(half.split("u")[0]) for entry in active)
+    assert {entry[3] for entry in active} == {f"{sizing.DESIGN[1]:g}u"}
 
     top = kit_devices(cells["biasgen"])
     names = [entry[0] for entry in top]
     # M2 is K times M1, in half units of the same size
     m2 = [entry for entry in top if entry[0].startswith("XM2_")]
     assert len(m2) == sizing.K * 2 ** (trim_bits + 1)
-    # the resistor: six rppd units and two dummies
-    assert len(kit_devices(cells["biasgen_r"])) == sizing.R_UNITS + 2
+    # the resistor: six rppd units and two dummies, all of the sized unit
+    string = kit_devices(cells["biasgen_r"])
+    assert len(string) == sizing.R_UNITS + 2
+    assert {(entry[2], entry[3]) for entry in string} == {(f"{sizing.R_UNIT_W:g}u", f"{sizing.DESIGN[2]:g}u")}
     # top pair: two 8/8 units a side, ABBA, and two dummies
     pair = kit_devices(cells["biasgen_pair"])
     assert len([entry for entry in pair if entry[0].startswith("XM")]) == 2 * sizing.MIRROR_PER_SIDE

@@ -1,10 +1,10 @@
 * Bias generator core with an ideal 1:1 mirror and ideal cascodes, a sizing check that is never signed off
-* The run folder supplies core.inc (corner libraries, temperature, sizes and cascode voltage)
-* and a .spiceinit that sets sweep_start, sweep_stop, sweep_step, fine_span, fine_step,
-* vth_step and beta_step.
+* The run folder supplies core.inc (corner libraries, temperature, sizes, cascode voltage and the
+* rppd string between s2 and 0) and a .spiceinit that sets sweep_start, sweep_stop, sweep_step,
+* fine_span, fine_step, vth_step and beta_step.
 
+.param beta1=1 beta2=1 mirror=1 rscale=1
 .include core.inc
-.param beta1=1 beta2=1 mirror=1
 
 * current forced into the M1 diode; each gate sees M1's node through its own offset source
 Iin 0 forced 1u
@@ -14,14 +14,6 @@ Voff2 d1 g2 0
 XM1 d1 g1 0 0 sg13_hv_nmos w={half_w} l={half_l} ng=1 m={m1_count*beta1}
 XM2 d2 g2 s2 0 sg13_hv_nmos w={half_w} l={half_l} ng=1 m={m2_count*beta2}
 Vcascode d2 0 {v_cascode}
-
-* rppd string in M2's source
-XR1 s2 r1 0 rppd w=1u l={r_unit_l} b=0 m=1
-XR2 r1 r2 0 rppd w=1u l={r_unit_l} b=0 m=1
-XR3 r2 r3 0 rppd w=1u l={r_unit_l} b=0 m=1
-XR4 r3 r4 0 rppd w=1u l={r_unit_l} b=0 m=1
-XR5 r4 r5 0 rppd w=1u l={r_unit_l} b=0 m=1
-XR6 r5 0 0 rppd w=1u l={r_unit_l} b=0 m=1
 
 * the top mirror returns M2's current, times its gain, into Vmirror
 Fmirror 0 fm Vcascode {-mirror}
@@ -53,6 +45,7 @@ dc iin $fine_low $fine_high $fine_step
 let excess = i(vmirror) - i(vforced)
 meas dc iref find i(vforced) when excess=0 fall=1
 print iref
+set iref_value = $&iref
 
 * operating point at the crossing
 alter iin dc = $&iref
@@ -67,6 +60,9 @@ let m2_gm_id = @n.xm2.nsg13_hv_nmos[gm] / @n.xm2.nsg13_hv_nmos[ids]
 let m2_margin = v(d2) - v(s2) - @n.xm2.nsg13_hv_nmos[vdss]
 let trim_margin = v(thigh) - @n.xthigh.nsg13_hv_nmos[vdss]
 print gate source2 resistance trim_current_low trim_current_high m1_gm_id m2_gm_id m2_margin trim_margin
+let m2_gds_id = @n.xm2.nsg13_hv_nmos[gds] / @n.xm2.nsg13_hv_nmos[ids]
+let trim_gds_id = @n.xthigh.nsg13_hv_nmos[gds] / @n.xthigh.nsg13_hv_nmos[ids]
+print m2_gds_id trim_gds_id
 
 * M1 threshold up by vth_step
 alter voff1 dc = $vth_step
@@ -109,6 +105,19 @@ dc iin $fine_low $fine_high $fine_step
 let excess = i(vmirror) - i(vforced)
 meas dc iref_mirror find i(vforced) when excess=0 fall=1
 print iref_mirror
+alterparam mirror = 1
+
+* rppd units longer by beta_step; the string's resistance at the crossing shows how much of it moved
+alterparam rscale = $beta_step
+reset
+dc iin $fine_low $fine_high $fine_step
+let excess = i(vmirror) - i(vforced)
+meas dc iref_resistor find i(vforced) when excess=0 fall=1
+print iref_resistor
+alter iin dc = $iref_value
+op
+let resistance_scaled = v(s2) / (-i(vcascode))
+print resistance_scaled
 .endc
 
 .end

@@ -1,41 +1,41 @@
 * biasgen_core: sg13_hv_nmos mirror 16:2:2:4:8, 2 rows, centroid
 .subckt biasgen_core d0 d1 d2 d3 d4 g VSS
-XD1 VSS VSS VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM1 d4 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2 d3 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM3 d4 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM4 d2 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM5 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM6 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM7 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM8 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM9 d4 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM10 d3 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM11 d4 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM12 d1 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM13 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM14 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM15 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM16 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XD2 VSS VSS VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XD3 VSS VSS VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM17 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM18 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM19 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM20 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM21 d1 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM22 d4 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM23 d3 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM24 d4 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM25 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM26 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM27 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM28 d0 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM29 d2 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM30 d4 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM31 d3 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM32 d4 g VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XD4 VSS VSS VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
+XD1 VSS VSS VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM1 d4 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2 d3 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM3 d4 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM4 d2 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM5 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM6 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM7 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM8 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM9 d4 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM10 d3 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM11 d4 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM12 d1 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM13 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM14 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM15 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM16 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XD2 VSS VSS VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XD3 VSS VSS VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM17 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM18 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM19 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM20 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM21 d1 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM22 d4 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM23 d3 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM24 d4 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM25 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM26 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM27 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM28 d0 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM29 d2 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM30 d4 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM31 d3 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM32 d4 g VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XD4 VSS VSS VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 .ends
 
 * biasgen_pair: sg13_hv_pmos pair, 2 units each, ABBA
@@ -63,84 +63,84 @@ XM9 d1 g VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 XD2 VDD VDD VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 .ends
 
-* biasgen_r: rppd string, 6 units of w=1u l=2.98u in series
+* biasgen_r: rppd string, 6 units of w=2u l=6.8u in series
 .subckt biasgen_r a b VSS
-XD1 VSS VSS VSS rppd w=1u l=2.98u b=0
-XR1 a n1 VSS rppd w=1u l=2.98u b=0
-XR2 n2 n1 VSS rppd w=1u l=2.98u b=0
-XR3 n2 n3 VSS rppd w=1u l=2.98u b=0
-XR4 n4 n3 VSS rppd w=1u l=2.98u b=0
-XR5 n4 n5 VSS rppd w=1u l=2.98u b=0
-XR6 b n5 VSS rppd w=1u l=2.98u b=0
-XD2 VSS VSS VSS rppd w=1u l=2.98u b=0
+XD1 VSS VSS VSS rppd w=2u l=6.8u b=0
+XR1 a n1 VSS rppd w=2u l=6.8u b=0
+XR2 n2 n1 VSS rppd w=2u l=6.8u b=0
+XR3 n2 n3 VSS rppd w=2u l=6.8u b=0
+XR4 n4 n3 VSS rppd w=2u l=6.8u b=0
+XR5 n4 n5 VSS rppd w=2u l=6.8u b=0
+XR6 b n5 VSS rppd w=2u l=6.8u b=0
+XD2 VSS VSS VSS rppd w=2u l=6.8u b=0
 .ends
 * biasgen: beta-multiplier bias generator, legs mdac1, mdac2, mdac3, 3 trim bits, pd_mode cyclic
 .subckt biasgen VDD VSS ibias_mdac1 ibias_mdac2 ibias_mdac3 pd_mdac1 pd_mdac2 pd_mdac3 cyclic trim0 trim1 trim2
 Xcore m1d tg0d tg1d tg2d tg3d ng VSS biasgen_core
-XM2_1 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_2 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_3 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_4 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_5 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_6 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_7 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_8 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_9 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_10 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_11 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_12 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_13 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_14 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_15 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_16 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_17 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_18 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_19 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_20 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_21 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_22 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_23 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_24 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_25 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_26 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_27 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_28 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_29 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_30 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_31 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_32 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_33 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_34 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_35 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_36 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_37 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_38 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_39 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_40 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_41 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_42 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_43 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_44 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_45 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_46 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_47 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_48 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_49 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_50 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_51 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_52 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_53 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_54 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_55 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_56 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_57 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_58 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_59 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_60 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_61 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_62 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_63 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XM2_64 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=4u ng=1
+XM2_1 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_2 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_3 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_4 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_5 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_6 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_7 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_8 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_9 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_10 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_11 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_12 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_13 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_14 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_15 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_16 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_17 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_18 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_19 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_20 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_21 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_22 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_23 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_24 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_25 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_26 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_27 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_28 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_29 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_30 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_31 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_32 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_33 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_34 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_35 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_36 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_37 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_38 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_39 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_40 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_41 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_42 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_43 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_44 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_45 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_46 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_47 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_48 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_49 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_50 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_51 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_52 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_53 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_54 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_55 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_56 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_57 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_58 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_59 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_60 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_61 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_62 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_63 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XM2_64 m2d ng m2s VSS sg13_hv_nmos w=2.4u l=5u ng=1
 Xres m2s VSS VSS biasgen_r
 XC1 ng vcn m1d VSS sg13_hv_nmos w=10u l=1u ng=1
 XC2 pg vcn m2d VSS sg13_hv_nmos w=10u l=1u ng=1
@@ -150,11 +150,11 @@ XCPB_1 ng vcp pb VDD sg13_hv_pmos w=8u l=2u ng=1
 XCPA_2 pg vcp pa VDD sg13_hv_pmos w=8u l=2u ng=1
 XCPB_2 ng vcp pb VDD sg13_hv_pmos w=8u l=2u ng=1
 XBNS vcn pg VDD VDD sg13_hv_pmos w=8u l=8u ng=1
-XBN vcn vcn VSS VSS sg13_hv_nmos w=2.26u l=8u ng=1
-XBPS_1 vcp ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XBPS_2 vcp ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XBPS_3 vcp ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XBPS_4 vcp ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
+XBN vcn vcn VSS VSS sg13_hv_nmos w=2.1u l=8u ng=1
+XBPS_1 vcp ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XBPS_2 vcp ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XBPS_3 vcp ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XBPS_4 vcp ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XBP vcp vcp VDD VDD sg13_hv_pmos w=1.41u l=8u ng=1
 XSU ng sug VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 XSUN vcn sug VDD VDD sg13_hv_pmos w=2u l=2u ng=1
@@ -193,17 +193,17 @@ XLC_mdac2_1 ibias_mdac2 mdac2_g mdac2_d VDD sg13_hv_pmos w=4u l=1u ng=1
 XLC_mdac2_2 ibias_mdac2 mdac2_g mdac2_d VDD sg13_hv_pmos w=4u l=1u ng=1
 XLC_mdac3_1 ibias_mdac3 mdac3_g mdac3_d VDD sg13_hv_pmos w=4u l=1u ng=1
 XRC0 vcl vcn rg0d VSS sg13_hv_nmos w=0.62u l=1u ng=1
-XRG0_1 rg0d ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
+XRG0_1 rg0d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XRC1 vcl tgg1 rg1d VSS sg13_hv_nmos w=0.62u l=1u ng=1
-XRG1_1 rg1d ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
+XRG1_1 rg1d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XRC2 vcl tgg2 rg2d VSS sg13_hv_nmos w=1.25u l=1u ng=1
-XRG2_1 rg2d ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XRG2_2 rg2d ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
+XRG2_1 rg2d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XRG2_2 rg2d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XRC3 vcl tgg3 rg3d VSS sg13_hv_nmos w=2.5u l=1u ng=1
-XRG3_1 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XRG3_2 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XRG3_3 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
-XRG3_4 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=4u ng=1
+XRG3_1 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XRG3_2 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XRG3_3 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XRG3_4 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XBD vcl vcl VDD VDD sg13_hv_pmos w=2.4u l=8u ng=1
 XPN_mdac1N1 mdac1_en pd_mdac1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPN_mdac1N2 mdac1_en cyclic VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

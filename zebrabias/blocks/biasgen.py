@@ -20,21 +20,20 @@ from ..sizing import spec as specs
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 GRID_NM = 10
 
-# core cascodes: NMOS at L 1 um, this much W for each half unit they carry
-CASCODE_W_PER_HALF = 0.625
-CASCODE_L = 1
-# PMOS cascodes of the top pair, one under each pair unit
-PAIR_CASCODE = (8.0, 2.0)
+# core cascodes and the top pair's cascodes, as the sizing's spread counts them
+CASCODE_W_PER_HALF = sizing.CORE_CASCODE_W_PER_HALF
+CASCODE_L = sizing.CORE_CASCODE_L
+PAIR_CASCODE = sizing.PAIR_CASCODE
 # the drains of M1, M2 and the trim array sit this far below M1's Vgs
 DRAIN_ROOM = 0.3
 # the top pair's drain keeps this much above its Vdsat
-PAIR_ROOM = 0.25
+PAIR_ROOM = sizing.PAIR_ROOM
 BIAS_L = 8
 # NMOS half units whose copy of Iref feeds the PMOS cascode bias diode
 PBIAS_HALF_UNITS = 4
 # start-up: an injector from VDD into M1's gate. Its gate is held low by a weak sink (a stack of
 # long NMOS with their gates on VDD) until a copy of the top pair's current lifts it to VDD.
-# 2/2 um brings every leg into its 1 % band within 1.73 us of the ramp's start at every corner
+# 2/2 um brings every leg into its 1 % band within 1.77 us of the ramp's start at every corner
 # (0.3/4 um took 2.2 us at ss_hot and code 0).
 STARTUP_INJECTOR = (2.0, 2)
 STARTUP_SINK = (0.3, 8)
@@ -68,12 +67,22 @@ def _vgs_for(dev, l_um, target, current_ua):
 class BiasGen:
     """The bias generator block; netlist() gives the schematic netlist."""
 
-    def __init__(self, legs=None, trim_bits=3, pd_mode="per_leg", spec=None, name="biasgen"):
-        self.spec = specs.check(dict(specs.load("biasgen") if spec is None else spec), "biasgen")
+    def __init__(self, legs=None, trim_bits=3, pd_mode="per_leg", spec=None, name="biasgen", mdac=None):
+        if spec is None:
+            spec = specs.load("biasgen")
+        if not isinstance(spec, dict):
+            raise ZebrabiasError(f"spec must be the dict of spec.load('biasgen') or None, not {spec!r}")
+        self.spec = specs.check({key: dict(value) if isinstance(value, dict) else value
+                                 for key, value in spec.items()}, "biasgen")
+        sizing.check_leg_sizes(self.spec, mdac)
         self.legs = sizing.check_legs(self.spec, legs)
         self.pd_mode = sizing.check_pd_mode(pd_mode)
         if isinstance(trim_bits, bool) or not isinstance(trim_bits, int) or trim_bits < 1:
             raise ZebrabiasError(f"trim_bits must be a whole number of 1 or more, not {trim_bits!r}")
+        most = specs.RANGES["biasgen"]["trim_bits"][1]
+        if trim_bits > most:
+            raise ZebrabiasError(f"trim_bits {trim_bits} is over {most}, the top of its range; every bit doubles "
+                                 "the half units that share M1, and each must stay at least 0.3 um wide")
         self.trim_bits = trim_bits
         self.name = name
 

@@ -12,6 +12,7 @@ from . import gmid, limits, mismatch, ngspice, spec as specs
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DECK = os.path.join(ROOT, "benches", "sizing", "core.cir")
+PROBE_DECK = os.path.join(ROOT, "benches", "sizing", "probes.cir")
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 PD_MODES = ("per_leg", "cyclic")
@@ -22,7 +23,8 @@ HALF_UNIT_MIN_W = 0.3        # the kit's PCells draw broken devices below this w
 K = 4
 MASTER_UNITS = 2             # leg units in the master diode, and Iref in leg unit currents
 R_UNITS = 6
-R_UNIT_W = 1.0
+# 2 um halves the string's mismatch against 1 um units of the same resistance
+R_UNIT_W = 2.0
 R_UNIT_MIN_L = 0.5           # Rppd.a
 RSH_START = 260              # rppd sheet resistance at res_typ, for the first guess only
 START_SLOPE = -1.5           # d log Iref / d log R of the first step, between weak (-1) and strong (-2) inversion
@@ -39,21 +41,28 @@ LEG_UNIT = (8.0, 8.0)
 # in proportion to its cascodes' W, so the unit is narrow (mdac1 leaks 1.07 nA at ff_hot with 8/2 um
 # units and 0.75 nA with 4/1 um). 4/2 um leaks less but leaves the master 15 mV above Vdsat at code 0.
 CASCODE_UNIT = (4.0, 1.0)
+# core cascodes: NMOS at L 1 um with this much W for each half unit they carry, and the PMOS
+# cascodes of the top pair, one under each pair unit, which keep its drains PAIR_ROOM above Vdsat
+CORE_CASCODE_W_PER_HALF = 0.625
+CORE_CASCODE_L = 1
+PAIR_CASCODE = (8.0, 2.0)
+PAIR_ROOM = 0.25
 
 # the design size() chose from the candidates below: M1's half unit W, L and the rppd unit length (um),
 # and the master stack's cascode bias diode (W, L in um)
-DESIGN = (2.4, 4, 2.98)
+DESIGN = (2.4, 5, 6.8)
 BIAS_DIODE = (2.4, 8)
 
 # candidates
-HALF_UNIT_WIDTHS = (0.3, 0.6, 1.2, 2.4, 4.8)
-HALF_UNIT_LENGTHS = (1, 2, 3, 4, 8)
+HALF_UNIT_WIDTHS = (0.6, 1.2, 1.6, 2.4, 3.2, 4.8)
+HALF_UNIT_LENGTHS = (4, 5, 6, 8)
 BIAS_DIODE_WIDTHS = (0.3, 0.4, 0.5, 0.6, 0.8, 1, 1.2, 1.6, 2, 2.4, 3, 4, 6, 8)
 BIAS_DIODE_LENGTHS = (1, 2, 3, 4, 8)
 
-# The supply and settling rows that will hold 3 sigma of the mdac1 current are
-# not built yet, so 2 % per sigma (6 % at 3 sigma) is a working target.
-SIGMA_TARGET = 0.02
+# mdac1_spread holds the mdac1 sigma to 1.35 % on 50 samples, whose sigma has
+# about 10 % standard error and is drawn afresh with every netlist change, so we
+# size for 1.2 %.
+SIGMA_TARGET = 0.012
 # The core's current rises most at ff_hot, where the supply row is judged. Among
 # the half units within the sigma target, those within 3 % (60 uA of 2 mA) of the
 # least ff_hot supply factor count as equal, and the smallest of them is drawn.
@@ -65,8 +74,10 @@ MARGIN_TARGET_V = 0.1
 VTH_STEP = 1e-3
 BETA_STEP = 0.01
 DECK_FIGURES = ("excess_start", "coarse", "iref", "gate", "source2", "resistance", "trim_current_low",
-                "trim_current_high", "m1_gm_id", "m2_gm_id", "m2_margin", "trim_margin", "iref_vth1",
-                "iref_vth2", "iref_beta1", "iref_beta2", "iref_mirror")
+                "trim_current_high", "m1_gm_id", "m2_gm_id", "m2_margin", "trim_margin", "m2_gds_id",
+                "trim_gds_id", "iref_vth1", "iref_vth2", "iref_beta1", "iref_beta2", "iref_mirror",
+                "iref_resistor", "resistance_scaled")
+PROBE_FIGURES = ("pair_gds_id", "leg_gds_id_low", "leg_gds_id_high")
 
 
 class Device:
@@ -102,6 +113,9 @@ class Core:
 
     def include(self, corner):
         width, length = self.half_unit
+        nodes = ["s2"] + [f"r{unit}" for unit in range(1, R_UNITS)] + ["0"]
+        string = "".join(f"XR{unit + 1} {nodes[unit]} {nodes[unit + 1]} 0 rppd w={R_UNIT_W:.4f}u "
+                         "l={r_unit_l*rscale} b=0 m=1\n" for unit in range(R_UNITS))
         return (
             f".lib cornerMOShv.lib mos_{corner.process}\n"
             f".lib cornerRES.lib res_{corner.res}\n"
@@ -109,7 +123,8 @@ class Core:
             f".param half_w={width:.4f}u half_l={length:.4f}u m1_count={self.m1_count} "
             f"m2_count={K * self.m1_count}\n"
             f".param trim_low=2 trim_high={self.m1_count} r_unit_l={self.r_unit_l:.4f}u "
-            f"v_cascode={self.v_cascode:.4f}\n")
+            f"v_cascode={self.v_cascode:.4f}\n"
+            + string)
 
 
 class Sizing:
@@ -143,6 +158,10 @@ class Sizing:
     def trim_groups(self):
         """Half units of the trim array: the two that are always on, then one group for each bit."""
         return [2] + [2 ** (bit + 1) for bit in range(self.trim_bits)]
+
+    def trim_groups_on(self, code):
+        """Half units of each trim group that is on at a code."""
+        return [self.trim_groups[0]] + [group for bit, group in enumerate(self.trim_groups[1:]) if code >> bit & 1]
 
     def leg_current_ua(self, leg, code, corner):
         """Current of one leg at a trim code and corner (uA), from the core check deck."""
@@ -197,6 +216,31 @@ def check_legs(spec, legs):
     if repeated:
         raise ZebrabiasError(f"legs {', '.join(repeated)} are given more than once")
     return list(legs)
+
+
+# The OTA and its leg together are held to 2 mA, so a leg above half of that is a slip
+LEG_LIMIT_UA = 1000
+
+
+def check_leg_sizes(spec, mdac=None):
+    """Refuse legs that break the scaling of eq. (4.5) by the S of the mdac spec
+    (specs/mdac1.yaml when None), or that carry more than LEG_LIMIT_UA at the top code."""
+    from . import relations
+
+    if mdac is None:
+        mdac = specs.load("mdac1")
+    if not isinstance(mdac, dict):
+        raise ZebrabiasError(f"mdac must be the dict of spec.load('mdac1') or None, not {mdac!r}")
+    mdac = specs.check({key: dict(value) if isinstance(value, dict) else value for key, value in mdac.items()},
+                       "mdac", source="mdac spec")
+    relations.check_legs(spec, mdac)
+    for leg, units in spec["legs"].items():
+        current = units * spec["unit_current_ua"]
+        if current > LEG_LIMIT_UA:
+            raise ZebrabiasError(
+                f"leg {leg} carries {current:g} uA ({units} units of {spec['unit_current_ua']:g} uA), "
+                f"over the limit of {LEG_LIMIT_UA} uA for one leg")
+    return spec
 
 
 def check_pd_mode(pd_mode):
@@ -276,13 +320,18 @@ def beta_sigma(device, w_um, l_um, count):
     return each / math.sqrt(count)
 
 
-def spread_terms(half_unit, trim_half_units, sensitivity, gm_id, m1_count, m2_count,
+def spread_terms(half_unit, trim_groups, sensitivity, gm_id, gds_id, m1_count, m2_count, resistor,
                  master_units=MASTER_UNITS, leg_units=4):
     """Relative sigma of the mdac1 current, one independent term per group of devices.
 
-    sensitivity holds dI/I of the core per volt of Vth (vth1, vth2) and per unit
-    of relative beta or gain (beta1, beta2, mirror). gm_id holds M1 (also the trim
-    array, which runs at M1's density), the top mirror and the leg unit."""
+    trim_groups holds the half units of each trim group that is on. sensitivity
+    holds dI/I of the core per volt of Vth (vth1, vth2) and per unit of relative
+    beta, gain or resistance (beta1, beta2, mirror, resistor). gm_id holds M1
+    (also the trim array, which runs at M1's density), the top mirror, the leg
+    unit and the three kinds of cascode. gds_id holds gds/Id of M1 (also the trim
+    array), M2, a pair unit and a leg unit (also the master) under their cascodes.
+    resistor is the rppd unit's W and L (um), the number of units and the part of
+    the string's resistance that varies (the rest is the heads)."""
     width, length = half_unit
     m1_vth = vth_sigma(NMOS, width, length, m1_count)
     m1_beta = beta_sigma(NMOS, width, length, m1_count)
@@ -294,11 +343,32 @@ def spread_terms(half_unit, trim_half_units, sensitivity, gm_id, m1_count, m2_co
     m2 = math.hypot(sensitivity["vth2"] * m2_vth, sensitivity["beta2"] * m2_beta)
     side = mismatch.device_sigma(PMOS, *MIRROR_UNIT, MIRROR_PER_SIDE, gm_id["mirror"])
     top = abs(sensitivity["mirror"]) * mismatch.pair_sigma(side, side)
-    trim = mismatch.device_sigma(NMOS, width, length, trim_half_units, gm_id["m1"])
+    trim = mismatch.device_sigma(NMOS, width, length, sum(trim_groups), gm_id["m1"])
     master = mismatch.device_sigma(PMOS, *LEG_UNIT, master_units, gm_id["leg"])
     leg = mismatch.device_sigma(PMOS, *LEG_UNIT, leg_units, gm_id["leg"])
+    r_w, r_l, r_units, body = resistor
+    string = abs(sensitivity["resistor"]) * mismatch.resistor_sigma(r_w, r_l, r_units, body)
+
+    # A cascode's Vgs error moves the drain of the device under it, whose current
+    # then moves by gds/Id times that. Under M1 and M2 this acts as a change of
+    # their beta, under the pair as one of the mirror's gain, under a trim group
+    # as its share of the array, and under the master as a shift of the legs' gate.
+    gate = mismatch.gate_sigma
+    core_gate = gate(NMOS, CORE_CASCODE_W_PER_HALF * m1_count, CORE_CASCODE_L, 1, gm_id["core cascode"])
+    core = math.hypot((sensitivity["beta1"] - 1) * gds_id["m1"] * core_gate,
+                      sensitivity["beta2"] * gds_id["m2"] * core_gate)
+    pair_gate = gate(PMOS, *PAIR_CASCODE, MIRROR_PER_SIDE, gm_id["pair cascode"])
+    pair = abs(sensitivity["mirror"]) * gds_id["pair"] * math.sqrt(2) * pair_gate
+    on = sum(trim_groups)
+    trim_cascodes = gds_id["m1"] * math.sqrt(sum(
+        (group / on * gate(NMOS, CORE_CASCODE_W_PER_HALF * group, CORE_CASCODE_L, 1, gm_id["core cascode"])) ** 2
+        for group in trim_groups))
+    legs = gds_id["leg"] * math.hypot(gate(PMOS, *CASCODE_UNIT, master_units, gm_id["leg cascode"]),
+                                      gate(PMOS, *CASCODE_UNIT, leg_units, gm_id["leg cascode"]))
     return {"M1": m1, "M2": m2, "top mirror": top, "trim array": trim,
-            "master to leg": mismatch.pair_sigma(master, leg)}
+            "master to leg": mismatch.pair_sigma(master, leg), "rppd string": string,
+            "core cascodes": core, "pair cascodes": pair, "trim cascodes": trim_cascodes,
+            "master and leg cascodes": legs}
 
 
 def pair_ratio_sigma(unit_sigma, units_a, units_b):
@@ -364,8 +434,34 @@ def core_run(folder, core, corner_name, iref_target_ua):
         "beta1": (found["iref_beta1"] / iref - 1) / BETA_STEP,
         "beta2": (found["iref_beta2"] / iref - 1) / BETA_STEP,
         "mirror": (found["iref_mirror"] / iref - 1) / BETA_STEP,
+        "resistor": (found["iref_resistor"] / iref - 1) / (found["resistance_scaled"] / found["resistance"] - 1),
     }
+    # the longer units raise the body's resistance by BETA_STEP and leave the heads
+    found["body_fraction"] = (found["resistance_scaled"] / found["resistance"] - 1) / BETA_STEP
+    found["gds_id"] = {"m1": found["trim_gds_id"], "m2": found["m2_gds_id"]}
     return found
+
+
+def probe_run(folder, points):
+    """gds/Id (1/V) at tt of a top pair unit and of a leg unit at the lowest and
+    highest code, at the currents and Vsd of pmos_points()."""
+    corner = _corner("tt")
+    try:
+        with open(PROBE_DECK) as handle:
+            deck = handle.read()
+    except OSError as error:
+        raise ZebrabiasError(f"cannot read the probe deck {PROBE_DECK}: {error.strerror}") from None
+    include = (
+        f".lib cornerMOShv.lib mos_{corner.process}\n"
+        f".option temp={corner.temp:g}\n"
+        f".param pair_w={MIRROR_UNIT[0]:g}u pair_l={MIRROR_UNIT[1]:g}u "
+        f"pair_current={points['pair'][0]:.6g}u pair_vsd={points['pair'][1]:.4f}\n"
+        f".param leg_w={LEG_UNIT[0]:g}u leg_l={LEG_UNIT[1]:g}u "
+        f"leg_current_low={points['low'][0]:.6g}u leg_vsd_low={points['low'][1]:.4f} "
+        f"leg_current_high={points['high'][0]:.6g}u leg_vsd_high={points['high'][1]:.4f}\n")
+    text = ngspice.run(folder, deck, name="probes.cir", files={"probes.inc": include})
+    found = ngspice.values(text, PROBE_FIGURES, where=f"{folder}/ngspice.log")
+    return {"pair": found["pair_gds_id"], "leg": {"low": found["leg_gds_id_low"], "high": found["leg_gds_id_high"]}}
 
 
 def _on_grid(value):
@@ -429,6 +525,25 @@ def size_resistor(folder, half_unit, trim_bits, iref_target_ua, start=None, runs
         length = new
     length = min(tried, key=lambda key: error(tried[key]))
     return Core(half_unit, length, v_cascode, trim_bits), tried[length]
+
+
+def pmos_points(iref_ua, trim_bits):
+    """Current (uA) and Vsd (V) at tt of a top pair unit ('pair') and of a leg unit
+    at the lowest and highest code ('low', 'high'), for the probe deck.
+
+    The pair's drain sits PAIR_ROOM above its Vdsat. A leg unit runs at the
+    master's Vsd, which the table gives with the committed bias diode; where that
+    is a range, its middle is taken."""
+    tt = _corner("tt")
+    pair_ua = iref_ua / MIRROR_PER_SIDE
+    pair = _table(PMOS, tt, MIRROR_UNIT[1], pair_ua / MIRROR_UNIT[0])
+    points = {"pair": (pair_ua, pair["vdsat_v"] + PAIR_ROOM)}
+    for name, code in (("low", 0), ("high", 2 ** trim_bits - 1)):
+        unit_ua = iref_ua * (code + 1) / 2 ** trim_bits / MASTER_UNITS
+        stack = stack_margins(tt, unit_ua, Device(PMOS, *BIAS_DIODE))
+        vsd = sum(stack["master_vds"]) / 2 if stack["bound"] else stack["master_vds"]
+        points[name] = (unit_ua, vsd)
+    return points
 
 
 # Table figures
@@ -574,19 +689,25 @@ def _gm_ids(half_unit, m1_count, iref_ua, unit_ua):
         "m1": _table(NMOS, tt, length, iref_ua / (m1_count * width))["gm_id"],
         "mirror": _table(PMOS, tt, MIRROR_UNIT[1], iref_ua / (MIRROR_PER_SIDE * MIRROR_UNIT[0]))["gm_id"],
         "leg": _table(PMOS, tt, LEG_UNIT[1], unit_ua / LEG_UNIT[0])["gm_id"],
+        "core cascode": _table(NMOS, tt, CORE_CASCODE_L, iref_ua / (CORE_CASCODE_W_PER_HALF * m1_count))["gm_id"],
+        "pair cascode": _table(PMOS, tt, PAIR_CASCODE[1],
+                               iref_ua / (MIRROR_PER_SIDE * PAIR_CASCODE[0]))["gm_id"],
+        "leg cascode": _table(PMOS, tt, CASCODE_UNIT[1], unit_ua / CASCODE_UNIT[0])["gm_id"],
     }
 
 
 def _spread(result, core, found, leg_units):
-    """gm/Id, spread terms and their total at each code, from one tt run."""
+    """gm/Id, gds/Id, spread terms and their total at each code, from one tt run."""
     iref_ua = found["iref"] * 1e6
+    resistor = (R_UNIT_W, core.r_unit_l, R_UNITS, found["body_fraction"])
     figures = {}
-    for code in result.codes:
+    for code, side in zip(result.codes, ("low", "high")):
         unit_ua = iref_ua * (code + 1) / 2 ** result.trim_bits / MASTER_UNITS
         gm_id = _gm_ids(core.half_unit, core.m1_count, iref_ua, unit_ua)
-        terms = spread_terms(core.half_unit, result.trim_half_units(code), found["sensitivity"], gm_id,
-                             core.m1_count, K * core.m1_count, MASTER_UNITS, leg_units)
-        figures[code] = {"gm_id": gm_id, "terms": terms, "sigma": mismatch.total(terms.values())}
+        gds_id = dict(found["gds_id"], pair=result.probes["pair"], leg=result.probes["leg"][side])
+        terms = spread_terms(core.half_unit, result.trim_groups_on(code), found["sensitivity"], gm_id, gds_id,
+                             core.m1_count, K * core.m1_count, resistor, MASTER_UNITS, leg_units)
+        figures[code] = {"gm_id": gm_id, "gds_id": gds_id, "terms": terms, "sigma": mismatch.total(terms.values())}
     return figures
 
 
@@ -627,6 +748,10 @@ def size(spec, legs=None, pd_mode="per_leg", work="build/sizing/biasgen", sigma_
     trim_bits = spec["trim_bits"]
     leg_units = spec["legs"]["mdac1"]
     top = result.codes[1]
+
+    # PMOS under cascodes, the same for every half unit
+    result.probe_points = pmos_points(result.iref_target_ua, trim_bits)
+    result.probes = probe_run(os.path.join(work, "probes"), result.probe_points)
 
     # M1's half unit: R for Iref at tt, then the mdac1 sigma at the top code
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -680,6 +805,8 @@ def size(spec, legs=None, pd_mode="per_leg", work="build/sizing/biasgen", sigma_
     # spread of the mdac1 current and the leg pairs, at tt
     figures = chosen["figures"]
     result.gm_id = {code: figures[code]["gm_id"] for code in result.codes}
+    result.gds_id = {code: figures[code]["gds_id"] for code in result.codes}
+    result.body_fraction = chosen["tt"]["body_fraction"]
     result.terms = {code: figures[code]["terms"] for code in result.codes}
     result.mdac1_sigma = {code: figures[code]["sigma"] for code in result.codes}
     result.leg_sigma = {}
@@ -804,13 +931,18 @@ def _report(result):
         f"| leg unit | {LEG_UNIT[0]:g}/{LEG_UNIT[1]:g} um; "
         + ", ".join(f"{leg} {result.spec['legs'][leg]} units" for leg in result.legs) + " |",
         f"| cascode unit | {CASCODE_UNIT[0]:g}/{CASCODE_UNIT[1]:g} um, one for each leg unit |",
+        f"| core cascodes | NMOS, L {CORE_CASCODE_L:g} um, {CORE_CASCODE_W_PER_HALF:g} um of W for each half unit "
+        f"below: {CORE_CASCODE_W_PER_HALF * core.m1_count:g} um on M1 and on M2 |",
+        f"| pair cascodes | PMOS {PAIR_CASCODE[0]:g}/{PAIR_CASCODE[1]:g} um, one under each pair unit |",
         f"| cascode bias diode | {diode.w_um:g}/{diode.l_um:g} um |",
         f"| bias replica | half the trim array ({core.m1_count // 2} half units at code {top}), switched with it, "
         "into the bias diode |",
         "",
         f"The check deck holds the drains of M2 and the trim array at {core.v_cascode:g} V, M1's Vgs at tt less "
         f"{CASCODE_ROOM:g} V, and returns M2's current into M1 through an ideal 1:1 mirror. The mdac1 current "
-        "takes the master-to-leg ratio as exact.",
+        "takes the master-to-leg ratio as exact. The probe deck holds a pair unit at a Vsd of "
+        f"{result.probe_points['pair'][1]:.3f} V and a leg unit at {result.probe_points['low'][1]:.3f} V "
+        f"(code {low}) and {result.probe_points['high'][1]:.3f} V (code {top}).",
         "",
     ]
 
@@ -835,8 +967,10 @@ def _report(result):
     sens = result.sensitivity
     lines += [
         f"Sensitivities of Iref at tt: M1 Vth {sens['vth1'] / 10:+.3f} %/mV, M2 Vth {sens['vth2'] / 10:+.3f} %/mV, "
-        f"M1 beta {sens['beta1']:+.3f} %/%, M2 beta {sens['beta2']:+.3f} %/%, mirror gain {sens['mirror']:+.3f} %/%. "
-        f"In the deck M1 runs at gm/Id {tt['m1_gm_id']:.2f} 1/V and M2 at {tt['m2_gm_id']:.2f} 1/V.",
+        f"M1 beta {sens['beta1']:+.3f} %/%, M2 beta {sens['beta2']:+.3f} %/%, mirror gain {sens['mirror']:+.3f} %/%, "
+        f"rppd string {sens['resistor']:+.3f} %/%. "
+        f"In the deck M1 runs at gm/Id {tt['m1_gm_id']:.2f} 1/V and M2 at {tt['m2_gm_id']:.2f} 1/V. "
+        f"The rppd bodies carry {result.body_fraction * 100:.1f} % of the string's resistance and the heads the rest.",
         "",
         "| Spread of the mdac1 current at tt, 27 C (sigma) | " + " | ".join(f"code {code}" for code in result.codes)
         + " |",
@@ -851,11 +985,17 @@ def _report(result):
     lines += [
         "",
         "M1's term holds its Vth and beta through the core and through the trim array's copy of its gate voltage. "
-        f"The target is {result.sigma_target * 100:g} % at code {top}.",
+        "A cascode's term is its Vgs sigma times the gds/Id of the device below it, weighted as that device's "
+        f"current moves the mdac1 current. The target is {result.sigma_target * 100:g} % at code {top}.",
         "gm/Id from the table (tt, 27 C, Vds 1 V), in 1/V: " + "; ".join(
             f"code {code}: M1 and trim array {result.gm_id[code]['m1']:.3f}, top mirror "
-            f"{result.gm_id[code]['mirror']:.3f}, leg unit {result.gm_id[code]['leg']:.3f}" for code in result.codes)
-        + ".",
+            f"{result.gm_id[code]['mirror']:.3f}, leg unit {result.gm_id[code]['leg']:.3f}, core cascode "
+            f"{result.gm_id[code]['core cascode']:.3f}, pair cascode {result.gm_id[code]['pair cascode']:.3f}, "
+            f"leg cascode {result.gm_id[code]['leg cascode']:.3f}" for code in result.codes) + ".",
+        "gds/Id under the cascodes from the decks, in 1/V: " + "; ".join(
+            f"code {code}: M1 and trim array {result.gds_id[code]['m1']:.4f}, M2 {result.gds_id[code]['m2']:.4f}, "
+            f"pair unit {result.gds_id[code]['pair']:.4f}, leg unit {result.gds_id[code]['leg']:.4f}"
+            for code in result.codes) + ".",
         "",
     ]
 
