@@ -188,12 +188,10 @@ exists, and case 2 names the runs that show it.
        is not near its nominal value.
      - none for the bench. ``benches/startup.sp`` takes each band from an operating point at
        the same corner and code, and ``tests/test_biasgen_startup.py`` runs it on stand-in
-       legs that reach their band at 1.5 and 2.5 us (settle_us 1.49 and 2.49 us). On the
-       patched copy of the fault startup_removed, ``signoff sim ... startup --schematic``
-       logs settle_us = 10 us at tt and ss_cold, codes 0 and 7. signoff does not judge the
-       stretch row under a fault, so ``zebrabias:faults:startup_removed`` stays pending as
-       a 'tool:' row.
-     - built on the schematic; the fault run only with ``signoff sim`` on a patched copy
+       legs that reach their band at 1.5 and 2.5 us (settle_us 1.49 and 2.49 us). The fault
+       startup_removed fails the binding row ``startup_reached`` in ``signoff run`` (L1
+       below), which a core resting at its leakage cannot pass.
+     - built on the schematic; the fault caught
    * - 3
      - Monte Carlo covers only the leg ratios, and a ratio cancels every error of the core.
        At ff_hot the budget is 1.95 mA against the 2.0 mA limit. With K = 4 and about 0.23 V
@@ -258,8 +256,11 @@ and trim switches, no layout), which found three more (P1 to P3).
        (1.55 % in all, 1.688 mA at mean plus 3 sigma), doc/sizing.rst states 1.35 % for the
        mdac1 current at code 7, and ``tests/test_fcota_sizing.py`` and
        ``tests/test_biasgen_sizing.py`` hold the sums to hand calculations. The row
-       ``mdac1_spread`` of ``signoff run`` reads 1.59 % on the schematic, over the 1.35 %.
-     - missed on the schematic (signoff/pending); supply at 3 sigma not built yet
+       ``mdac1_spread`` of ``signoff run`` read 1.59 % on the first core, and the sizing
+       missed the rppd string and the cascodes (L4). With those terms and the resized core
+       ``zebrabias block fcota`` prints 1.42 % in all and 1.709 mA at mean plus 3 sigma, and
+       the row reads 1.22 %.
+     - met on the schematic; supply at 3 sigma not built yet
    * - T2
      - The gm/Id table was swept at Vds 1 V and Vsb 0 only, so the sizing could not see the
        1.15 V output, where the NMOS cascode and sink keep about 0.15 V of margin at ff_hot
@@ -337,9 +338,160 @@ and trim switches, no layout), which found three more (P1 to P3).
        starts.
      - startup at every corner and code, and startup_removed. The injectors are 2/2 um.
        ``signoff sim signoff/zebrabias.toml startup --schematic --at trim=0,7`` settles
-       every leg within 1.015 to 1.725 us (worst at ss_hot and code 0) against the 2 us row,
-       and 1.665 us at ss_cold and code 0 (doc/biasgen.rst, with the waveform). Without the
-       start-up the run logs 10 us.
+       every leg within 1.001 to 1.765 us (worst at ss_hot and code 0) against the 2 us row,
+       and 1.705 us at ss_cold and code 0, on the resized core of L4 (doc/biasgen.rst, with
+       the waveform). Without the start-up the legs end 100 % off (L1).
+     - met on the schematic
+
+Review of the landed bias generator
+===================================
+
+The bias generator's schematic, the primitives and the sizing were then run
+against cases that their issues did not name: new random draws of every
+primitive through the kit's DRC and LVS, layouts broken in ways the named
+faults do not cover, slow and interrupted supply ramps, mode changes and trim
+steps with 1 ns edges, Monte Carlo start-ups, the crossings, and bad input to
+the command line. Start-up, line regulation, the DC states and every mirror
+and ring held. The cases below did not. L2 and L3 (mode changes and trim
+steps) are the mode-change work that follows, and they are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 20 13
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+     - Status
+   * - L1
+     - With the start-up removed the core never starts, but signoff judges no stretch row
+       under a fault, and the start-up bench's probe of the injectors voided the run, so
+       startup_removed could not be caught.
+     - high
+     - Binding row ``startup_reached``: every powered leg within 1 % of its running current
+       10 us after the ramp starts. The start-up bench probes only ports, its own sources
+       and the net sug, and prints end_error_pct. A netlist whose operating point rests in
+       the zero-current state runs on against the nominal currents.
+     - ``signoff run`` catches startup_removed on ``spec:startup_reached`` (99.994 to 100 %
+       at every corner and code). The healthy core reads at most 0.22 % (ss_cold, code 0).
+       ``tests/test_biasgen_startup.py`` reads a dead core at 100 %, a core resting at 0.9 %
+       of nominal at 99.1 %, stops the run at 1.1 % of nominal in any leg, and passes legs
+       that end 0.9 % off and fails them at 1.1 %, with the worst leg first, in the middle
+       and last.
+     - met on the schematic; caught
+   * - L4
+     - The mdac1 spread that the supply budget assumed (1.35 %) was 1.59 % in 50 samples and
+       1.465 % in 500, because the sizing left out the rppd string and the cascodes.
+     - medium
+     - Both terms are in the sizing, taken from the kit's mismatch sections and the
+       sensitivities of the core deck. The core is resized to M1 of 16 half units of
+       2.4/5 um and rppd units of 2 x 6.8 um for about 1.2 %.
+     - ``mdac1_spread`` reads 1.22 % in 50 samples in ``signoff run``. ``make mc N=500``
+       gives 1.145 % at code 7 and 1.647 % at code 0, against the sizing's 1.179 and 1.606 %
+       (within 3 %). On the first core the sizing now gives 1.489 and 1.966 % against
+       1.465 and 2.067 %. ``tests/test_biasgen_sizing.py`` holds each new term to a hand
+       calculation and to second simulations (a 1 % longer string, 20 mV on each cascode
+       gate, a 400-sample run of the string alone).
+     - met on the schematic
+   * - L5
+     - Rows with a source bus (pairs and cascode stacks) broke M1.b at many lengths, because
+       the bus riser's Via1 pad came within 0.18 um of the first source strip. 5 of 35
+       random pairs and stacks failed.
+     - high
+     - The riser's Via1 sits on the bus with no pad of its own, so the bus's top edge is
+       straight at every L (doc/primitives.rst).
+     - ``tools/prim_sweep.py``: 480 lengths on the 10 nm grid for pairs and for cascode
+       stacks of both devices, with and without dummies, passed ``signoff run --only drc``
+       once outside CI (225 and 150 M1.b markers on the old code). The two cases of the
+       review are the signed-off cells ``bus_pair_n6`` and ``bus_cascode_n3``, and
+       ``tests/test_source_bus.py`` measures the space at the riser. The random draws of
+       the review were not run again.
+     - built
+   * - L6
+     - rppd units ended up 0.40 um apart (SalBlock space 0.42 um) when the unit box landed
+       on the 0.48 um pitch with nothing to spare. 2 of 15 random strings failed.
+     - high
+     - Each unit's box grows by half the widest of Sal.b, EXTB.b and pSD.b on every side.
+     - ``tools/prim_sweep.py``: 480 widths from 0.5 um, with and without dummies, passed
+       ``signoff run --only drc`` once outside CI (100 Sal.b markers on the old code). The
+       case of the review is the signed-off cell ``rstring_w4``, and
+       ``tests/test_rstring.py`` measures the space between units. The random draws of the
+       review were not run again.
+     - built
+   * - L7
+     - Our checks exited 2 ("cannot be checked") on readable but broken layouts: a unit moved
+       off its source by 0.5 um, a ring with a corner cut away.
+     - medium
+     - A readable layout that breaks a rule of either check reads FAIL with exit 1. Exit 2
+       is kept for a file that cannot be read and for a crash of the check
+       (doc/checks.rst).
+     - ``tests/test_broken_layouts.py``: 17 broken copies of mirror_n124 and pair_n_abba
+       for the centroid check and 11 for the ring check, each exit 1 with the place in um,
+       and unreadable files exit 2. The old centroid check passed one of them (a unit moved
+       0.5 um up, which shorted its drain to the gate), and the new rules on labels and nets
+       fail it.
+     - built
+   * - L8
+     - Bad input ended in tracebacks, some after writing files: an output path that is a
+       folder or read-only, NaN or infinite widths, spec values that overflow the relations.
+       Leg sizes that break eq. (4.5) and a Celsius temperature in a kelvin key passed.
+     - medium
+     - Every output path is checked before any drawing or sizing. Every spec key has a range
+       (doc/sizing.rst), the relations refuse what would overflow, and the block commands
+       and ``BiasGen`` check the legs against eq. (4.5) and a 1 mA ceiling. A primitive of
+       more than 1024 units or more than 1000 um on a side is refused.
+     - one test per class in ``tests/test_cli.py``, ``tests/test_block_cli.py`` and
+       ``tests/test_spec.py``, each checking the message and that nothing was written
+     - built
+   * - L9
+     - A missed stretch row could not stand on signoff/pending as a signoff row, and own rows
+       could only be listed as 'tool:' rows, which claimed a fault of signoff that does not
+       exist.
+     - medium
+     - The locked list admits ``stretch:ROW`` and ``zebrabias:spec:ROW``.
+     - ``signoff lock`` passes with ``zebrabias:spec:trim_error``,
+       ``zebrabias:spec:mdac1_spread`` and ``stretch:leg_psrr`` on the list and no 'tool:'
+       row.
+     - built
+
+Review of the turn-3 plan
+=========================
+
+One reviewer read the revised plan, the locked rows and the issues built on it,
+and ran the project's sizing at every corner. V1, V4 and V5 belong to the OTA
+and the layouts and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 20 13
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+     - Status
+   * - V2
+     - No binding row checked that power-down turns a leg off, so a fix that left a released
+       leg's cascode on would keep CI green with a leg carrying 5 to 40 uA.
+     - high
+     - Binding row ``pd_off``: an off leg carries at most 1 % of its on current, by pd and by
+       cyclic, codes 0 and 7. The leak bench prints off_pct for every leg that is down.
+     - ``signoff run`` reads at most 0.0103 % (ff_hot, code 0). ``tests/test_biasgen_startup.py``
+       passes stand-in legs that leak 0.9 % and fails them at 1.1 %, with the worst leg
+       first, in the middle and last.
+     - met on the schematic
+   * - V3
+     - mdac1_spread is judged from 50 samples (about 10 % standard error of a sigma), and
+       every netlist change redraws them, so a design at the limit fails one draw in three.
+     - medium
+     - The limit stays at 1.35 %. The core is sized so that the 500-sample spread sits near
+       1.2 %, with the sizing held to ``make mc`` within 10 %.
+     - ``make mc N=500`` reads 1.145 % at code 7 and the 50 samples of ``signoff run``
+       1.22 %, about 1.8 standard errors under the limit, so roughly one redraw in 25 could
+       still miss it.
      - met on the schematic
 
 What has run so far
@@ -348,15 +500,15 @@ What has run so far
 The primitive cells, the sizing relations, the gm/Id table, the first sizes of
 both blocks and the bias generator's schematic exist (doc/sizing.rst,
 doc/biasgen.rst). The eight mirror cells, the five ring corner cells,
-``pair_n_abba``, ``pair_p_cross``, ``cascode_n`` and ``rstring_8k`` pass DRC,
-LVS and extraction in ``signoff run signoff/zebrabias.toml``, whose verdict is
-OPEN because the rest of the specification is on the pending list. The faults
+``pair_n_abba``, ``pair_p_cross``, ``cascode_n``, ``rstring_8k``,
+``bus_pair_n6``, ``bus_cascode_n3`` and ``rstring_w4`` pass DRC, LVS and
+extraction in ``signoff run signoff/zebrabias.toml``, whose verdict is OPEN
+because the rest of the specification is on the pending list. The faults
 ``unit_swapped`` and ``ring_gap`` are caught by our centroid and ring checks in
 the same run. The bias generator's line and trim benches run on its schematic
 at every corner in that run, with its start-up, power-down leakage and supply
 rejection benches, and its mismatch bench at tt with 50 samples. The fault
-``startup_removed`` is not judged by signoff, and its run is a ``signoff sim`` on
-a patched copy. The OTA has been simulated only in its
+``startup_removed`` fails ``startup_reached`` in the same run. The OTA has been simulated only in its
 sizing check deck, with ideal bias, and no layout of a block exists yet. Every
 row marked "not built yet" stays on ``signoff/pending`` until its part exists
 and passes.

@@ -56,6 +56,25 @@ def test_startup_dead_core_reads_late(tmp_path):
     assert found["end_error_pct"] > limits.row("startup_reached", "max")
 
 
+# A core resting in its zero-current state at DC runs on against its nominal currents; a leg just
+# above 1 % of nominal, in any leg, is a running current out of range, which stops the run.
+@pytest.mark.parametrize("trim", [0, 7])
+def test_startup_resting_core_reads_late(tmp_path, trim):
+    found = benchrun.run(tmp_path, "startup", standin("startup_rest_0p9pct_all"), trim=trim)
+    assert found["running_to_nominal"] == pytest.approx(0.009, rel=1e-6)
+    assert found["settle_us"] == pytest.approx(10, abs=STEP_US)
+    assert found["end_error_pct"] == pytest.approx(99.1, rel=1e-6)
+    with open(tmp_path / "ngspice.log") as handle:
+        assert "rests in the zero-current state" in handle.read()
+
+
+@pytest.mark.parametrize("name", ["startup_rest_1p1pct_all", "startup_rest_1p1pct_mdac1",
+                                  "startup_rest_1p1pct_mdac3"])
+def test_startup_low_core_stops_run(tmp_path, name):
+    with pytest.raises(ZebrabiasError, match="running_current_out_of_range"):
+        benchrun.run(tmp_path, "startup", standin(name))
+
+
 # each stand-in's legs end the transient at fixed offsets from their running currents;
 # the worst leg is first, in the middle or last
 @pytest.mark.parametrize("name, worst_pct", [

@@ -143,6 +143,14 @@ for factor, leg in [(0.4, "mdac1"), (2.2, "mdac1"), (0.4, "mdac2"), (2.2, "mdac2
     CASES[f"running_{factor:g}_{leg}".replace(".", "p")] = (
         f"{leg} runs at {factor:g} times its nominal current, the others at nominal, all trimmed",
         *(running(factor if other == leg else 1, units) for other, units in UNITS.items()))
+# a core that rests in its zero-current state at DC: every leg under 1 % of nominal, or one leg just above
+for name, factors in [("rest_0p9pct_all", (0.009, 0.009, 0.009)),
+                      ("rest_1p1pct_all", (0.011, 0.011, 0.011)),
+                      ("rest_1p1pct_mdac1", (0.011, 0.005, 0.005)),
+                      ("rest_1p1pct_mdac3", (0.005, 0.005, 0.011))]:
+    CASES[f"startup_{name}"] = (f"legs at {', '.join(f'{100 * factor:g} %' for factor in factors)} of their "
+                                "nominal currents, trimmed, in the operating point and the transient",
+                                *(running(factor, units) for factor, units in zip(factors, UNITS.values())))
 for factor in (0.52, 0.6, 1.8, 1.96):
     CASES[f"running_{factor:g}_all".replace(".", "p")] = (
         f"every leg runs at {factor:g} times its nominal current, trimmed",
