@@ -98,7 +98,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, t
 | `specs/` | the numbers the sizing starts from |
 | `benches/gmid/` | the ngspice decks of the gm/Id table |
 | `benches/` | the sign-off benches of the bias generator: line, mismatch, trim, startup, leak and psrr |
-| `benches/sizing/` | the sizing check decks of the OTA core and the bias generator's core (never signed off) |
+| `benches/sizing/` | the sizing check decks (never signed off): the OTA core, the bias generator's core and its PMOS probes, and the leg cascode's capacitance to VDD |
 | `views/spice/` | committed schematic netlists, held equal to the built ones by signoff |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `tests/` | pytest files, `cases/` (inputs we write), `faults/` (deliberate test bugs for the [[fault]] entries) |
