@@ -21,7 +21,6 @@ XD3 o3 o3 0 0 sg13_hv_nmos w=10u l=4u ng=1
 
 * a hint for the first operating point only; the bias generator has no zero-current solution
 .nodeset v(xdut.ng)=0.8 v(xdut.pg)={vdd - 1.5} v(xdut.vcn)=1.5 v(xdut.vcp)={vdd - 2} v(xdut.sug)={vdd}
-+ v(xdut.pm)={vdd - 0.95 - 0.08 * trim} v(xdut.vcl)={vdd - 1.2 - 0.15 * trim}
 
 .control
 * two sweeps out of 3.3 V, so each starts next to the operating point; the first one's

@@ -31,7 +31,6 @@ XD3D n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
 
 * a hint for the operating point only
 .nodeset v(xdut.ng)=0.8 v(xdut.pg)={vdd - 1.5} v(xdut.vcn)=1.5 v(xdut.vcp)={vdd - 2} v(xdut.sug)={vdd}
-+ v(xdut.pm)={vdd - 0.95 - 0.08 * trim} v(xdut.vcl)={vdd - 1.2 - 0.15 * trim}
 
 .control
 op

@@ -33,7 +33,6 @@ XD3D n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
 
 * a hint for the running operating point only
 .nodeset v(xdut.ng)=0.8 v(xdut.pg)={vdd - 1.5} v(xdut.vcn)=1.5 v(xdut.vcp)={vdd - 2} v(xdut.sug)={vdd}
-+ v(xdut.pm)={vdd - 0.95 - 0.08 * trim} v(xdut.vcl)={vdd - 1.2 - 0.15 * trim}
 
 .control
 * running currents at the full supply; units: mdac1 4, mdac2 2, mdac3 1, 10 uA each at code 7

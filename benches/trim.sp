@@ -23,7 +23,10 @@ XD3 o3 o3 0 0 sg13_hv_nmos w=10u l=4u ng=1
 
 * a hint for the first operating point only; the bias generator has no zero-current solution
 .nodeset v(xdut.ng)=0.8 v(xdut.pg)={vdd - 1.5} v(xdut.vcn)=1.5 v(xdut.vcp)={vdd - 2} v(xdut.sug)={vdd}
-+ v(xdut.pm)={vdd - 0.95 - 0.08 * trim} v(xdut.vcl)={vdd - 1.2 - 0.15 * trim}
+
+* A code step moves every steering switch of its groups at once, which takes Newton more than the
+* default 50 iterations a point.
+.options itl2=500
 
 .control
 dc vcode 0 7 1

@@ -92,13 +92,33 @@ def test_devices_the_sizing_asks_for(legs, trim_bits, pd_mode):
     # trim cascodes, switches and inverters: one always-on group and one switched group per bit
     assert len([name for name in names if re.fullmatch(r"XTC\d+", name)]) == trim_bits + 1
     assert len([name for name in names if re.fullmatch(r"XTS\d+[NP]", name)]) == 2 * trim_bits
-    # power-down: a transmission gate and a pull-up per leg, a NOR for each leg but the last in cyclic mode
-    assert len([name for name in names if name.startswith("XPU_")]) == len(legs)
+    # power-down: an NMOS switch to the output and a dump to VSS per leg, a NOR for each leg
+    # but the last in cyclic mode
+    for leg in legs:
+        assert [name for name in names if name.startswith(f"XPS_{leg}")] == [f"XPS_{leg}"]
+        assert [name for name in names if name.startswith(f"XPD_{leg}")] == [f"XPD_{leg}"]
+    assert not [name for name in names if name.startswith("XPU_")]
     nors = [name for name in names if name.startswith("XPN_")]
     assert len(nors) == (4 * (len(legs) - 1) if pd_mode == "cyclic" else 0)
     # the bias diode of the master and leg cascodes
     diode = next(entry for entry in top if entry[0] == "XBD")
     assert (diode[2], diode[3]) == (f"{sizing.BIAS_DIODE[0]:g}u", f"{sizing.BIAS_DIODE[1]:g}u")
+
+
+@pytest.mark.parametrize("legs, trim_bits, pd_mode", CASES)
+def test_no_switch_moves_a_gate(legs, trim_bits, pd_mode):
+    """Power-down and trim steer drain currents; every cascode gate sits on its bias net, and
+    the pins drive nothing but their first gate."""
+    top = subckts(BiasGen(legs=legs, trim_bits=trim_bits, pd_mode=pd_mode).netlist())["biasgen"]
+    gates = {line.split()[0]: line.split()[2] for line in top}
+    for name, gate in gates.items():
+        if re.fullmatch(r"XLC_\w+_\d+", name):
+            assert gate == "vcll", name
+        if re.fullmatch(r"X[TR]C\d+", name):
+            assert gate == "vcn", name
+    pins = {f"trim{bit}" for bit in range(trim_bits)} | {f"pd_{leg}" for leg in legs} | {"cyclic"}
+    driven = {name for name, gate in gates.items() if gate in pins}
+    assert driven and all(re.fullmatch(r"X(TI\d+|PI_\w+|PN_\w+)[NP]\d?", name) for name in driven), driven
 
 
 @pytest.mark.parametrize("legs, trim_bits, pd_mode", CASES)

@@ -291,6 +291,8 @@ def supply_sweep(folder, text, trim=7):
     deck = benchrun.deck("psrr", "tt", trim)
     control = "\n".join([
         ".control",
+        # a 20 mV step moves the leg by about 1 nA, under the default tolerances of an operating point
+        "option reltol=1e-6",
         f"dc vsup {vdd - 0.01:.4f} {vdd + 0.01:.4f} 0.01",
         "let points = length(v(vdd))",
         "let v_mid = v(vdd)[1]",

@@ -49,15 +49,15 @@ XD2 VDD VDD VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 .ends
 
 * biasgen_legs: sg13_hv_pmos mirror 2:4:2:1, 1 row, centroid
-.subckt biasgen_legs d0 d1 d2 d3 g VDD
+.subckt biasgen_legs d0 d1 d2 d3 gm g VDD
 XD1 VDD VDD VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 XM1 d1 g VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 XM2 d2 g VDD VDD sg13_hv_pmos w=8u l=8u ng=1
-XM3 d0 g VDD VDD sg13_hv_pmos w=8u l=8u ng=1
+XM3 d0 gm VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 XM4 d1 g VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 XM5 d3 g VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 XM6 d1 g VDD VDD sg13_hv_pmos w=8u l=8u ng=1
-XM7 d0 g VDD VDD sg13_hv_pmos w=8u l=8u ng=1
+XM7 d0 gm VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 XM8 d2 g VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 XM9 d1 g VDD VDD sg13_hv_pmos w=8u l=8u ng=1
 XD2 VDD VDD VDD VDD sg13_hv_pmos w=8u l=8u ng=1
@@ -73,6 +73,24 @@ XR4 n4 n3 VSS rppd w=2u l=6.8u b=0
 XR5 n4 n5 VSS rppd w=2u l=6.8u b=0
 XR6 b n5 VSS rppd w=2u l=6.8u b=0
 XD2 VSS VSS VSS rppd w=2u l=6.8u b=0
+.ends
+
+* biasgen_rg: rppd string, 2 units of w=0.5u l=30u in series
+.subckt biasgen_rg a b VSS
+XD1 VSS VSS VSS rppd w=0.5u l=30u b=0
+XR1 a n1 VSS rppd w=0.5u l=30u b=0
+XR2 b n1 VSS rppd w=0.5u l=30u b=0
+XD2 VSS VSS VSS rppd w=0.5u l=30u b=0
+.ends
+
+* biasgen_rc: rppd string, 4 units of w=0.5u l=30u in series
+.subckt biasgen_rc a b VSS
+XD1 VSS VSS VSS rppd w=0.5u l=30u b=0
+XR1 a n1 VSS rppd w=0.5u l=30u b=0
+XR2 n2 n1 VSS rppd w=0.5u l=30u b=0
+XR3 n2 n3 VSS rppd w=0.5u l=30u b=0
+XR4 b n3 VSS rppd w=0.5u l=30u b=0
+XD2 VSS VSS VSS rppd w=0.5u l=30u b=0
 .ends
 * biasgen: beta-multiplier bias generator, legs mdac1, mdac2, mdac3, 3 trim bits, pd_mode cyclic
 .subckt biasgen VDD VSS ibias_mdac1 ibias_mdac2 ibias_mdac3 pd_mdac1 pd_mdac2 pd_mdac3 cyclic trim0 trim1 trim2
@@ -163,71 +181,101 @@ XSUS_1 sug VDD sus1 VSS sg13_hv_nmos w=0.3u l=8u ng=1
 XSUS_2 sus1 VDD sus2 VSS sg13_hv_nmos w=0.3u l=8u ng=1
 XSUS_3 sus2 VDD sus3 VSS sg13_hv_nmos w=0.3u l=8u ng=1
 XSUS_4 sus3 VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XHS sense pm VDD VDD sg13_hv_pmos w=2u l=8u ng=1
+XHN sense ng VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XHD hs sense pm VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XHE hs sug hc VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XHC_1 hc ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XHC_2 hc ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XHC_3 hc ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XHC_4 hc ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XHC_5 hc ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XHC_6 hc ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XHC_7 hc ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XHC_8 hc ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XTC0 pm vcn tg0d VSS sg13_hv_nmos w=1.25u l=1u ng=1
-XTC1 pm tgg1 tg1d VSS sg13_hv_nmos w=1.25u l=1u ng=1
+XTC1 tg1c vcn tg1d VSS sg13_hv_nmos w=1.25u l=1u ng=1
 XTI0N trim0_b trim0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XTI0P trim0_b trim0 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XTS0N tgg1 trim0 vcn VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTS0P tgg1 trim0_b vcn VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XTP0 tgg1 trim0_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTC2 pm tgg2 tg2d VSS sg13_hv_nmos w=2.5u l=1u ng=1
+XTB0N trim0_t trim0_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XTB0P trim0_t trim0_b VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XTS0N pm trim0_t tg1c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XTS0P pm trim0_b tg1c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XTD0 tg1c trim0_t VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XTC2 tg2c vcn tg2d VSS sg13_hv_nmos w=2.5u l=1u ng=1
 XTI1N trim1_b trim1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XTI1P trim1_b trim1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XTS1N tgg2 trim1 vcn VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTS1P tgg2 trim1_b vcn VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XTP1 tgg2 trim1_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTC3 pm tgg3 tg3d VSS sg13_hv_nmos w=5u l=1u ng=1
+XTB1N trim1_t trim1_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XTB1P trim1_t trim1_b VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XTS1N pm trim1_t tg2c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XTS1P pm trim1_b tg2c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XTD1 tg2c trim1_t VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XTC3 tg3c vcn tg3d VSS sg13_hv_nmos w=5u l=1u ng=1
 XTI2N trim2_b trim2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XTI2P trim2_b trim2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XTS2N tgg3 trim2 vcn VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTS2P tgg3 trim2_b vcn VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XTP2 tgg3 trim2_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-Xlegs md mdac1_d mdac2_d mdac3_d pm VDD biasgen_legs
+XTB2N trim2_t trim2_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XTB2P trim2_t trim2_b VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XTS2N pm trim2_t tg3c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XTS2P pm trim2_b tg3c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XTD2 tg3c trim2_t VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+Xlegs md mdac1_d mdac2_d mdac3_d pm pl VDD biasgen_legs
 XMC_1 pm vcl md VDD sg13_hv_pmos w=4u l=1u ng=1
 XMC_2 pm vcl md VDD sg13_hv_pmos w=4u l=1u ng=1
-XLC_mdac1_1 ibias_mdac1 mdac1_g mdac1_d VDD sg13_hv_pmos w=4u l=1u ng=1
-XLC_mdac1_2 ibias_mdac1 mdac1_g mdac1_d VDD sg13_hv_pmos w=4u l=1u ng=1
-XLC_mdac1_3 ibias_mdac1 mdac1_g mdac1_d VDD sg13_hv_pmos w=4u l=1u ng=1
-XLC_mdac1_4 ibias_mdac1 mdac1_g mdac1_d VDD sg13_hv_pmos w=4u l=1u ng=1
-XLC_mdac2_1 ibias_mdac2 mdac2_g mdac2_d VDD sg13_hv_pmos w=4u l=1u ng=1
-XLC_mdac2_2 ibias_mdac2 mdac2_g mdac2_d VDD sg13_hv_pmos w=4u l=1u ng=1
-XLC_mdac3_1 ibias_mdac3 mdac3_g mdac3_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac1_1 mdac1_c vcll mdac1_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac1_2 mdac1_c vcll mdac1_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac1_3 mdac1_c vcll mdac1_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac1_4 mdac1_c vcll mdac1_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac2_1 mdac2_c vcll mdac2_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac2_2 mdac2_c vcll mdac2_d VDD sg13_hv_pmos w=4u l=1u ng=1
+XLC_mdac3_1 mdac3_c vcll mdac3_d VDD sg13_hv_pmos w=4u l=1u ng=1
+Xrg pm pl VSS biasgen_rg
+Xrc vcl vcll VSS biasgen_rc
 XRC0 vcl vcn rg0d VSS sg13_hv_nmos w=0.62u l=1u ng=1
 XRG0_1 rg0d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
-XRC1 vcl tgg1 rg1d VSS sg13_hv_nmos w=0.62u l=1u ng=1
+XRC1 rg1c vcn rg1d VSS sg13_hv_nmos w=0.62u l=1u ng=1
 XRG1_1 rg1d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
-XRC2 vcl tgg2 rg2d VSS sg13_hv_nmos w=1.25u l=1u ng=1
+XRS0N vcl trim0_t rg1c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRS0P vcl trim0_b rg1c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XRD0N vcld trim0_b rg1c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRD0P vcld trim0_t rg1c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XRC2 rg2c vcn rg2d VSS sg13_hv_nmos w=1.25u l=1u ng=1
 XRG2_1 rg2d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XRG2_2 rg2d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
-XRC3 vcl tgg3 rg3d VSS sg13_hv_nmos w=2.5u l=1u ng=1
+XRS1N vcl trim1_t rg2c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRS1P vcl trim1_b rg2c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XRD1N vcld trim1_b rg2c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRD1P vcld trim1_t rg2c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XRC3 rg3c vcn rg3d VSS sg13_hv_nmos w=2.5u l=1u ng=1
 XRG3_1 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XRG3_2 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XRG3_3 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XRG3_4 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
+XRS2N vcl trim2_t rg3c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRS2P vcl trim2_b rg3c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XRD2N vcld trim2_b rg3c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRD2P vcld trim2_t rg3c VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XBD vcl vcl VDD VDD sg13_hv_pmos w=2.4u l=8u ng=1
+XBDD vcld vcld VDD VDD sg13_hv_pmos w=2.4u l=8u ng=1
 XPN_mdac1N1 mdac1_en pd_mdac1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPN_mdac1N2 mdac1_en cyclic VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPN_mdac1P1 XPN_mdac1_mid pd_mdac1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XPN_mdac1P2 mdac1_en cyclic XPN_mdac1_mid VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XPB_mdac1N mdac1_enb mdac1_en VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPB_mdac1P mdac1_enb mdac1_en VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XPS_mdac1N mdac1_g mdac1_en vcl VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XPS_mdac1P mdac1_g mdac1_enb vcl VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XPU_mdac1 mdac1_g mdac1_en VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XPS_mdac1 ibias_mdac1 mdac1_enb mdac1_c mdac1_c sg13_hv_pmos w=4u l=0.4u ng=1
+XPD_mdac1 mdac1_c mdac1_enb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPN_mdac2N1 mdac2_en pd_mdac2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPN_mdac2N2 mdac2_en cyclic VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPN_mdac2P1 XPN_mdac2_mid pd_mdac2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XPN_mdac2P2 mdac2_en cyclic XPN_mdac2_mid VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XPB_mdac2N mdac2_enb mdac2_en VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPB_mdac2P mdac2_enb mdac2_en VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XPS_mdac2N mdac2_g mdac2_en vcl VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XPS_mdac2P mdac2_g mdac2_enb vcl VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XPU_mdac2 mdac2_g mdac2_en VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XPS_mdac2 ibias_mdac2 mdac2_enb mdac2_c mdac2_c sg13_hv_pmos w=4u l=0.4u ng=1
+XPD_mdac2 mdac2_c mdac2_enb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPI_mdac3N mdac3_en pd_mdac3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPI_mdac3P mdac3_en pd_mdac3 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XPB_mdac3N mdac3_enb mdac3_en VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPB_mdac3P mdac3_enb mdac3_en VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XPS_mdac3N mdac3_g mdac3_en vcl VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XPS_mdac3P mdac3_g mdac3_enb vcl VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XPU_mdac3 mdac3_g mdac3_en VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XPS_mdac3 ibias_mdac3 mdac3_enb mdac3_c mdac3_c sg13_hv_pmos w=4u l=0.4u ng=1
+XPD_mdac3 mdac3_c mdac3_enb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 .ends

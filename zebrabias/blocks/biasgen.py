@@ -4,8 +4,9 @@ A beta multiplier (M1 diode, M2 of K times M1 on the rppd string, a 1:1 PMOS
 pair on top, cascodes on both sides from a wide-swing bias branch) sets Iref.
 An NMOS trim array of half units, in one common-centroid array with M1, draws
 Iref (code + 1) / 2^trim_bits from the cascoded PMOS master diode, which shares
-one array with the legs. Each leg has its own cascode gate, which a
-transmission gate moves to VDD for power-down.
+one array with the legs. Trim and power-down steer drain currents and never
+switch a gate: a trim group's current goes to the master or to VDD, and a leg's
+to its output or to VSS.
 """
 
 import math
@@ -13,6 +14,7 @@ import math
 from ..devices import um
 from ..errors import ZebrabiasError
 from ..prims import Mirror, Pair, ResistorString
+from ..prims.array import Device
 from ..sizing import biasgen as sizing
 from ..sizing import gmid
 from ..sizing import spec as specs
@@ -40,7 +42,17 @@ STARTUP_SINK = (0.3, 8)
 STARTUP_STACK = 4
 # logic and switches, thin enough to stay small and long enough for the HV rules
 SWITCH = {"n": (1.0, 0.45), "p": (1.0, 0.4)}
+OUTPUT_SWITCH = (4.0, 0.4)
 INVERTER = {"n": (1.0, 0.45), "p": (2.0, 0.4)}
+# rppd units (about 15 kOhm each) between the master's gate and the legs' gates, and between vcl and
+# the leg cascodes' gates. The gate filter gives the legs' gates a time constant of about 46 ns at tt.
+FILTER_UNIT = (0.5, 30.0)
+GATE_FILTER_UNITS = 2
+CASCODE_FILTER_UNITS = 4
+# start-up help: a sense PMOS on pm against a weak NMOS on ng, and the pull-down's half units
+HELP_SENSE = (2.0, 8)
+HELP_SINK = (0.3, 8)
+HELP_HALF_UNITS = 8
 
 
 def _nm(value_um):
@@ -142,15 +154,21 @@ class BiasGen:
         leg_w, leg_l = sizing.LEG_UNIT
         pair_w, pair_l = sizing.MIRROR_UNIT
         r_w, r_l, r_units = self.r_unit
+        leg_units = [sizing.MASTER_UNITS] + [self.units[leg] for leg in self.legs]
+        filter_w, filter_l = (_nm(value) for value in FILTER_UNIT)
         return {
             "core": Mirror(dev=NMOS, units=[self.m1_count] + self.groups, w=half[0], l=half[1], rows=2,
                            name=f"{self.name}_core"),
             "pair": Pair(dev=PMOS, w=int(pair_w * 1000), l=int(pair_l * 1000), units=sizing.MIRROR_PER_SIDE,
                          pattern="ABBA", name=f"{self.name}_pair"),
-            "legs": Mirror(dev=PMOS, units=[sizing.MASTER_UNITS] + [self.units[leg] for leg in self.legs],
-                           w=int(leg_w * 1000), l=int(leg_l * 1000), name=f"{self.name}_legs"),
+            "legs": MasterMirror(dev=PMOS, units=leg_units, w=int(leg_w * 1000), l=int(leg_l * 1000),
+                                 name=f"{self.name}_legs"),
             "resistor": ResistorString(w=int(r_w * 1000), l=int(round(r_l * 1000)), units=r_units,
                                        name=f"{self.name}_r"),
+            "gate_filter": ResistorString(w=filter_w, l=filter_l, units=GATE_FILTER_UNITS,
+                                          name=f"{self.name}_rg"),
+            "cascode_filter": ResistorString(w=filter_w, l=filter_l, units=CASCODE_FILTER_UNITS,
+                                             name=f"{self.name}_rc"),
         }
 
     def netlist(self):
@@ -194,39 +212,67 @@ class BiasGen:
             bottom = "VSS" if k == STARTUP_STACK - 1 else f"sus{k + 1}"
             body.device(f"XSUS_{k + 1}", top, "VDD", bottom, "VSS", NMOS, *STARTUP_SINK)
 
-        # trim: each group's cascode gate is vcn, or VSS when its bit is low; the first group is always on
+        # start-up help for pm: at code 0 the trim current alone took 0.7 us to pull pm away from VDD
+        # after the ramp. While the sense PMOS carries less than the weak NMOS on ng, about a quarter of
+        # its code-0 current, half of Iref pulls pm down. There is no inverter, so the help eases off as
+        # pm comes down. It waits for sug, so it never pulls pm while the supply is still ramping.
+        body.device("XHS", "sense", "pm", "VDD", "VDD", PMOS, *HELP_SENSE)
+        body.device("XHN", "sense", "ng", "VSS", "VSS", NMOS, *HELP_SINK)
+        body.device("XHD", "hs", "sense", "pm", "VDD", PMOS, *SWITCH["p"])
+        body.device("XHE", "hs", "sug", "hc", "VSS", NMOS, *SWITCH["n"])
+        for k in range(HELP_HALF_UNITS):
+            body.add(f"XHC_{k + 1} hc ng VSS VSS {NMOS} {half} ng=1")
+
+        # trim: every group draws its current all the time, and its cascode's drain is steered to the
+        # master diode when its bit is high and to VDD when low, so no gate is ever switched
         for k, group in enumerate(self.groups):
-            gate = "vcn" if k == 0 else f"tgg{k}"
-            body.device(f"XTC{k}", "pm", gate, f"tg{k}d", "VSS", NMOS, CASCODE_W_PER_HALF * group, CASCODE_L)
+            drain = "pm" if k == 0 else f"tg{k}c"
+            body.device(f"XTC{k}", drain, "vcn", f"tg{k}d", "VSS", NMOS, CASCODE_W_PER_HALF * group, CASCODE_L)
             if k:
                 bit = k - 1
+                # the pin drives only the first inverter, so every switch swings the full VDD
                 body.inverter(f"XTI{bit}", f"trim{bit}", f"trim{bit}_b")
-                body.gate_switch(f"XTS{bit}", "vcn", gate, f"trim{bit}", f"trim{bit}_b")
-                body.device(f"XTP{bit}", gate, f"trim{bit}_b", "VSS", "VSS", NMOS, *SWITCH["n"])
+                body.inverter(f"XTB{bit}", f"trim{bit}_b", f"trim{bit}_t")
+                body.gate_switch(f"XTS{bit}", drain, "pm", f"trim{bit}_t", f"trim{bit}_b")
+                body.device(f"XTD{bit}", drain, f"trim{bit}_t", "VDD", "VDD", PMOS, *SWITCH["p"])
 
         # master diode and legs in one array; the master's gate is on its cascode's drain
         leg_drains = ["md"] + [f"{leg}_d" for leg in self.legs]
-        body.add(f"Xlegs {' '.join(leg_drains)} pm VDD {prims['legs'].name}")
+        body.add(f"Xlegs {' '.join(leg_drains)} pm pl VDD {prims['legs'].name}")
         cascode_w, cascode_l = sizing.CASCODE_UNIT
         for k in range(sizing.MASTER_UNITS):
             body.device(f"XMC_{k + 1}", "pm", "vcl", "md", "VDD", PMOS, cascode_w, cascode_l)
         for leg in self.legs:
             for k in range(self.units[leg]):
-                body.device(f"XLC_{leg}_{k + 1}", f"ibias_{leg}", f"{leg}_g", f"{leg}_d", "VDD", PMOS,
+                body.device(f"XLC_{leg}_{k + 1}", f"{leg}_c", "vcll", f"{leg}_d", "VDD", PMOS,
                             cascode_w, cascode_l)
 
-        # leg cascode bias: a half-size replica of the trim array, switched by the same cascode
-        # gates, carries one leg unit's current into the bias diode, so vcl follows the code
+        # The legs' gates (pl) and cascode gates (vcll) follow pm and vcl through rppd. A code step moves
+        # pm within a few ns, and a leg unit's drain then gives up part of the charge its channel gains,
+        # which left the legs 30 % low on the step from 0 to 7. The filter holds that under 5 %.
+        body.add(f"Xrg pm pl VSS {prims['gate_filter'].name}")
+        body.add(f"Xrc vcl vcll VSS {prims['cascode_filter'].name}")
+
+        # leg cascode bias: a half-size replica of the trim array, steered with it, carries one leg
+        # unit's current into the bias diode, so vcl follows the code
         for k, group in enumerate(self.groups):
-            gate = "vcn" if k == 0 else f"tgg{k}"
-            body.device(f"XRC{k}", "vcl", gate, f"rg{k}d", "VSS", NMOS, CASCODE_W_PER_HALF * group / 2,
+            drain = "vcl" if k == 0 else f"rg{k}c"
+            body.device(f"XRC{k}", drain, "vcn", f"rg{k}d", "VSS", NMOS, CASCODE_W_PER_HALF * group / 2,
                         CASCODE_L)
             for unit in range(group // 2):
                 body.add(f"XRG{k}_{unit + 1} rg{k}d ng VSS VSS {NMOS} {half} ng=1")
+            if k:
+                bit = k - 1
+                body.gate_switch(f"XRS{bit}", drain, "vcl", f"trim{bit}_t", f"trim{bit}_b")
+                body.gate_switch(f"XRD{bit}", drain, "vcld", f"trim{bit}_b", f"trim{bit}_t")
         diode_w, diode_l = sizing.BIAS_DIODE
         body.device("XBD", "vcl", "vcl", "VDD", "VDD", PMOS, diode_w, diode_l)
+        # the groups that are off run into a copy of the bias diode, which sits at or below vcl
+        # whenever a group is switched in, so the switch never lifts vcl
+        body.device("XBDD", "vcld", "vcld", "VDD", "VDD", PMOS, diode_w, diode_l)
 
-        # power-down: a leg's cascode gate follows vcl while enabled and is pulled to VDD when down
+        # power-down: a leg keeps its current, which is steered to the output while enabled and
+        # to VSS when down, so the leg and master units and vcl never see a switched gate
         for number, leg in enumerate(self.legs):
             enable = f"{leg}_en"
             if self.pd_mode == "cyclic" and number < len(self.legs) - 1:
@@ -234,12 +280,15 @@ class BiasGen:
             else:
                 body.inverter(f"XPI_{leg}", f"pd_{leg}", enable)
             body.inverter(f"XPB_{leg}", enable, f"{leg}_enb")
-            body.gate_switch(f"XPS_{leg}", "vcl", f"{leg}_g", enable, f"{leg}_enb")
-            body.device(f"XPU_{leg}", f"{leg}_g", enable, "VDD", "VDD", PMOS, *SWITCH["p"])
+            # The leg passes through a PMOS whose gate is low while the leg is on and whose well is
+            # its own source, so neither the switch's gate nor its well carries VDD onto the output.
+            body.device(f"XPS_{leg}", f"ibias_{leg}", f"{leg}_enb", f"{leg}_c", f"{leg}_c", PMOS, *OUTPUT_SWITCH)
+            body.device(f"XPD_{leg}", f"{leg}_c", f"{leg}_enb", "VSS", "VSS", NMOS, *SWITCH["n"])
 
         title = (f"* {self.name}: beta-multiplier bias generator, legs {', '.join(self.legs)}, "
                  f"{self.trim_bits} trim bits, pd_mode {self.pd_mode}")
-        parts = [prims[key].netlist() for key in ("core", "pair", "legs", "resistor")]
+        parts = [prims[key].netlist() for key in ("core", "pair", "legs", "resistor", "gate_filter",
+                                                  "cascode_filter")]
         top = [title, f".subckt {self.name} {' '.join(self.ports)}"] + body.lines + [".ends"]
         return "\n".join(parts) + "\n".join(top) + "\n"
 
@@ -256,6 +305,18 @@ class BiasGen:
             params = dict(field.split("=", 1) for field in fields if "=" in field)
             found.append((model, params["w"], params["l"]))
         return found
+
+
+class MasterMirror(Mirror):
+    """Mirror whose first device, the master, has its own gate gm."""
+
+    def __init__(self, **options):
+        super().__init__(**options)
+        self.devices[0] = Device("gm", self.rail, self.drains[0])
+
+    @property
+    def ports(self):
+        return self.drains + ["gm", "g", self.rail]
 
 
 class Body:

@@ -8,7 +8,9 @@ current sources from VDD into ibias_mdac1..3, so we know exactly what the benche
 print. The benches also probe XC2, XLC_mdac1_1, XMC_1 and the net mdac1_d, and set
 nodesets on the core's inner nets, and ngspice stops on a probe or nodeset that has
 nothing behind it. So every stand-in holds those nets at VSS through 1 MOhm, and every
-one except mismatch_no_probes carries idle kit devices under those names.
+one except mismatch_no_probes carries idle kit devices under those names. The modes
+stand-ins take their dips from windows of time at the modes bench's edges, and the levels
+stand-ins switch their legs at a threshold of their own for each pin.
 """
 
 import math
@@ -233,6 +235,86 @@ for name, fractions in [("leak_off_0p9pct_mdac2", (0.005, 0.009, 0.007)),
 CASES["leak_off_1p2na"] = ("steady legs of 40, 20 and 10 uA that source 1.2 nA each when powered down",
                            *(leaking(leg, current, 1.2e-9) for leg, current in NOMINAL.items()))
 
+
+# mode changes: trimmed legs that are off while powered down, with dips in windows of time
+# that start at the modes bench's edges (pd and cyclic edges 1 us apart from 1 us, code steps
+# at 10, 11, 13 and 14 us). Each window is a PWL source, so the time steps land on its ends.
+# The legs follow the code through a 100 ns low-pass, as the master's node would, so a code
+# that passes through 0 or 7 for 2 ns moves them by no more than about 1.5 %.
+FILTERED_CODE = [
+    f"Bcode code VSS V = {CODE}",
+    "Rcode code code_lp 100k",
+    "Ccode code_lp VSS 1p",
+]
+
+
+def window(name, start_us, length_ns):
+    start = start_us * 1000
+    return f"V{name} {name} VSS pwl(0 0 {start:g}n 0 {start + 0.1:g}n 1 {start + length_ns:g}n 1 {start + length_ns + 0.1:g}n 0)"
+
+
+def moded(leg, dips=(), holds=()):
+    """A trimmed leg, off while powered down, that falls by depth in each (start us, ns, depth) of dips,
+    and reads value in each (start us, ns, value in A) of holds."""
+    current = f"{UNITS[leg] * 1.25e-6:g} * (1 + v(code_lp, VSS)) * {SUPPLY} * (1 - {OFF[leg]})"
+    lines = []
+    for number, (start, length, depth) in enumerate(dips):
+        name = f"dip_{leg}_{number}"
+        lines.append(window(name, start, length))
+        current += f" * (1 - {depth:g} * v({name}, VSS))"
+    for number, (start, length, value) in enumerate(holds):
+        name = f"hold_{leg}_{number}"
+        lines.append(window(name, start, length))
+        current = f"({current}) * (1 - v({name}, VSS)) + {value:g} * {SUPPLY} * v({name}, VSS)"
+    return current, lines + (FILTERED_CODE if leg == "mdac1" else [])
+
+
+def at_code(leg, code, factor=1.0):
+    return factor * UNITS[leg] * 1.25e-6 * (code + 1)
+
+
+MODE_CASES = {
+    "modes_back_40ns": ("mdac2 5 % low for 20 ns after pd_mdac1 rises, mdac1 5 % low for 40 ns after pd_mdac3 "
+                        "falls", {"mdac1": {"dips": [(6, 40, 0.05)]}, "mdac2": {"dips": [(1, 20, 0.05)]}}),
+    "modes_back_60ns": ("mdac3 5 % low for 60 ns after pd_mdac1 falls and for 20 ns after cyclic falls",
+                        {"mdac3": {"dips": [(2, 60, 0.05), (8, 20, 0.05)]}}),
+    "modes_within_band": ("mdac2 0.8 % low for 500 ns after pd_mdac1 rises",
+                          {"mdac2": {"dips": [(1, 500, 0.008)]}}),
+    "modes_dip_8pct": ("mdac2 at 0.95 of its code 0 current for 100 ns from the step 0 to 7, mdac1 at 0.92 of its "
+                       "code 3 current for 100 ns from the step 3 to 4",
+                       {"mdac1": {"holds": [(13, 100, at_code("mdac1", 3, 0.92))]},
+                        "mdac2": {"holds": [(10, 100, at_code("mdac2", 0, 0.95))]}}),
+    "modes_dip_12pct": ("mdac3 at 0.88 of its code 0 current for 100 ns from the step 0 to 7, mdac1 at 0.95 of "
+                        "its code 3 current for 100 ns from the step 4 to 3",
+                        {"mdac1": {"holds": [(14, 100, at_code("mdac1", 3, 0.95))]},
+                         "mdac3": {"holds": [(10, 100, at_code("mdac3", 0, 0.88))]}}),
+    "modes_rise_above": ("mdac1 at 1.1 of its code 7 current for 100 ns from the step 7 to 0",
+                         {"mdac1": {"holds": [(11, 100, at_code("mdac1", 7, 1.1))]}}),
+}
+for name, (about, changes) in MODE_CASES.items():
+    CASES[name] = (about, *(moded(leg, **changes.get(leg, {})) for leg in UNITS))
+
+# input levels: each pin switches its leg smoothly, 20 mV wide, at its own threshold
+THRESHOLDS = {"pd_mdac1": 1.1, "pd_mdac2": 1.2, "pd_mdac3": 1.3, "cyclic": 1.4, "trim0": 1.5, "trim1": 1.6,
+              "trim2": 1.7}
+
+
+def level(pin):
+    return f"0.5 * (1 + tanh((v({pin}, VSS) - {THRESHOLDS[pin]:g}) / 0.02))"
+
+
+def levelled(leg, dead_bit=None):
+    bits = " + ".join(f"{2 ** bit} * {level(f'trim{bit}')}" for bit in range(3) if bit != dead_bit)
+    off = level(f"pd_{leg}")
+    if leg != "mdac3":
+        off = f"(1 - (1 - {off}) * (1 - {level('cyclic')}))"
+    return f"{UNITS[leg] * 1.25e-6:g} * (1 + {bits}) * {SUPPLY} * (1 - {off})"
+
+
+CASES["levels_staggered"] = ("pins that switch their legs at 1.1 to 1.7 V, pd_mdac1 first and trim2 last",
+                             *(levelled(leg) for leg in UNITS))
+CASES["levels_trim1_dead"] = ("as levels_staggered, with trim1 switching nothing",
+                              *(levelled(leg, dead_bit=1) for leg in UNITS))
 
 def leg(name, current):
     if isinstance(current, tuple):

@@ -1,0 +1,131 @@
+import math
+import re
+
+import benchrun
+import pytest
+
+from zebrabias.errors import ZebrabiasError
+from zebrabias.sizing import limits, ngspice
+
+standin = benchrun.standin
+
+# the bench's output step after linearize
+STEP_NS = 0.5
+
+
+def printed(folder, cells, deck=None, trim=7):
+    text = deck or benchrun.deck("modes", "tt", trim)
+    output = ngspice.run(str(folder), text, name="modes.sp", files={"cells.spice": cells})
+    return benchrun.every(output, benchrun.figures(text), f"{folder}/ngspice.log")
+
+
+# Leg switching on stand-ins
+
+@pytest.mark.parametrize("name, back_ns", [
+    ("modes_back_40ns", 40),
+    ("modes_back_60ns", 60),
+])
+def test_switch_against_hand_time(tmp_path, name, back_ns):
+    found = printed(tmp_path, standin(name))
+    # the first point back in the band follows the edge by the window, rounded up to a step
+    assert back_ns <= found["switch_ns"][0] <= back_ns + STEP_NS
+    assert max(found["edge_ns"]) == found["switch_ns"][0]
+    assert (found["switch_ns"][0] <= limits.row("leg_switch", "max")) == (back_ns < 50)
+    # a powered-down leg is off and turns on as its pin falls through VDD / 2, half way along the
+    # 1 ns edge, so a released leg is back one step after that
+    assert found["released_ns"] == pytest.approx([0, 1, 0, 1, 0, 1, 0, 1], abs=1e-9)
+
+
+def test_switch_edges_in_order(tmp_path):
+    found = printed(tmp_path, standin("modes_back_40ns"))
+    assert found["edge"] == pytest.approx(list(range(1, 9)))
+    # mdac2 after pd_mdac1 rises (edge 1), mdac1 after pd_mdac3 falls (edge 6)
+    assert 20 <= found["edge_ns"][0] <= 20 + STEP_NS
+    assert 40 <= found["edge_ns"][5] <= 40 + STEP_NS
+    assert found["edge_ns"][1:5] + found["edge_ns"][6:] == pytest.approx([0] * 6, abs=1e-9)
+    assert found["move_pct"][0] == pytest.approx(5, rel=1e-3)
+
+
+def test_leg_inside_band_reads_zero(tmp_path):
+    found = printed(tmp_path, standin("modes_within_band"))
+    assert found["switch_ns"] == pytest.approx([0], abs=1e-9)
+    assert found["move_pct"][0] == pytest.approx(0.8, rel=1e-3)
+
+
+# Trim steps on stand-ins
+
+@pytest.mark.parametrize("name, dip_pct, at_step", [
+    ("modes_dip_8pct", 8, 2),
+    ("modes_dip_12pct", 12, 0),
+])
+def test_trim_dip_against_hand(tmp_path, name, dip_pct, at_step):
+    found = printed(tmp_path, standin(name))
+    # the stand-in's low-pass is still 0.03 % short of the old code when the bench reads it
+    assert found["trim_dip_pct"][0] == pytest.approx(dip_pct, abs=0.05)
+    assert found["step_dip_pct"][at_step] == pytest.approx(dip_pct, abs=0.05)
+    assert max(found["step_dip_pct"]) == found["trim_dip_pct"][0]
+    assert (found["trim_dip_pct"][0] <= limits.row("trim_step", "max")) == (dip_pct < 10)
+    assert found["step_from"] == pytest.approx([0, 7, 3, 4, 3, 4, 3, 4])
+    assert found["step_to"] == pytest.approx([7, 0, 4, 3, 4, 3, 4, 3])
+
+
+def test_leg_above_both_currents_reads_zero(tmp_path):
+    found = printed(tmp_path, standin("modes_rise_above"))
+    assert found["step_dip_pct"][1] == 0
+    assert min(found["step_dip_pct"]) >= 0
+    # the leg stays 10 % above its new current for 100 ns, and then the stand-in's 100 ns low-pass
+    # brings 1 + 7 exp(-t / 100 ns) code-0 currents into 1 % of the current the bench reads 2 ns
+    # before the next step; the code moves half way along the 1 ns edge
+    new = 1 + 7 * math.exp(-(1000 - 2 - 0.5) / 100)
+    hand = 0.5 + 100 * math.log(7 / (1.01 * new - 1))
+    assert hand <= found["step_settle_ns"][1] <= hand + STEP_NS
+
+
+def test_code_through_zero_against_hand(tmp_path):
+    found = printed(tmp_path, standin("modes_rise_above"))
+    # 3 to 4 with the MSB last: the code is 0 for 2 ns, so the 100 ns low-pass of the stand-in
+    # falls from 3 to 3 exp(-2 / 100), and the legs to (1 + 2.9406) / 4 of their code 3 current
+    hand = 100 * (1 - (1 + 3 * math.exp(-2 / 100)) / 4)
+    assert found["step_dip_pct"][6] == pytest.approx(hand, abs=0.05)
+    assert found["trim_dip_pct"] == [max(found["step_dip_pct"])]
+    # through 7, or falling through 0 toward a smaller code, no leg falls below both currents
+    assert found["step_dip_pct"][4] == pytest.approx(0, abs=0.01)
+    assert found["step_dip_pct"][5] == pytest.approx(0, abs=0.01)
+
+
+# Edges missing from the wave
+
+@pytest.mark.parametrize("source, old, new", [
+    ("Vp2", "3u 0 3.001u {vdd} 4u {vdd} 4.001u 0", "3u 0 4.001u 0"),
+    ("Vt2", "13u 0 13.001u {vdd} 14u {vdd} 14.001u 0", "14.001u 0"),
+], ids=["pd_mdac2", "trim2"])
+def test_missing_edge_stops_run(tmp_path, source, old, new):
+    deck = benchrun.deck("modes", "tt", 7)
+    assert deck.count(old) == 1
+    with pytest.raises(ZebrabiasError, match="missing_edge"):
+        printed(tmp_path, standin("modes_within_band"), deck=deck.replace(old, new))
+    with open(tmp_path / "ngspice.log") as handle:
+        assert "edge is missing from the wave" in handle.read()
+
+
+# Input levels on stand-ins
+
+def test_levels_read_each_pin_threshold(tmp_path):
+    text = benchrun.deck("levels", "tt", 7)
+    output = ngspice.run(str(tmp_path), text, name="levels.sp", files={"cells.spice": standin("levels_staggered")})
+    found = benchrun.every(output, ["pin", "threshold_v"], f"{tmp_path}/ngspice.log")
+    assert found["pin"] == pytest.approx([1, 2, 3, 4, 5, 6, 7])
+    # pd_mdac1 to trim2, each at its stand-in threshold, within one 5 mV step of the sweep
+    assert found["threshold_v"] == pytest.approx([1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7], abs=0.005)
+
+
+def test_levels_pin_that_switches_nothing_stops_run(tmp_path):
+    text = benchrun.deck("levels", "tt", 7)
+    with pytest.raises(ZebrabiasError, match="pin_does_not_switch"):
+        ngspice.run(str(tmp_path), text, name="levels.sp", files={"cells.spice": standin("levels_trim1_dead")})
+    with open(tmp_path / "ngspice.log") as handle:
+        log = handle.read()
+    assert "a pin does not switch its leg" in log
+    # ngspice goes on after the error that voids the run, but prints no threshold for trim1
+    pins = [float(value) for value in re.findall(r"(?m)^pin = (\S+)", log)]
+    assert 6 not in pins and 5 in pins
