@@ -16,6 +16,20 @@ cyclic                                       input     with pd_mode cyclic only:
 trim0, trim1, trim2                          input     trim code, trim2 is the MSB
 ============================================ ========= =================================================
 
+The pd, cyclic and trim pins are 3.3 V CMOS inputs: low below 0.3 VDD and high above 0.7 VDD. Each drives one inverter (or the NOR of cyclic mode) first, and the table gives where that gate switches, from ``signoff sim signoff/zebrabias.toml levels --schematic`` (a DC sweep of each pin alone, read at the leg it switches).
+
+======== ==================== ==================== ==================== ====================
+Corner   pd_mdac1, pd_mdac2   pd_mdac3             cyclic               trim0, trim1, trim2
+         (V)                  (V)                  (V)                  (V)
+======== ==================== ==================== ==================== ====================
+tt       1.52                 1.54                 1.40                 1.54
+ss_hot   1.43                 1.45                 1.32                 1.45
+ss_cold  1.36                 1.37                 1.26                 1.37
+ff_hot   1.70                 1.73                 1.56                 1.74
+======== ==================== ==================== ==================== ====================
+
+Every threshold lies between 1.26 and 1.74 V, well inside the 0.3 and 0.7 VDD levels at 3.0 V (0.9 and 2.1 V) and at 3.6 V (1.08 and 2.52 V).
+
 ``BiasGen(legs=["mdac1", "mdac2", "mdac3"], trim_bits=3, pd_mode="cyclic")`` is the signed-off configuration (``views/spice/biasgen.spice``). Legs and trim bits can change. With ``pd_mode="per_leg"`` (the default) there is no cyclic pin. ``zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic`` writes the netlist and a report under build/blocks.
 
 How it works
@@ -25,11 +39,17 @@ How it works
 
 **Start-up.** A PMOS injector of 2/2 um pulls M1's gate up, and a second one pulls vcn up, while their common gate (sug) is low. A stack of four NMOS of 0.3/8 um with their gates on VDD holds sug low until a copy of the PMOS pair's current (one 8/8 um unit) lifts it to VDD. In the running state the two injectors carry 0.19 nA at ff_hot and less elsewhere. vcn gets its own injector because it is made from the pair's current, which needs vcn to flow. The injectors were 0.3/4 um at first, and the legs then took 2.2 us to settle at ss_hot and code 0 in one-off runs.
 
-**Trim.** The trim array is NMOS half units of M1's size in groups of 2, 2, 4 and 8, drawn in one common-centroid array with M1. The first group is always on. Each other group's cascode gate is switched by a transmission gate between vcn and VSS, so at code c the array carries Iref (c + 1) / 8 and no switch sits in a mirror path. The array draws this current out of the cascoded PMOS master diode of 2 leg units.
+**Trim.** The trim array is NMOS half units of M1's size in groups of 2, 2, 4 and 8, drawn in one common-centroid array with M1. Every group draws its current all the time through an NMOS cascode whose gate sits on vcn. The first group's cascode drains into the master diode (pm). Each other group's cascode drain is steered by its bit: a transmission gate takes it to pm when the bit is high, and a PMOS takes it to VDD when the bit is low. At code c the master therefore carries Iref (c + 1) / 8, no switch sits in a mirror path, and no switch ever moves a gate of the core or of a cascode.
 
-**Legs.** The master diode and the legs (mdac1 4 units, mdac2 2, mdac3 1, each unit 8/8 um) share one common-centroid PMOS array, with a 4/1 um cascode unit under every unit. The master's gate sits on its cascode's drain. The cascode gates (vcl) come from a PMOS diode of 2.4/8 um fed by a half-size replica of the trim array, which is switched by the same gates. vcl therefore follows the master current, as finding P2 asks.
+**Legs.** The master diode and the legs (mdac1 4 units, mdac2 2, mdac3 1, each unit 8/8 um) share one common-centroid PMOS array, with a 4/1 um cascode unit under every unit. The master has a gate of its own (pm), which sits on its cascode's drain. The leg units share a second gate, pl, fed from pm through two rppd units of 0.5/30 um (about 30 kOhm), and the leg cascodes' gates, vcll, come from vcl through four such units. The master cascodes sit on vcl itself. vcl is a PMOS diode of 2.4/8 um fed by a half-size replica of the trim array, which is steered by the same bits, so vcl follows the master current, as finding P2 asks. A replica group that is off runs into a copy of the bias diode (vcld), which sits at or below vcl whenever a group is switched in, so no switch lifts vcl.
 
-**Power-down and cyclic mode.** Each leg has its own cascode gate. A transmission gate passes vcl to it while the leg is on, and a PMOS pulls it to VDD when the leg's pd is high. With pd_mode cyclic, every leg but the last takes the NOR of its pd and the cyclic pin. The core never powers down.
+The filters are there for the code steps. A step from 0 to 7 moves pm by about 0.25 V within a few ns, and a leg unit's drain then gives up part of the charge that its channel gains, which took the legs 30 % below their code 0 current in one-off runs without them. In those runs pl moved at about 5 mV/ns behind the filter, and the leg cascodes no longer saw the few-ns spike of vcl. Neither filter carries DC current, so neither moves a leg's current or its matching.
+
+**Power-down and cyclic mode.** A powered-down leg keeps its current, which is steered away from its output. The leg's cascode drains (node ``mdacN_c``) pass through a 4/0.4 um PMOS to the output while the leg is on and through a 1/0.45 um NMOS to VSS when it is down. The PMOS has its gate low while the leg is on and its well on its own source, so neither its gate nor its well carries VDD onto the output. The leg and master units, their gates and vcl therefore never see a switched node, which is what let a released leg cut the running legs off in the first schematic (design review, L2). A powered-down leg costs its own current, at most 58.6 uA for mdac1 at ff_hot and code 7, which is small against the OTA it turns off. With pd_mode cyclic, every leg but the last takes the NOR of its pd and the cyclic pin. The core never powers down.
+
+**Pins.** The pd, cyclic and trim pins are 3.3 V CMOS inputs. Each drives only its first inverter (or the NOR of cyclic mode), so every switch swings the full internal VDD even when a pin's high level sits under it.
+
+**Start-up help on pm.** The gate filter slows pm's own start-up, because during the VDD ramp pm follows VDD and at code 0 only 2.5 uA pulls it down afterwards. A 2/8 um sense PMOS on pm works against a 0.3/8 um NMOS on ng. While the sense PMOS carries less than about a quarter of its code 0 current, a PMOS switch lets 8 half units on ng pull Iref / 2 out of pm. An NMOS in series with it, gated by sug, keeps the help off until the core runs. In the running state the switch's gate sits about 0.9 V above its source, so it is off.
 
 The netlist holds kit devices only (sg13_hv_nmos, sg13_hv_pmos and rppd). It has no ideal element and no m= on any instance. The first version fed the cascode bias from a copy of the master current (a leg unit through its cascode into an NMOS mirror). In one-off ngspice runs outside CI, that loop made ngspice's operating point fail at some codes and fall back to a transient operating point, which ended before the legs had settled and read up to 35 % low. The half-size replica of the trim array has no such loop. The benches also give a ``.nodeset`` on the core's nodes. It is a hint for the first operating point only, because the block has no zero-current solution.
 
@@ -51,6 +71,9 @@ startup     an operating point for the running currents, then a 1 us VDD ramp   
 leak        operating points with each pd asserted in turn, then with cyclic        ileg_off_na and off_pct for each leg that is down, mdac3_move_pct
                                                                                     under cyclic
 psrr        AC on VDD from 1 Hz to 10 MHz, 50 points a decade                       leg_psrr_db and worst_hz for each leg, low_hz_db of mdac1 at 1 Hz
+modes       a 19 us transient with gear integration: each pd pin and cyclic up and  switch_ns, trim_dip_pct; per edge edge_ns, move_pct and
+            down 1 us apart with 1 ns edges, then the code steps of Mode changes    released_ns; per step step_dip_pct, step_settle_ns and vcn_low_v
+levels      a DC sweep of each pin alone from 0 to VDD                              threshold_v of each pin (no row reads it)
 =========== ======================================================================= ==================================================================
 
 The binding row ``startup_reached`` reads end_error_pct, the largest distance of a leg from its running current at the end of the 10 us transient, and ``pd_off`` reads off_pct, the current of a powered-down leg over its current when on. Both hold at codes 0 and 7. A core that never starts ends near 100 %, and a leg whose power-down leaves it on fails pd_off, while the stretch rows ``startup`` and ``pd_leakage`` would only note either. Two more rows are our own. ``trim_error`` holds every code within 5 % at every corner. ``mdac1_spread`` holds the sigma over mean of imdac1_ua, over 50 samples at tt and code 7, to 1.35 %, and doc/sizing.rst sizes the core for 1.18 %.
@@ -65,31 +88,31 @@ The start-up band of each leg is 1 % around the current of the running operating
 Figures
 -------
 
-The corner figures come from ``signoff sim signoff/zebrabias.toml BENCH --schematic --at trim=0,7`` for the line, trim, start-up, leak and psrr benches, run on the commit that resized the core. The sizing estimates come from ``zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic`` on the same commit.
+The corner figures come from ``signoff sim signoff/zebrabias.toml BENCH --schematic --at trim=0,7`` for the line, trim, start-up, leak and psrr benches, run on the commit that made trim and power-down steer currents (section Mode changes). The sizing estimates come from ``zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic`` on the commit that resized the core, which the steering does not change.
 
 ======== ========================== ============================== ============================== ========================
 Corner   Iref (uA), sim / sizing    mdac1 code 0 (uA), sim / size  mdac1 code 7 (uA), sim / size  trim_error (%), against
                                                                                                   code 7 / code 0
 ======== ========================== ============================== ============================== ========================
-tt       20.17 / 19.98              5.05 / 4.97                    40.37 / 39.74                  0.08 / 0.11
-ss_hot   22.54 / 22.36              5.64 / 5.56                    45.11 / 44.50                  0.05 / 3.46
-ss_cold  15.54 / 15.33              3.90 / 3.80                    31.12 / 30.42                  0.24 / 0.25
-ff_hot   29.24 / 29.01              7.33 / 7.23                    58.62 / 57.80                  0.05 / 0.06
+tt       20.17 / 19.98              5.05 / 4.97                    40.37 / 39.74                  0.09 / 0.10
+ss_hot   22.54 / 22.36              5.64 / 5.56                    45.11 / 44.50                  0.05 / 0.05
+ss_cold  15.54 / 15.33              3.90 / 3.80                    31.12 / 30.42                  0.15 / 0.17
+ff_hot   29.24 / 29.01              7.33 / 7.23                    58.62 / 57.80                  0.04 / 0.05
 ======== ========================== ============================== ============================== ========================
 
-The simulated currents are 1 to 3 % above the sizing's, which ran the core with ideal cascodes and an ideal mirror. The row ``trim_error`` is judged against code 7 (every code against (code + 1) / 8 of the code 7 current). Against code 0, which the trim bench computes at ``trim=0``, the errors are divided by the smallest current, and ss_hot reads 3.46 % there. That figure is not judged by any row.
+The simulated currents are 1 to 3 % above the sizing's, which ran the core with ideal cascodes and an ideal mirror. The row ``trim_error`` is judged against code 7 (every code against (code + 1) / 8 of the code 7 current), and the trim bench gives the same against code 0 at ``trim=0``. The trim bench sweeps the code as a DC sweep with 500 Newton iterations a point. With the default 50, some points converged only through ngspice's transient fallback and read wrong: 3.46 % at ss_hot against code 0 on the resized core before the steering (0.053 % with 500 iterations, ``signoff sim ... trim --schematic --corner ss_hot --at trim=0``), and 3.0 % at tt against code 7 on the steering design.
 
 ======== ==================== ================================= =================================
 Corner   line_reg (%)         mdac1 leg cascode margin at 3.0 V master cascode margin at 3.0 V
          code 0 / 7           (V), code 0 / 7                   (V), code 0 / 7
 ======== ==================== ================================= =================================
-tt       0.050 / 0.041        1.89 / 0.95                       0.50 / 0.36
-ss_hot   0.035 / 0.034        1.80 / 0.62                       0.39 / 0.24
-ss_cold  0.115 / 0.055        1.90 / 1.17                       0.65 / 0.56
-ff_hot   0.037 / 0.038        1.82 / 0.53                       0.28 / 0.10
+tt       0.049 / 0.041        1.77 / 0.69                       0.50 / 0.36
+ss_hot   0.034 / 0.035        1.65 / 0.30                       0.39 / 0.24
+ss_cold  0.069 / 0.055        1.78 / 0.92                       0.65 / 0.56
+ff_hot   0.035 / 0.040        1.70 / 0.22                       0.28 / 0.11
 ======== ==================== ================================= =================================
 
-The margins are PSP's Vds less its vdss at the lowest supply, 3.0 V. The master cascode keeps only 0.10 V at ff_hot and code 7, where the replica drives the bias diode hardest. That is the figure to watch in the layout. The master itself sits 65 mV above its vdss at ss_cold and code 0 and 81 mV at tt, in one-off mismatch-bench runs at the nominal point with a probe added. The sizing's table puts these at 73 and 91 mV, and its report flags both as under its 100 mV target.
+The margins are PSP's Vds less its vdss at the lowest supply, 3.0 V. The master cascode keeps only 0.11 V at ff_hot and code 7, where the replica drives the bias diode hardest, and the mdac1 leg cascode 0.22 V there, because the output switch now takes part of the leg's room. Those are the figures to watch in the layout. The master itself sits 65 mV above its vdss at ss_cold and code 0 and 81 mV at tt, in one-off mismatch-bench runs at the nominal point with a probe added. The sizing's table puts these at 73 and 91 mV, and its report flags both as under its 100 mV target.
 
 The mismatch figures below come from ``signoff run signoff/zebrabias.toml --only spec`` with the core of 16 half units of 2.4/5 um and 6 rppd units of 2 x 6.8 um (50 samples at tt, trim codes 0 and 7). The leg ratio rows are the mean plus or minus 3 sigma of the signed error, and the worst is taken at code 0.
 
@@ -114,62 +137,85 @@ M1 2.4/4 um, rppd 1 x 2.98 um  0    2.01 %     2.07 %      1.97 %
 
 The sizing lies within 5 % of the 500 samples at both codes on both cores. The rppd string's term (0.64 % on the first core, 0.29 % now) closes most of the old gap, and the cascodes add less than 0.001 %. The mean mdac1 current of the samples at code 7 is 0.5 % under the nominal one (0.9 % with the first core). The kit's res_typ_mismatch section draws each rppd unit's number of standard deviations as ``gauss(1, 1, 1)``, whose mean is one, not zero, and that raises the string's mean resistance. The spread does not depend on it.
 
+Mode changes
+------------
+
+The modes bench holds VDD steady and runs 19 us with gear integration, every leg into its OTA diode. From 1 us, pd_mdac1, pd_mdac2, pd_mdac3 and cyclic rise and fall in turn with 1 ns edges, 1 us apart, at the code of the run. For each edge it prints edge_ns, the time until every leg that stays powered is back within 1 % of its current before the edge for good, move_pct, the deepest move of such a leg, and released_ns, the released leg's own time to 1 % of its current before it was powered down. switch_ns is the worst edge_ns. From 9 us the code steps 0 to 7, 7 to 0, 3 to 4 and 4 to 3, and then 3 to 4 and 4 to 3 twice more with the bits 2 ns apart, the MSB first (through 7 and through 0) and the MSB last (through 0 and through 7). For each step it prints step_dip_pct, the deepest fall of a leg below the smaller of its currents before the step and 1 us after it, step_settle_ns, the time to 1 % of the new current, and vcn_low_v, the lowest vcn during the step. trim_dip_pct is the worst step_dip_pct. The bench reads times on a 0.5 ns grid and rounds them up to its next point, and it stops with an error when a pin edge or a code it expects is missing from the wave. It probes the ports, its own sources and the net vcn.
+
+The figures come from ``signoff sim signoff/zebrabias.toml modes --schematic --at trim=0,7``, before the change on the resized core with switched cascode gates and after it on the commit that made trim and power-down steer currents. leg_switch allows 50 ns and trim_step 10 %.
+
+======== ==== ============================ ============================= ==========================
+Corner   Code switch_ns, before / after    trim_dip_pct, before / after  lowest vcn (V), before /
+                                                                         after
+======== ==== ============================ ============================= ==========================
+tt       0    500.5 / 10.5                 24.9 / 3.4                    0.73 / 1.47
+tt       7    185.0 / 2.5                  25.9 / 3.2                    0.74 / 1.47
+ss_hot   0    555.0 / 10.0                 34.9 / 2.4                    0.99 / 1.70
+ss_hot   7    205.5 / 2.5                  36.6 / 2.2                    1.01 / 1.70
+ss_cold  0    502.0 / 12.0                 23.9 / 2.5                    0.77 / 1.40
+ss_cold  7    182.0 / 2.5                  25.1 / 2.6                    0.82 / 1.40
+ff_hot   0    500.5 / 7.5                  32.5 / 4.2                    0.81 / 1.70
+ff_hot   7    188.0 / 2.0                  31.6 / 4.2                    0.81 / 1.70
+======== ==== ============================ ============================= ==========================
+
+After the change the worst edge keeps 38 ns against leg_switch (ss_cold, code 0) and the worst step 5.75 % against trim_step (ff_hot, code 7). The worst step is 0 to 7 everywhere, and 3 to 4 with the MSB last, through code 0, is next at 1.0 to 1.4 %. Before it the worst edge was pd_mdac1 or cyclic falling, where the released cascode gate dumped its charge onto vcl and took the running legs down by up to 143 %. A running leg now moves by at most 13.6 % for a few ns (ss_cold, code 0, cyclic rising), and a released leg is back within 14 ns. vcn fell to 0.73 V on the old trim steps, when grounded cascode gates met vcn, and now its lowest reading over all steps lies within 22 mV of its highest at every corner. The steps still take 300 to 880 ns to reach 1 % of the new current, because pl follows pm through its filter, and no row judges that time.
+
 Start-up
 --------
 
-``signoff run`` judges ``startup_reached`` at codes 0 and 7 and the stretch row ``startup`` at code 7. The figures at both codes come from ``signoff sim signoff/zebrabias.toml startup --schematic --at trim=0,7`` on the commit that resized the core.
+``signoff run`` judges ``startup_reached`` at codes 0 and 7 and the stretch row ``startup`` at code 7. The figures at both codes come from ``signoff sim signoff/zebrabias.toml startup --schematic --at trim=0,7`` on the commit that made trim and power-down steer currents.
 
 ======== ===================== ===================== ============================= ==============================
 Corner   settle_us, code 0     settle_us, code 7     end_error_pct, code 0 / 7     injectors' Vsg at the end (mV)
 ======== ===================== ===================== ============================= ==============================
-tt       1.545                 1.105                 0.029 / 0.010                 107
-ss_hot   1.765                 1.405                 0.0004 / 0.0006               61
-ss_cold  1.705                 1.001                 0.222 / 0.001                 105
-ff_hot   1.505                 1.215                 0.0003 / 0.0004               97
+tt       1.565                 1.245                 0.0008 / 0.0002               107
+ss_hot   1.845                 1.545                 0.0007 / 0.0010               61
+ss_cold  1.605                 1.165                 0.0054 / 0.0003               105
+ff_hot   1.595                 1.335                 0.0005 / 0.0001               97
 ======== ===================== ===================== ============================= ==============================
 
-The stretch row allows 2 us, so the worst case (ss_hot, code 0) keeps 0.235 us. The larger core costs 0.01 to 0.09 us against the first one (1.535, 1.725, 1.665 and 1.468 us at code 0, 1.045, 1.315, 1.015 and 1.115 us at code 7). Code 0 is the slow one because the mdac1 leg then carries only 5 uA into its diode. The end error is at most 0.22 % (ss_cold, code 0), against the 1 % of ``startup_reached``. The injectors' Vsg at the end is VDD less sug, about 0.1 V, so they are off.
+The stretch row allows 2 us, so the worst case (ss_hot, code 0) keeps 0.155 us. The resized core alone read 1.545, 1.765, 1.705 and 1.505 us at code 0 and 1.105, 1.405, 1.001 and 1.215 us at code 7, and the first core 0.01 to 0.09 us less. The gate filter of the legs costs up to 0.14 us, and the start-up help on pm wins back what it can. Code 0 is the slow one because the mdac1 leg then carries only 5 uA into its diode. The end error is at most 0.0054 % (ss_cold, code 0), against the 1 % of ``startup_reached``. The injectors' Vsg at the end is VDD less sug, about 0.1 V, so they are off.
 
 The figure below is ``python3 tools/plot_startup.py doc/figures/biasgen_startup_ss_cold.png``, which reruns the bench at ss_cold through ``signoff sim`` and plots the waveform it writes.
 
 .. image:: figures/biasgen_startup_ss_cold.png
    :alt: VDD ramp, the start-up gate sug and the mdac1 leg current at ss_cold, codes 0 and 7
 
-Early in the ramp sug rises to about 1 V and the stack pulls it back. Once the core conducts, at about 0.72 us with the ramp near 2.2 V, the copy of the pair's current lifts sug to VDD and the injectors let go. The mdac1 leg follows at once at code 7 and from about 1.05 us at code 0. A decoupling capacitor of 20/20 um PMOS on pg and on pm was tried in one-off runs on the first core. It raised the leg PSRR at code 7 by 4 to 5 dB, but it slowed the start-up at code 0 to between 2.4 and 2.7 us, so it was taken out.
+Early in the ramp sug rises to about 1 V and the stack pulls it back. Once the core conducts, at about 0.72 us with the ramp near 2.2 V, the copy of the pair's current lifts sug to VDD and the injectors let go. The mdac1 leg follows at once at code 7 and from about 0.9 us at code 0, where the start-up help on pm pulls it in. A decoupling capacitor of 20/20 um PMOS on pg and on pm was tried in one-off runs on the first core. It raised the leg PSRR at code 7 by 4 to 5 dB, but it slowed the start-up at code 0 to between 2.4 and 2.7 us, so it was taken out.
 
 With the start-up left out (the fault ``startup_removed``), the legs stay near zero for the whole transient, and ``signoff run`` reads end_error_pct between 99.994 and 100 % at every corner and code, so the fault fails ``startup_reached``. At ss_cold and code 7 the operating point of the patched netlist rests in the zero-current state as well. The bench then centres each band on the nominal current and runs on, instead of stopping on its running-current guard.
 
 Power-down leakage
 ------------------
 
-The figures come from ``signoff sim signoff/zebrabias.toml leak --schematic --at trim=0,7`` on the commit that resized the core. The leak currents are the same at both codes to the digits shown. A powered-down leg's cascode gates are pulled to VDD, while its mirror units stay on.
+The figures come from ``signoff sim signoff/zebrabias.toml leak --schematic --at trim=0,7`` on the commit that made trim and power-down steer currents. A powered-down leg's current runs to VSS, and its output is cut off by a PMOS whose gate is at VDD. The off currents are those at code 7, and code 0 reads less.
 
 ======== ================ ================ ================ =========================== ==================================
 Corner   mdac1 off (nA)   mdac2 off (nA)   mdac3 off (nA)   worst off_pct, code 0 / 7   largest move of a powered leg (%)
 ======== ================ ================ ================ =========================== ==================================
-tt       0.0024           0.0013           0.0007           0.00005 / 0.000007          0.0004
-ss_hot   0.16             0.082            0.041            0.0029 / 0.00036            0.0001
-ss_cold  0.00001          0.000006         0.000003         0.0000003 / 0.00000004      0.00005
-ff_hot   0.75             0.38             0.19             0.0103 / 0.0013             0.0003
+tt       0.000011         0.000005         0.000003         0.00000003 / 0.00000003     0.0003
+ss_hot   0.0019           0.0011           0.0006           0.000006 / 0.000005         0.0002
+ss_cold  0.00000004       0.00000002       0.00000001       0.0000000001 / 0.0000000001 0.00003
+ff_hot   0.0042           0.0023           0.0012           0.000009 / 0.000008         0.0001
 ======== ================ ================ ================ =========================== ==================================
 
-``pd_off`` allows 1 %, and the worst leg keeps 0.010 % at ff_hot and code 0, where a unit carries the least current. Under cyclic, mdac1 and mdac2 leak the same as with their own pd. The row allows 1 nA, so mdac1 at ff_hot keeps 0.25 nA. The leakage scales with the cascodes' width and only weakly with their length, and it does not change when the drain area is halved with two fingers. So it is carried by the channel of the off cascode rather than by its drain junction. With 8/2 um cascodes, mdac1 leaked 1.07 nA at ff_hot, and with 8/1 um a quarter more. 4/2 um leaked 0.55 nA but left the master only 15 mV above its vdss at ss_cold and code 0, so the unit is 4/1 um.
+``pd_off`` allows 1 %, and the worst leg keeps 0.000009 % at ff_hot and code 0. Under cyclic, mdac1 and mdac2 leak the same as with their own pd. The stretch row allows 1 nA, and mdac1 at ff_hot leaks 0.0042 nA. With the earlier power-down, which pulled a leg's cascode gates to VDD, mdac1 leaked 0.75 nA there through the channel of its off cascodes, and the cascode unit was made 4/1 um to keep that under the row. The output switch now blocks the leak, so the cascode unit is free for the layout to revisit.
 
 Supply rejection
 ----------------
 
-The figures come from ``signoff sim signoff/zebrabias.toml psrr --schematic --at trim=0,7`` on the commit that resized the core. ``signoff run`` judges the row at code 7 only.
+The figures come from ``signoff sim signoff/zebrabias.toml psrr --schematic --at trim=0,7`` on the commit that made trim and power-down steer currents. ``signoff run`` judges the row at code 7 only.
 
 ======== ====================== ====================== ===================== ===================
 Corner   leg_psrr_db, code 0    leg_psrr_db, code 7    worst_hz, code 0 / 7  low_hz_db, code 7
 ======== ====================== ====================== ===================== ===================
-tt       11.1                   21.02                  10 MHz / 2.2 MHz      53.1
-ss_hot   12.4                   20.48                  10 MHz / 2.2 MHz      52.7
-ss_cold  9.3                    19.19                  10 MHz / 2.2 MHz      50.7
-ff_hot   14.0                   22.52                  10 MHz / 2.3 MHz      55.1
+tt       10.8                   21.53                  10 MHz / 1.6 MHz      53.0
+ss_hot   12.1                   21.32                  10 MHz / 1.4 MHz      52.1
+ss_cold  8.9                    19.91                  10 MHz / 1.5 MHz      50.7
+ff_hot   13.8                   23.11                  10 MHz / 1.7 MHz      54.9
 ======== ====================== ====================== ===================== ===================
 
-On the first core the same run read 11.2, 12.6, 9.4 and 14.1 dB at code 0 and 20.24, 20.15, 18.36 and 21.92 dB at code 7. The three legs agree within 0.1 dB, so the table gives mdac1. The trim pins are driven from VDD, so at code 7 they carry its ripple, and the sweep has 50 points a decade to find the bottom of the dip. With 10 points a decade and quiet trim pins, tt read 0.05 dB higher. The row asks for 20 dB and is missed at ss_cold (19.19 dB at code 7) and at every corner at code 0. At DC the legs reject the supply by 51 to 55 dB.
+The resized core before the steering read 11.1, 12.4, 9.3 and 14.0 dB at code 0 and 21.02, 20.48, 19.19 and 22.52 dB at code 7, and the first core 11.2, 12.6, 9.4 and 14.1 dB and 20.24, 20.15, 18.36 and 21.92 dB. Code 7 gains about 0.7 dB, most likely because pl, behind its filter, follows VDD through the leg units' own gate capacitance. No run has separated the causes. The output switch was a transmission gate first, which read 0.9 dB at ss_cold and code 0, and then an NMOS alone, which read -2.1 dB with the three legs 6.7 dB apart, because its gate at VDD couples the ripple into every output alike. The PMOS alone, with its gate low while the leg is on and its well on its source, reads 8.9 dB. The three legs agree within 0.1 dB, so the table gives mdac1. The trim pins are driven from VDD, so at code 7 they carry its ripple, and the sweep has 50 points a decade to find the bottom of the dip. With 10 points a decade and quiet trim pins, tt read 0.05 dB higher. The row asks for 20 dB and is missed at ss_cold (19.91 dB at code 7) and at every corner at code 0. At DC the legs reject the supply by 50 to 55 dB.
 
 Two paths set the figure above 1 MHz. At code 0 the PSRR falls steadily to 10 MHz, because the supply couples into each leg output through its cascodes. At code 7 a unit carries eight times the current, so that path counts 18 dB less, and the dip comes from pm lagging VDD, which the leg units take as a change of their Vsg. At ss_cold and 2.5 MHz, pm lags by 13.9 mV, and 4 units of 22.3 uS each turn that into 1.24 uA, nearly all of the 1.25 uA in mdac1. pm lags through the core's own ripple, which a capacitor from pg to VDD reduces, and through the trim cascodes, whose drains hold 6.0 fF from pm to VSS (junction and gate overlap) against 2.2 pF of leg gates to VDD.
 
@@ -192,7 +238,7 @@ allowed at 20 dB                     32.5 nA          0.975 uA / (10 x 3.0 V)
 simulated, per unit                  110 nA           psrr bench, 441 nA in mdac1 at 10 MHz (9.4 dB)
 ==================================== ================ ==================================================
 
-Note that PSP's cdb is the derivative of the intrinsic drain charge, not the junction. Gate, source and bulk all move with VDD, so the intrinsic terms cancel (their sum is cdd), and only the junction and the overlap remain. The junction alone couples 61.3 nA, which would give 20 log10(0.975 uA / (3.0 V x 61.3 nA)) = 14.5 dB, a factor of 1.8 short of the simulated current. With the overlap the hand figure is 102.6 nA, or 10.0 dB, 7 % under the psrr bench's 110 nA (9.4 dB). Both are about three times the 32.5 nA that 20 dB allows. ``tests/test_psrr_hand.py`` runs the deck and holds the hand figure to it within 10 %. The operating point is the first core's, and the resized core runs the leg at the same 0.975 uA a unit (3.899 uA in mdac1), where the bench reads 9.3 dB.
+Note that PSP's cdb is the derivative of the intrinsic drain charge, not the junction. Gate, source and bulk all move with VDD, so the intrinsic terms cancel (their sum is cdd), and only the junction and the overlap remain. The junction alone couples 61.3 nA, which would give 20 log10(0.975 uA / (3.0 V x 61.3 nA)) = 14.5 dB, a factor of 1.8 short of the simulated current. With the overlap the hand figure is 102.6 nA, or 10.0 dB, 7 % under the psrr bench's 110 nA (9.4 dB). Both are about three times the 32.5 nA that 20 dB allows. ``tests/test_psrr_hand.py`` runs the deck and holds the hand figure to it within 10 %. The operating point is the first core's, and the resized core runs the leg at the same 0.975 uA a unit (3.899 uA in mdac1), where the bench read 9.3 dB before the steering and reads 8.9 dB now, because the output switch adds its drain junction to the coupling.
 
 A one-off rerun of the bench's ss_cold deck at code 0, with probes on the nodes, splits the 441 nA in mdac1. The junction and overlap at the simulated node ripple give 393 nA (vcl carries 0.90 of the ripple at 10 MHz). The remainder is 86 nA at another phase, and most of it is pm's lag of 3.9 mV acting on the units' gm of 7.6 uS, 126 nA by itself. The output moves by 6.5 mV, so the OTA's diode changes the figure by less than 1 %.
 

@@ -352,8 +352,7 @@ primitive through the kit's DRC and LVS, layouts broken in ways the named
 faults do not cover, slow and interrupted supply ramps, mode changes and trim
 steps with 1 ns edges, Monte Carlo start-ups, the crossings, and bad input to
 the command line. Start-up, line regulation, the DC states and every mirror
-and ring held. The cases below did not. L2 and L3 (mode changes and trim
-steps) are the mode-change work that follows, and they are not built yet.
+and ring held. The cases below did not.
 
 .. list-table::
    :header-rows: 1
@@ -381,6 +380,37 @@ steps) are the mode-change work that follows, and they are not built yet.
        that end 0.9 % off and fails them at 1.1 %, with the worst leg first, in the middle
        and last.
      - met on the schematic; caught
+   * - L2
+     - Releasing a leg cut off the legs that stay on. Cyclic falling at ss_cold and code 0
+       took mdac3 to zero current for 0.5 us, and pd_mdac1 falling took the other legs down
+       by 67 to 101 %. The powered-down leg's cascode gate sat at VDD and dumped its charge
+       onto vcl when it was released.
+     - high
+     - Binding row ``leg_switch`` and the modes bench. Power-down no longer switches a gate.
+       A powered-down leg keeps its current and steers it to VSS, and its output is cut off
+       by a PMOS. The leg cascodes' gates sit on vcll, behind an rppd filter from vcl.
+     - ``signoff sim signoff/zebrabias.toml modes --schematic --at trim=0,7``: switch_ns was
+       182 to 555 ns at every corner and code on the resized core with switched cascode
+       gates, with running legs moving by up to 143 %, and is 2 to 12 ns after the change
+       (worst ss_cold, code 0). ``signoff run`` judges leg_switch at 12 ns against 50.
+       ``tests/test_biasgen_modes.py`` reads stand-in legs back at 40 and 60 ns within one
+       step, a leg inside its band as 0, and stops on a missing edge.
+     - met on the schematic
+   * - L3
+     - A trim step connected grounded cascode gates onto vcn and stopped the core for about
+       10 ns (2 pA at ss_cold, 0 to 7). It came back in every run, without the start-up
+       firing.
+     - medium
+     - Binding row ``trim_step``. Trim groups draw their current all the time and steer it to
+       the master or to VDD, with every cascode gate on vcn. The legs' gates follow the
+       master's gate through an rppd filter, because the step moves pm fast enough to take
+       the legs 30 % low through their own channel charge, and a help circuit keeps the
+       start-up within its row.
+     - the same modes runs: trim_dip_pct was 23.9 to 36.6 % with vcn falling to 0.73 V, and
+       is 2.2 to 4.25 % after the change with vcn within 22 mV of its highest reading.
+       ``tests/test_biasgen_modes.py`` reads stand-in dips of 8 and 12 % and a leg above both
+       currents as 0, and a code that passes through 0 for 2 ns against a hand figure.
+     - met on the schematic
    * - L4
      - The mdac1 spread that the supply budget assumed (1.35 %) was 1.59 % in 50 samples and
        1.465 % in 500, because the sizing left out the rppd string and the cascodes.
@@ -508,7 +538,7 @@ because the rest of the specification is on the pending list. The faults
 the same run. The bias generator's line and trim benches run on its schematic
 at every corner in that run, with its start-up, power-down leakage and supply
 rejection benches, and its mismatch bench at tt with 50 samples. The fault
-``startup_removed`` fails ``startup_reached`` in the same run. The OTA has been simulated only in its
+``startup_removed`` fails ``startup_reached`` in the same run, and the modes bench judges leg_switch and trim_step at every corner. The OTA has been simulated only in its
 sizing check deck, with ideal bias, and no layout of a block exists yet. Every
 row marked "not built yet" stays on ``signoff/pending`` until its part exists
 and passes.

@@ -4,7 +4,7 @@ zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG
 
 This release holds the grid and the primitives: the common-centroid mirror array, the ABBA and cross pair, the cascode stack, the rppd string and the tap rings, with two layout checks of our own (common centroid with end dummies, and closed, contacted tap rings). The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst) and `pair_n_abba`, `pair_p_cross`, `cascode_n` and `rstring_8k` (doc/primitives.rst). Five pmos cells whose ntap ring corners used to break Cnt.b and M1.b (`corner_*`, doc/mirror.rst) pass too. Three more (`bus_pair_n6`, `bus_cascode_n3`, `rstring_w4`) hold the sizes at which a source bus or an rppd string used to break M1.b or Sal.b (doc/primitives.rst). Every cell passes our own checks (doc/checks.rst).
 
-The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The bias generator's schematic netlist is built, and its line, mismatch, trim, start-up, power-down leakage and supply rejection benches run in the sign-off on it (doc/biasgen.rst). A core that never starts fails the binding row startup_reached, and a leg that power-down leaves on fails pd_off. The OTA's netlist and both layouts are not built yet.
+The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The bias generator's schematic netlist is built, and its line, mismatch, trim, start-up, power-down leakage, supply rejection and mode-change benches run in the sign-off on it (doc/biasgen.rst). A core that never starts fails the binding row startup_reached, a leg that power-down leaves on fails pd_off, and a pd, cyclic or trim edge that upsets the running legs fails leg_switch or trim_step. Trim and power-down steer currents and never switch a gate. The OTA's netlist and both layouts are not built yet.
 
 ## Set-up and use
 
@@ -97,7 +97,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, t
 | `zebrabias/sizing/` | the specification loader, the relations, the gm/Id sweep, table (`gmid_hv.csv`) and lookup |
 | `specs/` | the numbers the sizing starts from |
 | `benches/gmid/` | the ngspice decks of the gm/Id table |
-| `benches/` | the sign-off benches of the bias generator: line, mismatch, trim, startup, leak and psrr |
+| `benches/` | the sign-off benches of the bias generator: line, mismatch, trim, startup, leak, psrr and modes, and levels for the pins' thresholds |
 | `benches/sizing/` | the sizing check decks (never signed off): the OTA core, the bias generator's core and its PMOS probes, and the leg cascode's capacitance to VDD |
 | `views/spice/` | committed schematic netlists, held equal to the built ones by signoff |
 | `signoff/` | the configuration, the locked limits and `pending` |
