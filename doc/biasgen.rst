@@ -28,7 +28,7 @@ ss_cold  1.36                 1.37                 1.26                 1.37
 ff_hot   1.70                 1.73                 1.56                 1.74
 ======== ==================== ==================== ==================== ====================
 
-Every threshold lies between 1.26 and 1.74 V, well inside the 0.3 and 0.7 VDD levels at 3.0 V (0.9 and 2.1 V) and at 3.6 V (1.08 and 2.52 V).
+Every threshold lies between 1.26 and 1.74 V, well inside the 0.3 and 0.7 VDD levels at 3.0 V (0.9 and 2.1 V) and at 3.6 V (1.08 and 2.52 V). The trim pins must change within 5 ns of each other. A code that stays at 0 on its way from 3 to 4 for 10 ns dips the legs by 5.8 %, and for 20 ns by 11.6 %, over the 10 % of trim_step (design review, R1).
 
 ``BiasGen(legs=["mdac1", "mdac2", "mdac3"], trim_bits=3, pd_mode="cyclic")`` is the signed-off configuration (``views/spice/biasgen.spice``). Legs and trim bits can change. With ``pd_mode="per_leg"`` (the default) there is no cyclic pin. ``zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic`` writes the netlist and a report under build/blocks.
 
@@ -41,11 +41,11 @@ How it works
 
 **Trim.** The trim array is NMOS half units of M1's size in groups of 2, 2, 4 and 8, drawn in one common-centroid array with M1. Every group draws its current all the time through an NMOS cascode whose gate sits on vcn. The first group's cascode drains into the master diode (pm). Each other group's cascode drain is steered by its bit: a transmission gate takes it to pm when the bit is high, and a PMOS takes it to VDD when the bit is low. At code c the master therefore carries Iref (c + 1) / 8, no switch sits in a mirror path, and no switch ever moves a gate of the core or of a cascode.
 
-**Legs.** The master diode and the legs (mdac1 4 units, mdac2 2, mdac3 1, each unit 8/8 um) share one common-centroid PMOS array, with a 4/1 um cascode unit under every unit. The master has a gate of its own (pm), which sits on its cascode's drain. The leg units share a second gate, pl, fed from pm through two rppd units of 0.5/30 um (about 30 kOhm), and the leg cascodes' gates, vcll, come from vcl through four such units. The master cascodes sit on vcl itself. vcl is a PMOS diode of 2.4/8 um fed by a half-size replica of the trim array, which is steered by the same bits, so vcl follows the master current, as finding P2 asks. A replica group that is off runs into a copy of the bias diode (vcld), which sits at or below vcl whenever a group is switched in, so no switch lifts vcl.
+**Legs.** The master diode and the legs (mdac1 4 units, mdac2 2, mdac3 1, each unit 8/8 um) share one common-centroid PMOS array, with a 4/1 um cascode unit under every unit. The master has a gate of its own (pm), which sits on its cascode's drain. The leg units share a second gate, pl, fed from pm through two rppd units of 0.5/30 um (about 30 kOhm), and the leg cascodes' gates, vcll, come from vcl through four such units. The master cascodes sit on vcl itself. vcl is a PMOS diode of 2.4/8 um fed by a half-size replica of the trim array, which is steered by the same bits, so vcl follows the master current, as finding P2 asks. A replica group that is off runs into a copy of the bias diode (vcld) rather than VDD, which keeps it near vcl. vcld sits below vcl at the low codes, from which the large steps start, but 0.29 V above it at code 4 and 0.95 V above it at code 6, and at code 7 it carries no current at all. The steps that switch a group in from above vcl (4 to 3 and 6 to 7) dipped the legs by 0.27 % at most in the review's runs.
 
 The filters are there for the code steps. A step from 0 to 7 moves pm by about 0.25 V within a few ns, and a leg unit's drain then gives up part of the charge that its channel gains, which took the legs 30 % below their code 0 current in one-off runs without them. In those runs pl moved at about 5 mV/ns behind the filter, and the leg cascodes no longer saw the few-ns spike of vcl. Neither filter carries DC current, so neither moves a leg's current or its matching.
 
-**Power-down and cyclic mode.** A powered-down leg keeps its current, which is steered away from its output. The leg's cascode drains (node ``mdacN_c``) pass through a 4/0.4 um PMOS to the output while the leg is on and through a 1/0.45 um NMOS to VSS when it is down. The PMOS has its gate low while the leg is on and its well on its own source, so neither its gate nor its well carries VDD onto the output. The leg and master units, their gates and vcl therefore never see a switched node, which is what let a released leg cut the running legs off in the first schematic (design review, L2). A powered-down leg costs its own current, at most 58.6 uA for mdac1 at ff_hot and code 7, which is small against the OTA it turns off. With pd_mode cyclic, every leg but the last takes the NOR of its pd and the cyclic pin. The core never powers down.
+**Power-down and cyclic mode.** A powered-down leg keeps its current, which is steered away from its output. The leg's cascode drains (node ``mdacN_c``) pass through a 4/0.4 um PMOS to the output while the leg is on and through a 1/0.45 um NMOS to VSS when it is down. The PMOS has its gate low while the leg is on and its well on its own source, so neither its gate nor its well carries VDD onto the output. The leg and master units, their gates and vcl therefore never see a switched node, which is what let a released leg cut the running legs off in the first schematic (design review, L2). A powered-down leg costs its own current, which is small against the OTA it turns off, and power-down saves nothing inside the block: at ff_hot the block draws 141 uA at code 0 and 234 uA at code 7 with every leg on or every leg down, and cyclic mode dumps 88 uA of mdac1 and mdac2 to VSS at code 7 (operating points of the review below). With pd_mode cyclic, every leg but the last takes the NOR of its pd and the cyclic pin. The core never powers down.
 
 **Pins.** The pd, cyclic and trim pins are 3.3 V CMOS inputs. Each drives only its first inverter (or the NOR of cyclic mode), so every switch swings the full internal VDD even when a pin's high level sits under it.
 

@@ -524,6 +524,102 @@ and the layouts and are not built yet.
        still miss it.
      - met on the schematic
 
+Review of the mode-change design
+================================
+
+Trim and power-down were changed to steer currents, with rppd filters on the
+legs' gates and a start-up help on pm, so one fresh reviewer read only the
+locked specification, the plan and the block's own description and netlist,
+and ran ngspice checks of its own on the schematic. It found no binding row
+that fails under the conditions the benches use. R1 can fail a binding row in a
+case the modes bench does not cover, and it is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 20 13
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+     - Status
+   * - R1
+     - The trim bits arrive at different times. On 3 to 4 at ss_cold with trim2 10 ns after
+       trim0 and trim1, the legs dip 5.8 %, and with 20 ns 11.6 %, over the 10 % of
+       trim_step, because the code sits at 0 meanwhile. The modes bench skews the bits by 2 ns
+       only, where the dip is 1.0 to 1.4 %.
+     - medium
+     - Latch the trim bits inside the block on one load edge, which adds a pin and changes
+       the port table. Until then the trim pins must change within 5 ns of each other, which
+       doc/biasgen.rst states beside the input levels.
+     - the reviewer's one-off runs with 10 and 20 ns of skew on the schematic. No bench of
+       the project runs them yet.
+     - open
+   * - R2
+     - The stretch row startup keeps little margin: at code 0 the legs settle in 1.861 us at
+       ss_hot and 1.853 us at fs, 3.0 V, 125 C, wcs, against 2 us. The slow tail is the core's
+       (ng and vcn still settling at 1 us), not the help on pm.
+     - low
+     - A faster vcn after the injectors let go. Extraction will add capacitance, so the row is
+       checked again on the extracted netlist.
+     - the start-up bench in ``signoff run`` (1.545 us at code 7) and ``signoff sim ... startup
+       --at trim=0,7`` (1.845 us at ss_hot, code 0); the crossings are not run by the project
+       yet
+     - stretch row met with 0.155 us
+   * - R3
+     - After a code step the legs take 0.42 to 0.48 us (0 to 7) and 0.9 to 1.0 us (7 to 0) to
+       come within 1 % of the new current, because pl follows pm through its filter. No row
+       covers it.
+     - low
+     - State a wait of 1 us after a code change in the datasheet.
+     - step_settle_ns of the modes bench (300 to 880 ns in ``signoff sim``)
+     - no datasheet yet
+   * - R4
+     - Power-down saves no current inside the block (141 uA at code 0 and 234 uA at code 7,
+       ff_hot, with every leg on or down), and cyclic mode dumps 88 uA to VSS at ff_hot and
+       code 7.
+     - low
+     - Give the block's supply current for each mode in the datasheet.
+     - the reviewer's operating points; doc/biasgen.rst states the figures
+     - no datasheet yet
+   * - R5
+     - The block's description said vcld sits at or below vcl whenever a group is switched in.
+       It sits 0.29 V above vcl at code 4 and 0.95 V above at code 6, and carries no current at
+       code 7.
+     - low
+     - The description is corrected. The steps that switch a group in from above vcl dip by
+       0.27 % at most.
+     - the reviewer's operating points at codes 4, 6 and 7, and step_dip_pct of the modes
+       bench
+     - corrected
+   * - R6
+     - Each leg's output PMOS has its well on the leg's cascode drain, not VDD, so the layout
+       needs three NWell islands with their own taps, and their capacitance to the substrate is
+       not in the schematic. At turn-off the drain-to-well junction is forward-biased for a few
+       ns (19 nA back out of the leg).
+     - low
+     - The layout rings each island, and the modes and leak benches run on the extracted
+       netlist.
+     - the biasgen layout work, not built yet
+     - not built yet
+   * - R7
+     - A 1 ns supply step from 3.6 to 3.0 V at ss_cold and code 0 leaves the legs about 1.7 %
+       low for 270 ns, and leg_psrr is still missed (9.0 dB at code 0, 19.9 dB at code 7).
+     - low
+     - No row covers supply steps. leg_psrr stays listed as ``stretch:leg_psrr``.
+     - the psrr bench in ``signoff run``; the supply step is the reviewer's one-off run
+     - stretch row missed
+   * - R8
+     - From a zero-current hint the operating point at ss_cold and code 7 ends in NaN, so the
+       benches depend on their running-state hint.
+     - low
+     - Every bench keeps its ``.nodeset`` on the core's nets, which the layout will label. The
+       hints on pm and vcl were dropped, because with them the operating point at ss_cold and
+       code 7 failed to converge.
+     - every bench in ``signoff run`` converges at every corner and code
+     - built
+
 What has run so far
 ===================
 
