@@ -553,8 +553,9 @@ case the modes bench does not cover, and it is open.
      - Latch the trim bits inside the block on one load edge, which adds a pin and changes
        the port table. Until then the trim pins must change within 5 ns of each other, which
        doc/biasgen.rst states beside the input levels.
-     - the reviewer's one-off runs with 10 and 20 ns of skew on the schematic. No bench of
-       the project runs them yet.
+     - the reviewer's one-off runs with 10 and 20 ns of skew on the schematic, and
+       ``tests/test_biasgen_modes.py::test_trim_bits_20ns_apart``, a listed miss (strict xfail)
+       that reads 12.2 % at ss_cold on the committed netlist
      - open
    * - R2
      - The stretch row startup keeps little margin: at code 0 the legs settle in 1.861 us at

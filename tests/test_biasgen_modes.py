@@ -129,3 +129,41 @@ def test_levels_pin_that_switches_nothing_stops_run(tmp_path):
     # ngspice goes on after the error that voids the run, but prints no threshold for trim1
     pins = [float(value) for value in re.findall(r"(?m)^pin = (\S+)", log)]
     assert 6 not in pins and 5 in pins
+
+
+# Trim bits far apart on the committed netlist
+
+SKEWED_STEP = """* biasgen code 3 to 4 with trim2 late
+.options method=gear
+Vsup vdd 0 {vdd}
+Vt0 t0 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+Vt1 t1 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+Vt2 t2 0 pwl(0 0 LATE 0 LATE_EDGE {vdd})
+Xdut vdd 0 o1 o2 o3 0 0 0 0 t0 t1 t2 biasgen
+Vm1 o1 n1 0
+Vm2 o2 n2 0
+Vm3 o3 n3 0
+""" + "".join(f"XD{leg}{unit} n{leg} n{leg} 0 0 sg13_hv_nmos w=10u l=4u ng=1\n"
+              for leg in (1, 2, 3) for unit in "ABCD") + """
+.nodeset v(xdut.ng)=0.8 v(xdut.pg)={vdd - 1.5} v(xdut.vcn)=1.5 v(xdut.vcp)={vdd - 2} v(xdut.sug)={vdd}
+.control
+tran 0.5n 2u 0 2n
+linearize
+let old = i(vm3)[floor(99n / 0.5n)]
+let new = i(vm3)[length(time) - 1]
+let low = old + (new - old) * (new lt old)
+let dip_pct = (low - vecmin(i(vm3))) / low * 100
+print dip_pct
+.endc
+.end
+"""
+
+
+@pytest.mark.xfail(strict=True, reason="design review R1: trim bits that arrive 20 ns apart leave the code at 0 "
+                   "for 20 ns, and the legs dip by more than the 10 % of trim_step; the block latches no code")
+def test_trim_bits_20ns_apart(tmp_path):
+    lines = SKEWED_STEP.replace("LATE_EDGE", "121n").replace("LATE", "120n").splitlines()
+    deck = "\n".join(lines[:1] + benchrun.header("ss_cold", 3) + lines[1:]) + "\n"
+    output = ngspice.run(str(tmp_path), deck, name="skew.sp", files={"cells.spice": benchrun.committed()})
+    found = ngspice.values(output, ["dip_pct"], where=f"{tmp_path}/ngspice.log")
+    assert found["dip_pct"] <= limits.row("trim_step", "max")
