@@ -35,7 +35,7 @@ BIAS_L = 8
 PBIAS_HALF_UNITS = 4
 # start-up: an injector from VDD into M1's gate. Its gate is held low by a weak sink (a stack of
 # long NMOS with their gates on VDD) until a copy of the top pair's current lifts it to VDD.
-# 2/2 um brings every leg into its 1 % band within 1.77 us of the ramp's start at every corner
+# 2/2 um brings every leg into its 1 % band within 1.85 us of the ramp's start at every corner
 # (0.3/4 um took 2.2 us at ss_hot and code 0).
 STARTUP_INJECTOR = (2.0, 2)
 STARTUP_SINK = (0.3, 8)
