@@ -28,7 +28,7 @@ Centroid check
 
 The transistors are extracted with klayout.db from the cell and its sub-cells. A gate is GatPoly over Activ, and it must lie in ThickGateOx, either with no pSD and no NWell (sg13_hv_nmos) or inside both (sg13_hv_pmos). Any other gate is a shape the check cannot classify. A device whose gate, source and drain are one net is a dummy. The source is the diffusion net that every other device touches, and the other diffusion of each device is its drain, so the units group by drain net (d0, d1, ... for a mirror, da and db for a pair).
 
-Each group's centroid is the mean of its gate centres weighted by gate area. It must lie within 5 nm of the common centre of all active gates, and exactly 5 nm passes. Devices whose gates span the same y form a row, and every row must end in a dummy of its units' W and L at both ends. For mirror_n124 the check prints
+Each group's centroid is the mean of its gate centres weighted by gate area. It must lie within 5 nm of the common centre of all active gates, and exactly 5 nm passes. Devices whose gates span the same y form a row, and every row must end in a dummy of its units' type, W and L at both ends. The type is the one the gate was classified as (sg13_hv_nmos or sg13_hv_pmos, from pSD and NWell over it), so an NMOS dummy that has pSD and NWell drawn over it fails even though its W and L match. Each end that breaks the rule gets a FAIL line naming the dummy or the unit found there and its place. For mirror_n124 the check prints
 
 ::
 
@@ -46,8 +46,10 @@ The groups are only as good as the wiring they are read from, so the check fails
 - a gate that is neither HV device, or a gate area that forms no transistor because it has no source or drain beside it, or one diffusion only,
 - a label that is not inside or on the edge of a shape of its metal, labels of two names on one net (a short), a label whose net reaches no transistor, and a label on two unconnected nets of the transistors,
 - a source or drain net without a label, units of one group on two gate nets, a gate on the source, and a gate that floats (no label, no other transistor),
-- no diffusion net common to every active unit, a unit with both diffusions on the source, fewer than two groups, and active units of two sizes in one row,
+- no diffusion net common to every active unit, a unit with both diffusions on the source, fewer than two groups, and active units of two types or sizes in one row,
 - a dummy between the units of a row, and a row of dummies only.
+
+A unit of another W spans another y, so it would form a row of its own with no dummies. Rows that overlap in y are therefore taken as one row, and the check fails it as a row of mixed size, listing every W and L found and where the units of each are. Overlapping rows pass only when each holds units of one size and ends in dummies of its own (the test case ``centroid_unequal_areas`` interleaves units of W 1 and 2 um this way).
 
 For example, when the d0 unit of mirror_n124 is moved 0.5 um up, the Metal1 on its source and drain reaches the gate strip. The unit then reads as a dummy on the joined net of d0 and g, and the two groups left still share one centroid. On that copy, which the tests build, the check prints
 
@@ -64,7 +66,25 @@ The check found one fault of the generator when it was first run. The three rows
 Ring check
 ----------
 
-Tap active is Activ that no GatPoly overlaps. Each piece of it must be one closed ring, that is one polygon with one hole. Activ with a hole that GatPoly crosses is a ring that a gate crosses or a unit has run into, and it fails. A ptap ring has pSD over all of it and no NWell, an ntap ring NWell over all of it and no pSD. The Metal1 over the ring must itself be closed, every contact on the ring must be under Metal1, and no stretch of the ring may run longer than 2 um without a contact. The stretch is measured edge to edge along the ring's centre line, round the corners too. Every gate of the cell must lie inside a ring, and a cell with no ring fails.
+Tap active is Activ that no GatPoly overlaps. Each piece of it must be one closed ring, that is one polygon with one hole. Activ with a hole that GatPoly crosses is a ring that a gate crosses or a unit has run into, and it fails. The Metal1 over the ring must itself be closed, every contact on the ring must be under Metal1, and no stretch of the ring may run longer than 2 um without a contact. The stretch is measured edge to edge along the ring's centre line, round the corners too. Every gate of the cell must lie inside a ring, and a cell with no ring fails.
+
+The kind of a ring must fit the devices it guards, which are the gates and the GatPoly off Activ (the rppd units of a resistor string) inside its opening. A gate with no pSD or NWell over it is NMOS, and one with both over all of it is PMOS.
+
+==== ================================= =======================================================
+Ring Layers over the ring's Activ      What it may guard
+==== ================================= =======================================================
+ptap pSD over all of it, no NWell      NMOS gates, and GatPoly off Activ with no NWell under it
+ntap NWell over all of it, no pSD      PMOS gates, and GatPoly off Activ inside NWell, where
+                                       that NWell must be one merged shape with the ring's own
+==== ================================= =======================================================
+
+The check prints what each ring guards (``ptap ring (-0.780, -0.780; 25.260, 7.500) um guards 9 NMOS gates`` for mirror_n124), and a FAIL line names the ring's kind against any device that does not fit it. A gate of neither kind and GatPoly partly in NWell fail inside any ring. NWell that only touches a gate leaves it NMOS, and a PMOS well that meets the ring's NWell edge to edge is the ring's well. When the pSD of mirror_n124's ring is drawn on NWell instead, the check prints
+
+::
+
+    FAIL ntap ring (-0.780, -0.780; 25.260, 7.500) um guards 9 NMOS gates at (1.210, 1.400; 21.410, 3.400) um, which need a ptap ring
+
+Before this rule the check passed that layout, and it passed an ntap ring redrawn as ptap around PMOS too.
 
 A ring that is neither ptap nor ntap fails, and the line names where the implant is missing or where the well lies on a ring that the other layer covers. Our generators draw rectangular rings only, so a ring of any other outline fails, with the place where its outer edge or the edge of its opening falls short of a rectangle (a corner cut away, for example), and its contacts are counted but the stretch is not measured. The longest stretch of mirror_n124's ptap ring is 0.23 um, at each corner between the last contact column of the side bar and the first contact of the bottom bar. The ntap ring of mirror_p2248 has 0.22 um.
 

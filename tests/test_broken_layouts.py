@@ -19,7 +19,11 @@ ROOT = Path(__file__).resolve().parents[1]
 #   opening (0, 0) to (24.48, 6.72) um.
 # pair_n_abba: slots 0 .. 5 are dummy da db db da dummy, gate centre of slot c at
 #   (1.505 + 1.92 c, 6.40) um; ring Activ (-0.78, -0.78) to (15.66, 16.74) um.
-# A slot is a PCell instance; the wiring stays in the top cell.
+# mirror_p2248 and pair_p_cross: HV PMOS in one NWell box with their ntap ring, which
+#   has its Activ from (-1.00, -1.00) um. Slot 0 of mirror_p2248 is the left dummy of
+#   the lower row, gate 1.69 .. 2.69 um by 1.82 .. 3.82 um.
+# rstring_8k: rppd units and no transistors in a ptap ring.
+# A slot is a PCell instance; the wiring and the ring stay in the top cell.
 
 
 @pytest.fixture(scope="module")
@@ -27,7 +31,7 @@ def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("built")
     paths = {}
     for cell in signed_off():
-        if cell.name in ("mirror_n124", "pair_n_abba"):
+        if cell.name in ("mirror_n124", "pair_n_abba", "mirror_p2248", "pair_p_cross", "rstring_8k"):
             path = folder / f"{cell.name}.gds"
             cell.layout(str(path))
             paths[cell.name] = path
@@ -88,6 +92,45 @@ def cover_slot(slot, name, grow):
     def edit(layout, top):
         box = slot_box(layout, top, slot, "Activ").enlarged(db.Vector(grow, grow))
         top.shapes(layer(layout, name)).insert(box)
+    return edit
+
+
+def both(*edits):
+    def edit(layout, top):
+        for each in edits:
+            each(layout, top)
+    return edit
+
+
+def implant_to_well(layout, top):
+    """The ring's pSD drawn on NWell instead, so a ptap ring reads as ntap."""
+    implant = top.shapes(layer(layout, "pSD"))
+    top.shapes(layer(layout, "NWell")).insert(implant)
+    implant.clear()
+
+
+def well_to_implant(layout, top):
+    """NWell and nBuLay cut back to 0.7 um clear of the ring's Activ and pSD drawn
+    over the ring, so an ntap ring reads as ptap; the units keep the NWell of their slots."""
+    ring = db.Region(top.shapes(layer(layout, "Activ")))
+    for name in ("NWell", "nBuLay"):
+        shapes = top.shapes(layer(layout, name))
+        kept = db.Region(shapes) - ring.sized(700)
+        shapes.clear()
+        shapes.insert(kept)
+    top.shapes(layer(layout, "pSD")).insert(ring.sized(30))
+
+
+def clear_slot(slot, names, grow):
+    """The slot flattened, and the layers cleared up to grow past its Activ."""
+    def edit(layout, top):
+        box = db.Region(slot_box(layout, top, slot, "Activ").enlarged(db.Vector(grow, grow)))
+        slots(top)[slot].flatten()
+        for name in names:
+            shapes = top.shapes(layer(layout, name))
+            kept = db.Region(shapes) - box
+            shapes.clear()
+            shapes.insert(kept)
     return edit
 
 
@@ -198,6 +241,18 @@ CENTROID = [
     ("pair_gate_contact_missing", "pair_n_abba", drop_gate_contact(1), [
         "FAIL group da: sg13_hv_nmos at (3.425, 6.400) um has its gate on $",
         ", sg13_hv_nmos at (9.185, 6.400) um on ga"]),
+    # pSD and NWell over an end dummy make it HV PMOS, of the units' W and L
+    ("mirror_dummy_pmos", "mirror_n124", both(cover_slot(0, "pSD", 200), cover_slot(0, "NWell", 200)), [
+        "FAIL row y 1.400..3.400 um: left end dummy at (1.710, 2.400) um is sg13_hv_pmos W 2.000 L 1.000 um, "
+        "the units sg13_hv_nmos W 2.000 L 1.000 um"]),
+    # slot 5: 1.505 + 9.60 = 11.105 um
+    ("pair_dummy_pmos", "pair_n_abba", both(cover_slot(5, "pSD", 200), cover_slot(5, "NWell", 200)), [
+        "FAIL row y 1.400..11.400 um: right end dummy at (11.105, 6.400) um is sg13_hv_pmos W 10.000 L 0.450 um, "
+        "the units sg13_hv_nmos W 10.000 L 0.450 um"]),
+    # and the reverse, pSD and NWell cleared round a dummy of the PMOS mirror
+    ("mirror_p_dummy_nmos", "mirror_p2248", clear_slot(0, ("pSD", "NWell"), 300), [
+        "FAIL row y 1.820..3.820 um: left end dummy at (2.190, 2.820) um is sg13_hv_nmos W 2.000 L 1.000 um, "
+        "the units sg13_hv_pmos W 2.000 L 1.000 um"]),
 ]
 
 
@@ -245,6 +300,31 @@ RING = [
     # a stray piece of tap Activ inside the opening
     ("mirror_stray_tap", "mirror_n124", add("Activ", 23000, 500, 23500, 1000), [
         "FAIL tap active (23.000, 0.500; 23.500, 1.000) um is not one closed ring (0 holes)"]),
+    # ring kinds against the devices: the 1 um gates of mirror_n124 span x 1.71 - 0.5 .. 1.71 + 19.20 + 0.5 um
+    # and y 1.40 .. 3.40 um, the 0.45 um gates of pair_n_abba x 1.505 - 0.225 .. 1.505 + 9.60 + 0.225 um
+    # and y 1.40 .. 11.40 um
+    ("mirror_ptap_as_ntap", "mirror_n124", implant_to_well, [
+        "FAIL ntap ring (-0.780, -0.780; 25.260, 7.500) um guards 9 NMOS gates at "
+        "(1.210, 1.400; 21.410, 3.400) um, which need a ptap ring"]),
+    ("pair_ptap_as_ntap", "pair_n_abba", implant_to_well, [
+        "FAIL ntap ring (-0.780, -0.780; 15.660, 16.740) um guards 6 NMOS gates at "
+        "(1.280, 1.400; 11.330, 11.400) um, which need a ptap ring"]),
+    ("mirror_p_ntap_as_ptap", "mirror_p2248", well_to_implant, [
+        "FAIL ptap ring (-1.000, -1.000; 29.320, 15.700) um guards 20 PMOS gates at ",
+        ", which need an ntap ring"]),
+    ("pair_p_ntap_as_ptap", "pair_p_cross", well_to_implant, [
+        "FAIL ptap ring (-1.000, -1.000; 43.720, 27.460) um guards 8 PMOS gates at ",
+        ", which need an ntap ring"]),
+    ("rstring_ptap_as_ntap", "rstring_8k", implant_to_well, [
+        "FAIL ntap ring (-0.780, -0.780; 17.100, 8.760) um guards 16 poly shapes off Activ on the substrate at ",
+        ", which need a ptap ring"]),
+    # one dummy of the other type: its ring fits the rest of the units only
+    ("mirror_dummy_pmos", "mirror_n124", both(cover_slot(0, "pSD", 200), cover_slot(0, "NWell", 200)), [
+        "FAIL ptap ring (-0.780, -0.780; 25.260, 7.500) um guards 1 PMOS gate at "
+        "(1.210, 1.400; 2.210, 3.400) um, which needs an ntap ring"]),
+    ("mirror_p_dummy_nmos", "mirror_p2248", clear_slot(0, ("pSD", "NWell"), 300), [
+        "FAIL ntap ring (-1.000, -1.000; 29.320, 15.700) um guards 1 NMOS gate at "
+        "(1.690, 1.820; 2.690, 3.820) um, which needs a ptap ring"]),
 ]
 
 

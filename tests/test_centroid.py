@@ -38,6 +38,10 @@ def worst_line(result):
     return [line for line in result.lines if line.startswith("worst group")]
 
 
+def failures(result):
+    return [line for line in result.lines if line.startswith("FAIL")]
+
+
 @pytest.fixture(scope="module")
 def mirrors(tmp_path_factory):
     """Every signed-off mirror cell, built once: name -> GDS path."""
@@ -125,16 +129,17 @@ def test_worst_group_last_by_name(tmp_path):
 def test_missing_end_dummy(tmp_path):
     result = run_case(tmp_path, "centroid_no_left_dummy")
     assert result.ok is False
-    assert rows(result) == ["row y 0.000..1.000 um: d0 d1 d1 d0 dummy; units W 1.000 L 0.500 um; "
-                            "left end is d0, not a dummy"]
+    assert rows(result) == ["row y 0.000..1.000 um: d0 d1 d1 d0 dummy; units W 1.000 L 0.500 um"]
+    assert failures(result) == ["FAIL row y 0.000..1.000 um: left end is d0 at (0.500, 0.500) um, not a dummy"]
     assert worst_line(result) == ["worst group: d0, offset 0.0 nm (limit 5 nm)"]
 
 
 def test_end_dummy_of_another_l(tmp_path):
     result = run_case(tmp_path, "centroid_dummy_long")
     assert result.ok is False
-    assert rows(result) == ["row y 0.000..1.000 um: dummy d0 d1 d1 d0 dummy; units W 1.000 L 0.500 um; "
-                            "right end dummy is W 1.000 L 0.600 um"]
+    # the long dummy's gate spans 10.25 .. 10.85 um
+    assert failures(result) == ["FAIL row y 0.000..1.000 um: right end dummy at (10.550, 0.500) um is "
+                                "sg13_hv_nmos W 1.000 L 0.600 um, the units sg13_hv_nmos W 1.000 L 0.500 um"]
 
 
 def test_end_dummy_of_another_w(tmp_path):
@@ -144,7 +149,11 @@ def test_end_dummy_of_another_w(tmp_path):
     assert result.ok is False
     assert rows(result) == [
         "row y 0.000..0.800 um: dummy; no active units",
-        "row y 0.000..1.000 um: dummy d0 d1 d1 d0; units W 1.000 L 0.500 um; right end is d0, not a dummy "
+        "row y 0.000..1.000 um: dummy d0 d1 d1 d0; units W 1.000 L 0.500 um",
+    ]
+    assert failures(result) == [
+        "FAIL row y 0.000..0.800 um: dummies only, at (10.500, 0.400) um; a dummy must end a row of units",
+        "FAIL row y 0.000..1.000 um: right end is d0 at (8.500, 0.500) um, not a dummy "
         "(the dummy beside it, W 0.800 L 0.500 um, spans y 0.000..0.800 um)",
     ]
 

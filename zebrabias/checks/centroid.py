@@ -70,8 +70,7 @@ def _check(layout, cell, faults):
     dummies = len(units) - len(active)
     lines = [f"cell {cell.name}: {len(units)} transistors, {len(active)} active, "
              f"{dummies} dumm{'y' if dummies == 1 else 'ies'}; source {names[source]}"]
-    rows_ok, row_lines = _rows(units, names, faults)
-    lines += row_lines
+    lines += _rows(units, names, faults)
 
     total = sum(unit.area for unit in active)
     centre = (sum(unit.moment[0] for unit in active) / total, sum(unit.moment[1] for unit in active) / total)
@@ -91,7 +90,7 @@ def _check(layout, cell, faults):
             worst = (net, square)
     centroid_ok = worst[1] <= LIMIT_NM ** 2
     lines.append(f"worst group: {names[worst[0]]}, offset {_nm(worst[1])} nm (limit {LIMIT_NM} nm)")
-    return gds.Result(rows_ok and centroid_ok and not faults, lines + faults)
+    return gds.Result(centroid_ok and not faults, lines + faults)
 
 
 # extraction
@@ -426,41 +425,85 @@ def _natural(text):
 # rows
 
 def _rows(units, names, faults):
-    """Whether every row ends in dummies of its units' size, and a line for each row."""
+    """A line for each row; a row that does not end in dummies of its units' type and size is a fault."""
     rows = {}
     for unit in units:
         rows.setdefault((unit.box[1], unit.box[3]), []).append(unit)
-    ok = True
+    for members in rows.values():
+        members.sort(key=lambda unit: (unit.centre[0], unit.centre[1]))
+    _refuse_mixed(rows)
+
     lines = []
     for (y0, y1), members in sorted(rows.items()):
-        members.sort(key=lambda unit: (unit.centre[0], unit.centre[1]))
-        sizes = sorted({(unit.w, unit.l) for unit in members if not unit.dummy})
         where = f"row y {_um(y0)}..{_um(y1)} um"
-        if len(sizes) > 1:
-            mixed = ", ".join(f"W {_um(w)} L {_um(l)}" for w, l in sizes)
-            odd = [unit for unit in members if not unit.dummy and (unit.w, unit.l) == sizes[-1]][0]
-            raise LayoutFault(f"{where}: active units of mixed size ({mixed} um) cannot be classified; "
-                              f"{odd.where()} is W {_um(odd.w)} L {_um(odd.l)} um")
         slots = " ".join("dummy" if unit.dummy else names[unit.drain] for unit in members)
-        if not sizes:
+        active = [unit for unit in members if not unit.dummy]
+        if not active:
             lines.append(f"{where}: {slots}; no active units")
             faults.append(f"FAIL {where}: dummies only, {_places(members)}; a dummy must end a row of units")
             continue
-        w, l = sizes[0]
-        problems = []
+        size = _size(active[0])
+        lines.append(f"{where}: {slots}; units W {_um(size[1])} L {_um(size[2])} um")
+
         inside = [unit for unit in members[1:-1] if unit.dummy]
         if inside:
-            problems.append(f"dummy between units {_places(inside)}")
+            faults.append(f"FAIL {where}: dummy between units {_places(inside)}")
         for side, unit in (("left", members[0]), ("right", members[-1])):
+            x, y = unit.centre
             if not unit.dummy:
-                problems.append(f"{side} end is {names[unit.drain]}, not a dummy"
-                                + _beside(units, members, side, (y0, y1)))
-            elif (unit.w, unit.l) != (w, l):
-                problems.append(f"{side} end dummy is W {_um(unit.w)} L {_um(unit.l)} um")
-        ok = ok and not problems
-        text = f"{where}: {slots}; units W {_um(w)} L {_um(l)} um"
-        lines.append(text + ("; " + "; ".join(problems) if problems else ""))
-    return ok, lines
+                faults.append(f"FAIL {where}: {side} end is {names[unit.drain]} at ({_um(x)}, {_um(y)}) um, "
+                              f"not a dummy" + _beside(units, members, side, (y0, y1)))
+            elif _size(unit) != size:
+                faults.append(f"FAIL {where}: {side} end dummy at ({_um(x)}, {_um(y)}) um is "
+                              f"{_size_text(_size(unit))}, the units {_size_text(size)}")
+    return lines
+
+
+def _size(unit):
+    return (unit.kind, unit.w, unit.l)
+
+
+def _size_text(size):
+    return f"{size[0]} W {_um(size[1])} L {_um(size[2])} um"
+
+
+def _refuse_mixed(rows):
+    """Refuse active units of more than one type or size in a row.
+
+    A unit of another W spans another y and so lands in a row of its own. Rows
+    that overlap in y are taken as one row of mixed units, unless each holds one
+    size and ends in dummies of its own (units of W 1 and 2 um interleaved, for
+    example).
+    """
+    bands = []
+    for extent in sorted(rows):
+        if bands and extent[0] < bands[-1][1]:
+            bands[-1][1] = max(bands[-1][1], extent[1])
+            bands[-1][2].append(extent)
+        else:
+            bands.append([extent[0], extent[1], [extent]])
+
+    for low, high, extents in bands:
+        sizes = {}
+        for extent in extents:
+            for unit in rows[extent]:
+                if not unit.dummy:
+                    sizes.setdefault(_size(unit), []).append(unit)
+        if len(sizes) < 2:
+            continue
+        single = all(len({_size(unit) for unit in rows[extent] if not unit.dummy}) < 2 for extent in extents)
+        ended = all(rows[extent][0].dummy and rows[extent][-1].dummy for extent in extents
+                    if not all(unit.dummy for unit in rows[extent]))
+        if single and ended:
+            continue
+        # the type is named only when it is what differs
+        typed = len({size[0] for size in sizes}) > 1
+        found = []
+        for size, members in sorted(sizes.items()):
+            text = _size_text(size) if typed else f"W {_um(size[1])} L {_um(size[2])} um"
+            found.append(f"{text} {_places(sorted(members, key=lambda unit: unit.centre))}")
+        raise LayoutFault(f"row y {_um(low)}..{_um(high)} um: active units of mixed "
+                          f"{'type' if typed else 'size'}: {'; '.join(found)}")
 
 
 def _beside(units, members, side, extent):

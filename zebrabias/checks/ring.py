@@ -1,4 +1,5 @@
-"""Tap ring check: every gate sits inside a closed, contacted ring of tap active."""
+"""Tap ring check: every gate sits inside a closed, contacted ring of tap active
+of the kind its devices need."""
 
 import math
 
@@ -50,6 +51,11 @@ def check(path, cell_name=None):
         name = f"{kind} ring {where}"
         if problem:
             failures.append(f"FAIL {name} {problem}")
+        guarded = _guarded(polygon, layers, gates)
+        found = [_count(shapes.count(), noun) + detail for noun, detail, shapes, _ in guarded if not shapes.is_empty()]
+        guard_line = f"{name} guards {', '.join(found) or 'nothing'}"
+        if kind != "tap":
+            failures += _misfits(name, kind, ring, guarded, layers["NWell"], dbu)
 
         # Metal1 over the ring
         metal = list((layers["Metal1"] & ring).each())
@@ -71,6 +77,7 @@ def check(path, cell_name=None):
         if problem:
             lines.append(f"{name}: hole {_box_um(hole, dbu)}, {contacts.count()} contacts, "
                          f"stretch without a contact not measured")
+            lines.append(guard_line)
             failures.append(f"FAIL {name} is not a rectangular annulus: {problem}")
             continue
         covered = [contact.bbox() for contact in contacts.inside(layers["Metal1"]).each()]
@@ -80,6 +87,7 @@ def check(path, cell_name=None):
         place = f"from {walk.point_um(start, dbu)} to {walk.point_um(end, dbu)}"
         lines.append(f"{name}: hole {_box_um(hole, dbu)}, {contacts.count()} contacts, "
                      f"longest stretch without a contact {length_um:.3f} um {place}")
+        lines.append(guard_line)
         if length * dbu / 2 > STRETCH_UM + 1e-9:
             failures.append(f"FAIL {name}: {length_um:.3f} um without a contact {place}, "
                             f"more than {STRETCH_UM:.3f} um")
@@ -167,6 +175,55 @@ def _kind(ring, layers, dbu):
         states.append(f"{name}: {state}")
     return "tap", (f"is neither ptap nor ntap ({'; '.join(states)}); a ptap ring needs pSD over all of it "
                    f"and no NWell, an ntap ring NWell over all of it and no pSD")
+
+
+def _guarded(polygon, layers, gates):
+    """The gates and the poly off Activ in the ring's opening, sorted by implant and well:
+    (noun, detail, shapes, the ring kind they need or None when no ring fits them)."""
+    import klayout.db as db
+
+    opening = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+    implant, well = layers["pSD"], layers["NWell"]
+    inside = gates.inside(opening)
+    nmos = inside.not_overlapping(implant).not_overlapping(well)
+    pmos = inside.inside(implant).inside(well)
+    poly = layers["GatPoly"].inside(opening).not_overlapping(layers["Activ"])
+    bare = poly.not_overlapping(well)
+    welled = poly.inside(well)
+    return [
+        ("NMOS gate", "", nmos, "ptap"),
+        ("PMOS gate", "", pmos, "ntap"),
+        ("gate", " of neither kind (NMOS has no pSD or NWell over it, PMOS both)", inside - nmos - pmos, None),
+        ("poly shape", " off Activ on the substrate", bare, "ptap"),
+        ("poly shape", " off Activ in NWell", welled, "ntap"),
+        ("poly shape", " off Activ partly in NWell", poly - bare - welled, None),
+    ]
+
+
+def _article(kind):
+    return f"{'an' if kind == 'ntap' else 'a'} {kind}"
+
+
+def _misfits(name, kind, ring, guarded, well, dbu):
+    """FAIL lines for what the ring guards but does not fit: devices of the other kind,
+    devices of neither, and devices of an ntap ring in an NWell apart from the ring's."""
+    failures = []
+    # NWell is merged, so the ring's own well is every piece that touches it
+    own_well = well.interacting(ring)
+    for noun, detail, shapes, need in guarded:
+        if shapes.is_empty():
+            continue
+        found = f"FAIL {name} guards {_count(shapes.count(), noun)}{detail} at {_box_um(shapes.bbox(), dbu)}"
+        if need is None:
+            failures.append(found)
+        elif need != kind:
+            failures.append(f"{found}, which need{'s' if shapes.count() == 1 else ''} {_article(need)} ring")
+        elif need == "ntap":
+            apart = shapes.not_inside(own_well)
+            if not apart.is_empty():
+                failures.append(f"FAIL {name} guards {_count(apart.count(), noun)}{detail} at "
+                                f"{_box_um(apart.bbox(), dbu)} in an NWell apart from the ring's")
+    return failures
 
 
 class _Walk:
