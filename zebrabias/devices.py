@@ -62,7 +62,7 @@ def um(value_nm):
 
 
 def check_device(dev):
-    if dev not in tech.DEVICES:
+    if not isinstance(dev, str) or dev not in tech.DEVICES:
         known = ", ".join(sorted(tech.DEVICES))
         raise ZebrabiasError(f"unknown device '{dev}'; known devices: {known}")
     return tech.DEVICES[dev]

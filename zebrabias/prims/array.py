@@ -156,7 +156,9 @@ class MosArray(Prim):
         plan["lead"] = plan["unit"].bbox[2] if plan["bus"] and row.slots[0] is not DUMMY else 0
         return plan
 
-    def draw(self, canvas):
+    def _place(self):
+        """Row plans with their bases and tracks, the trunk of each net, the first
+        unit's x and the ring opening, all in nm."""
         plans = [self._row_plan(row) for row in self.rows]
         nets = self.nets
         margin = RING_MARGIN[self.ring]
@@ -180,6 +182,14 @@ class MosArray(Prim):
                     f"{self.name}: ring opening {self.opening[0]} x {self.opening[1]} nm is smaller than the "
                     f"{inner[2]} x {inner[3]} nm that the array needs")
             inner = (0, 0) + self.opening
+        return plans, trunk_x, x_start, inner
+
+    def extent(self):
+        return rings.drawn_box(self.ring, self._place()[3])
+
+    def draw(self, canvas):
+        plans, trunk_x, x_start, inner = self._place()
+        nets = self.nets
         outer = rings.draw_ring(canvas, self.ring, inner)
         rings.wells(canvas, self.ring, outer)
         tap = tech.TAPS[self.ring]["width"]

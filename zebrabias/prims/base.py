@@ -56,13 +56,26 @@ def least_extent(prim):
     return max(side[0] for side in sides), max(side[1] for side in sides)
 
 
+def microns(value_nm):
+    return f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
+
+
 def check_extent(prim):
+    """Refuse a primitive whose drawing, ring included, would be more than the length limit on a side."""
     # the ring's contacts and the rows grow with the sides, so a huge cell takes minutes and gigabytes to draw
+    limit = f"over the limit of {LENGTH_LIMIT_NM // 1000} um on a side"
+    what = f"{type(prim).__name__} {prim.name}"
+
+    # The bound is checked first because the exact box measures a unit on its
+    # PCell, drawn at full size, which is slow for a finger far past the limit.
     width, height = least_extent(prim)
     if max(width, height) > LENGTH_LIMIT_NM:
-        raise ZebrabiasError(
-            f"cell {prim.name} would span at least {width / 1000:g} x {height / 1000:g} um, over the limit of "
-            f"{LENGTH_LIMIT_NM // 1000} um on a side")
+        raise ZebrabiasError(f"{what} would span at least {microns(width)} x {microns(height)} um, {limit}")
+
+    x0, y0, x1, y1 = prim.extent()
+    width, height = x1 - x0, y1 - y0
+    if max(width, height) > LENGTH_LIMIT_NM:
+        raise ZebrabiasError(f"{what} would draw {microns(width)} x {microns(height)} um, {limit}")
 
 
 def check_name(name):
@@ -80,10 +93,15 @@ class Prim:
     def draw(self, canvas):
         raise NotImplementedError
 
+    def extent(self):
+        """The box (nm) that draw() will fill, from the same placement."""
+        raise NotImplementedError
+
     def describe(self):
         return []
 
     def build(self, backend=None):
+        check_extent(self)
         canvas_class, reason = select(backend)
         canvas = canvas_class(self.name)
         self.draw(canvas)
@@ -104,7 +122,6 @@ class Prim:
             raise ZebrabiasError(f"layout path '{path}' must end in .gds")
         check_output(path)
         check_output(report_path(path))
-        check_extent(self)
         canvas, reason = self.build(backend)
         layout, top = canvas.layout()
         report = self.report(canvas, reason, top.bbox())
@@ -114,6 +131,7 @@ class Prim:
 
     def write_netlist(self, path):
         check_output(path)
+        check_extent(self)
         write_text_atomic(path, self.netlist())
 
 

@@ -14,7 +14,8 @@ PATTERNS = ("centroid", "interdigitated")
 
 # Units of all devices of one primitive, dummies not counted. The largest primitive of
 # the blocks is the bias generator's core array, 32 units at 3 trim bits and 256 at 6,
-# the most it takes. A mirror of 512:512 draws in about 20 s and 260 MB.
+# the most it takes. A mirror of 512:512 keeps within the span limit only in two or
+# more rows. In two rows at l=450 nm it draws in about 4 s and 210 MB on laygo2.
 UNIT_LIMIT = 1024
 
 

@@ -72,25 +72,59 @@ def across(kind, edge):
     return found
 
 
+def bars(kind, inner):
+    """The outer box of the ring around inner, its two side bars and its bottom and top bars."""
+    width = tech.TAPS[kind]["width"]
+    x0, y0, x1, y1 = inner
+    ox0, oy0, ox1, oy1 = x0 - width, y0 - width, x1 + width, y1 + width
+    sides = [(ox0, oy0, x0, oy1), (x1, oy0, ox1, oy1)]
+    ends = [(x0, oy0, x1, y0), (x0, y1, x1, oy1)]
+    return (ox0, oy0, ox1, oy1), sides, ends
+
+
+def bar_layers(kind, bar):
+    """(layer, box) of one bar: its Activ, and its implant or wells."""
+    grow = INWARD[kind]
+    bx0, by0, bx1, by1 = bar
+    layers = ["pSD"] if kind == "ptap" else ["NWell", "nBuLay"]
+    return [("Activ", bar)] + [(layer, (bx0 - grow, by0 - grow, bx1 + grow, by1 + grow)) for layer in layers]
+
+
+def cover_layers(kind, outer):
+    """(layer, box) of the thick oxide and the well over the whole ring."""
+    grow = tech.rule("TGO.a") + 30
+    found = [("ThickGateOx", (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow))]
+    if kind == "ntap":
+        grow = tech.rule("NW.e1")
+        found.append(("NWell", (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)))
+    return found
+
+
+def drawn_box(kind, inner, covered=True):
+    """The box around every shape of the ring around inner, with the cover of
+    wells() when covered. Each cell draws inside its ring, so this is the cell's box too."""
+    check_kind(kind)
+    outer, sides, ends = bars(kind, inner)
+    boxes = [box for bar in sides + ends for _, box in bar_layers(kind, bar)]
+    if covered:
+        boxes += [box for _, box in cover_layers(kind, outer)]
+    return (min(box[0] for box in boxes), min(box[1] for box in boxes),
+            max(box[2] for box in boxes), max(box[3] for box in boxes))
+
+
 def draw_ring(canvas, kind, inner):
     """The tap ring around the inner box (nm, on the placement grid): Activ,
     contacts, a closed Metal1 annulus and the implant or wells; returns the outer box."""
     check_kind(kind)
-    width = tech.TAPS[kind]["width"]
     x0, y0, x1, y1 = inner
     check_opening(kind, x1 - x0, y1 - y0)
     if (x0 % grid.PLACE_X or x1 % grid.PLACE_X or y0 % grid.PLACE_Y or y1 % grid.PLACE_Y):
         raise ZebrabiasError(f"ring box {inner} is off the placement grid")
     inset = METAL1_INSET[kind]
-    ox0, oy0, ox1, oy1 = x0 - width, y0 - width, x1 + width, y1 + width
-    sides = [(ox0, oy0, x0, oy1), (x1, oy0, ox1, oy1)]
-    ends = [(x0, oy0, x1, y0), (x0, y1, x1, oy1)]
-    grow = INWARD[kind]
-    layers = ["pSD"] if kind == "ptap" else ["NWell", "nBuLay"]
-    for bx0, by0, bx1, by1 in sides + ends:
-        canvas.box("Activ", bx0, by0, bx1, by1)
-        for layer in layers:
-            canvas.box(layer, bx0 - grow, by0 - grow, bx1 + grow, by1 + grow)
+    (ox0, oy0, ox1, oy1), sides, ends = bars(kind, inner)
+    for bar in sides + ends:
+        for layer, box in bar_layers(kind, bar):
+            canvas.box(layer, *box)
 
     # The side bars own the corners, and the end bars keep CORNER_GAP from their
     # contacts at any length. The kit's tap PCells centre contacts on each bar, so
@@ -126,11 +160,8 @@ def ring_label(canvas, kind, outer):
 
 def wells(canvas, kind, outer):
     """Thick-oxide and well layers that cover the whole ring."""
-    grow = tech.rule("TGO.a") + 30
-    canvas.box("ThickGateOx", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-    if kind == "ntap":
-        grow = tech.rule("NW.e1")
-        canvas.box("NWell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    for layer, box in cover_layers(kind, outer):
+        canvas.box(layer, *box)
 
 
 class Ring(Prim):
@@ -144,6 +175,9 @@ class Ring(Prim):
         self.height = height
         self.name = check_name(name or f"ring_{kind}")
         self.net = tech.TAPS[kind]["net"]
+
+    def extent(self):
+        return drawn_box(self.kind, (0, 0, self.width, self.height))
 
     def draw(self, canvas):
         outer = draw_ring(canvas, self.kind, (0, 0, self.width, self.height))

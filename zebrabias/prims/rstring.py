@@ -72,15 +72,25 @@ class ResistorString(Prim):
             f"ring: {self.ring}",
         ]
 
-    def draw(self, canvas):
+    def _place(self):
+        """Unit template, slots (None for a dummy), the first unit's corner and the ring opening, in nm."""
         unit = rppd_template(self.w, self.l, UNIT_GAP)
-        shape = unit.shape
         unit_w, unit_h = unit.bbox[2], unit.bbox[3]
         slots = ([None] if self.dummies else []) + list(range(self.units)) + ([None] if self.dummies else [])
         x_start = grid.snap_up(MARGIN, grid.PLACE_X)
         base = grid.snap_up(MARGIN, grid.PLACE_Y)
         inner = (0, 0, grid.snap_up(x_start + len(slots) * unit_w + MARGIN, grid.PLACE_X),
                  grid.snap_up(base + unit_h + MARGIN, grid.PLACE_Y))
+        return unit, slots, (x_start, base), inner
+
+    def extent(self):
+        # draw() lays no thick oxide or well over this ring
+        return rings.drawn_box(self.ring, self._place()[3], covered=False)
+
+    def draw(self, canvas):
+        unit, slots, (x_start, base), inner = self._place()
+        shape = unit.shape
+        unit_w = unit.bbox[2]
         outer = rings.draw_ring(canvas, self.ring, inner)
 
         heads = []
