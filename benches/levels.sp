@@ -2,7 +2,8 @@
 * Pins 1 to 7 are pd_mdac1, pd_mdac2, pd_mdac3, cyclic, trim0, trim1 and trim2. The threshold is the
 * pin voltage at which the leg it switches is half way between its two currents. The steering
 * switches behind each pin are far sharper than the first gate, so this is the switching threshold
-* of the pin's first inverter or NOR.
+* of the pin's first inverter or NOR, or of its Schmitt trigger. Each trim pin is swept back down
+* too, and falling_v is where its Schmitt trigger switches back.
 
 .param code = {trim}
 Vsup vdd 0 {vdd}
@@ -122,6 +123,18 @@ else
   let pin = 5
   print pin threshold_v
 end
+dc vt0 $top 0 -0.005
+let now = i(vm1)
+let last = length(now) - 1
+let half = (now[0] + now[last]) / 2
+if now[0] lt 1.5 * now[last]
+  echo levels: a pin does not switch its leg
+  let stop = pin_does_not_switch[0]
+else
+  meas dc crossing_v when i(vm1)=$&half fall=1
+  let falling_v = crossing_v
+  print falling_v
+end
 
 * trim1 against mdac1
 dc vt1 0 $top 0.005
@@ -137,6 +150,18 @@ else
   let pin = 6
   print pin threshold_v
 end
+dc vt1 $top 0 -0.005
+let now = i(vm1)
+let last = length(now) - 1
+let half = (now[0] + now[last]) / 2
+if now[0] lt 1.5 * now[last]
+  echo levels: a pin does not switch its leg
+  let stop = pin_does_not_switch[0]
+else
+  meas dc crossing_v when i(vm1)=$&half fall=1
+  let falling_v = crossing_v
+  print falling_v
+end
 
 * trim2 against mdac1
 dc vt2 0 $top 0.005
@@ -151,6 +176,18 @@ else
   let threshold_v = crossing_v
   let pin = 7
   print pin threshold_v
+end
+dc vt2 $top 0 -0.005
+let now = i(vm1)
+let last = length(now) - 1
+let half = (now[0] + now[last]) / 2
+if now[0] lt 1.5 * now[last]
+  echo levels: a pin does not switch its leg
+  let stop = pin_does_not_switch[0]
+else
+  meas dc crossing_v when i(vm1)=$&half fall=1
+  let falling_v = crossing_v
+  print falling_v
 end
 .endc
 

@@ -118,7 +118,8 @@ def test_no_switch_moves_a_gate(legs, trim_bits, pd_mode):
             assert gate == "vcn", name
     pins = {f"trim{bit}" for bit in range(trim_bits)} | {f"pd_{leg}" for leg in legs} | {"cyclic"}
     driven = {name for name, gate in gates.items() if gate in pins}
-    assert driven and all(re.fullmatch(r"X(TI\d+|PI_\w+|PN_\w+)[NP]\d?", name) for name in driven), driven
+    # a trim pin meets the input pair of its Schmitt trigger, a pd or cyclic pin its inverter or NOR
+    assert driven and all(re.fullmatch(r"XT\d+S[NP][12]|XP[IN]_\w+[NP]\d?", name) for name in driven), driven
 
 
 @pytest.mark.parametrize("legs, trim_bits, pd_mode", CASES)

@@ -71,7 +71,8 @@ def test_trim_dip_against_hand(tmp_path, name, dip_pct, at_step):
 
 def test_leg_above_both_currents_reads_zero(tmp_path):
     found = printed(tmp_path, standin("modes_rise_above"))
-    assert found["step_dip_pct"][1] == 0
+    # backward Euler leaves about 1e-14 % of rounding where the leg never falls
+    assert found["step_dip_pct"][1] == pytest.approx(0, abs=1e-9)
     assert min(found["step_dip_pct"]) >= 0
     # the leg stays 10 % above its new current for 100 ns, and then the stand-in's 100 ns low-pass
     # brings 1 + 7 exp(-t / 100 ns) code-0 currents into 1 % of the current the bench reads 2 ns
@@ -93,17 +94,43 @@ def test_code_through_zero_against_hand(tmp_path):
     assert found["step_dip_pct"][5] == pytest.approx(0, abs=0.01)
 
 
+# Slow code steps on stand-ins
+
+@pytest.mark.parametrize("name, dip_pct, at_step", [
+    ("modes_slow_9p5pct", 9.5, 0),
+    ("modes_slow_10p5pct", 10.5, 1),
+])
+def test_slow_dip_against_hand(tmp_path, name, dip_pct, at_step):
+    found = printed(tmp_path, standin(name))
+    assert found["slow_from"] == pytest.approx([0, 7, 0])
+    assert found["slow_to"] == pytest.approx([7, 0, 3])
+    assert found["slow_dip_pct"][at_step] == pytest.approx(dip_pct, abs=0.05)
+    assert found["trim_slow_dip_pct"] == [max(found["slow_dip_pct"])]
+    assert (found["trim_slow_dip_pct"][0] <= limits.row("trim_slow", "max")) == (dip_pct < 10)
+    # the other hold of each stand-in, smaller and on the other side of the worst
+    other = {"modes_slow_9p5pct": (2, 7), "modes_slow_10p5pct": (0, 5)}[name]
+    assert found["slow_dip_pct"][other[0]] == pytest.approx(other[1], abs=0.05)
+    # the fast steps see none of it
+    assert found["trim_dip_pct"][0] < 2
+
+
 # Edges missing from the wave
 
 @pytest.mark.parametrize("source, old, new", [
     ("Vp2", "3u 0 3.001u {vdd} 4u {vdd} 4.001u 0", "3u 0 4.001u 0"),
     ("Vt2", "13u 0 13.001u {vdd} 14u {vdd} 14.001u 0", "14.001u 0"),
-], ids=["pd_mdac2", "trim2"])
+    ("Vt1", "23u {vdd} 24u 0\n+ 26u 0 27u {vdd})", "23u {vdd} 24u 0)"),
+    ("Vt2", "20u 0 21u {vdd} 23u {vdd} 24u 0)", "20u 0)"),
+], ids=["pd_mdac2", "trim2", "trim1_slow", "trim2_slow"])
 def test_missing_edge_stops_run(tmp_path, source, old, new):
     deck = benchrun.deck("modes", "tt", 7)
-    assert deck.count(old) == 1
+    # trim0 and trim1 carry the same wave, so the edge is cut from the named source's lines only
+    start = deck.index(f"\n{source} ")
+    end = deck.index("\nV", start + 1)
+    assert deck[start:end].count(old) == 1
+    deck = deck[:start] + deck[start:end].replace(old, new) + deck[end:]
     with pytest.raises(ZebrabiasError, match="missing_edge"):
-        printed(tmp_path, standin("modes_within_band"), deck=deck.replace(old, new))
+        printed(tmp_path, standin("modes_within_band"), deck=deck)
     with open(tmp_path / "ngspice.log") as handle:
         assert "edge is missing from the wave" in handle.read()
 
@@ -117,6 +144,9 @@ def test_levels_read_each_pin_threshold(tmp_path):
     assert found["pin"] == pytest.approx([1, 2, 3, 4, 5, 6, 7])
     # pd_mdac1 to trim2, each at its stand-in threshold, within one 5 mV step of the sweep
     assert found["threshold_v"] == pytest.approx([1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7], abs=0.005)
+    # the stand-in has no hysteresis, so each trim pin falls back through its one threshold
+    falling = benchrun.every(output, ["falling_v"], f"{tmp_path}/ngspice.log")["falling_v"]
+    assert falling == pytest.approx([1.5, 1.6, 1.7], abs=0.005)
 
 
 def test_levels_pin_that_switches_nothing_stops_run(tmp_path):

@@ -195,29 +195,101 @@ XHC_7 hc ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XHC_8 hc ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XTC0 pm vcn tg0d VSS sg13_hv_nmos w=1.25u l=1u ng=1
 XTC1 tg1c vcn tg1d VSS sg13_hv_nmos w=1.25u l=1u ng=1
-XTI0N trim0_b trim0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTI0P trim0_b trim0 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XTB0N trim0_t trim0_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTB0P trim0_t trim0_b VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XTS0N pm trim0_t tg1c VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTS0P pm trim0_b tg1c VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XTD0 tg1c trim0_t VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XT0SP1 XT0S_p trim0 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT0SP2 trim0_n trim0 XT0S_p VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT0SPF VSS trim0_n XT0S_p VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT0SN1 XT0S_n trim0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT0SN2 trim0_n trim0 XT0S_n VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT0SNF VDD trim0_n XT0S_n VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT0IN trim0_i trim0_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT0IP trim0_i trim0_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT0AN1 trim0_onb trim0_i XT0A_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT0AN2 XT0A_mid trim0_dumpd VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT0AP1 trim0_onb trim0_i VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT0AP2 trim0_onb trim0_dumpd VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT0BN trim0_on trim0_onb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT0BP trim0_on trim0_onb VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT0ON1 trim0_dumpb trim0_i VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT0ON2 trim0_dumpb trim0_ond VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT0OP1 XT0O_mid trim0_i VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT0OP2 trim0_dumpb trim0_ond XT0O_mid VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT0DN trim0_dump trim0_dumpb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT0DP trim0_dump trim0_dumpb VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT0E1N XT0E_mid trim0_dump VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XT0E1P XT0E_mid trim0_dump VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XT0E2N trim0_dumpd XT0E_mid VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XT0E2P trim0_dumpd XT0E_mid VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XT0F1N XT0F_mid trim0_on VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XT0F1P XT0F_mid trim0_on VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XT0F2N trim0_ond XT0F_mid VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XT0F2P trim0_ond XT0F_mid VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XTS0N pm trim0_on tg1c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XTS0P pm trim0_onb tg1c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XTD0 tg1c trim0_dump VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XTC2 tg2c vcn tg2d VSS sg13_hv_nmos w=2.5u l=1u ng=1
-XTI1N trim1_b trim1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTI1P trim1_b trim1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XTB1N trim1_t trim1_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTB1P trim1_t trim1_b VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XTS1N pm trim1_t tg2c VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTS1P pm trim1_b tg2c VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XTD1 tg2c trim1_t VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XT1SP1 XT1S_p trim1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT1SP2 trim1_n trim1 XT1S_p VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT1SPF VSS trim1_n XT1S_p VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT1SN1 XT1S_n trim1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT1SN2 trim1_n trim1 XT1S_n VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT1SNF VDD trim1_n XT1S_n VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT1IN trim1_i trim1_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT1IP trim1_i trim1_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT1AN1 trim1_onb trim1_i XT1A_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT1AN2 XT1A_mid trim1_dumpd VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT1AP1 trim1_onb trim1_i VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT1AP2 trim1_onb trim1_dumpd VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT1BN trim1_on trim1_onb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT1BP trim1_on trim1_onb VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT1ON1 trim1_dumpb trim1_i VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT1ON2 trim1_dumpb trim1_ond VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT1OP1 XT1O_mid trim1_i VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT1OP2 trim1_dumpb trim1_ond XT1O_mid VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT1DN trim1_dump trim1_dumpb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT1DP trim1_dump trim1_dumpb VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT1E1N XT1E_mid trim1_dump VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XT1E1P XT1E_mid trim1_dump VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XT1E2N trim1_dumpd XT1E_mid VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XT1E2P trim1_dumpd XT1E_mid VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XT1F1N XT1F_mid trim1_on VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XT1F1P XT1F_mid trim1_on VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XT1F2N trim1_ond XT1F_mid VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XT1F2P trim1_ond XT1F_mid VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XTS1N pm trim1_on tg2c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XTS1P pm trim1_onb tg2c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XTD1 tg2c trim1_dump VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XTC3 tg3c vcn tg3d VSS sg13_hv_nmos w=5u l=1u ng=1
-XTI2N trim2_b trim2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTI2P trim2_b trim2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XTB2N trim2_t trim2_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTB2P trim2_t trim2_b VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XTS2N pm trim2_t tg3c VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XTS2P pm trim2_b tg3c VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XTD2 tg3c trim2_t VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XT2SP1 XT2S_p trim2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT2SP2 trim2_n trim2 XT2S_p VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT2SPF VSS trim2_n XT2S_p VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT2SN1 XT2S_n trim2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT2SN2 trim2_n trim2 XT2S_n VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT2SNF VDD trim2_n XT2S_n VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT2IN trim2_i trim2_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT2IP trim2_i trim2_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT2AN1 trim2_onb trim2_i XT2A_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT2AN2 XT2A_mid trim2_dumpd VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT2AP1 trim2_onb trim2_i VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT2AP2 trim2_onb trim2_dumpd VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT2BN trim2_on trim2_onb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT2BP trim2_on trim2_onb VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT2ON1 trim2_dumpb trim2_i VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT2ON2 trim2_dumpb trim2_ond VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT2OP1 XT2O_mid trim2_i VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT2OP2 trim2_dumpb trim2_ond XT2O_mid VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT2DN trim2_dump trim2_dumpb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XT2DP trim2_dump trim2_dumpb VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XT2E1N XT2E_mid trim2_dump VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XT2E1P XT2E_mid trim2_dump VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XT2E2N trim2_dumpd XT2E_mid VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XT2E2P trim2_dumpd XT2E_mid VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XT2F1N XT2F_mid trim2_on VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XT2F1P XT2F_mid trim2_on VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XT2F2N trim2_ond XT2F_mid VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XT2F2P trim2_ond XT2F_mid VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XTS2N pm trim2_on tg3c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XTS2P pm trim2_onb tg3c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XTD2 tg3c trim2_dump VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 Xlegs md mdac1_d mdac2_d mdac3_d pm pl VDD biasgen_legs
 XMC_1 pm vcl md VDD sg13_hv_pmos w=4u l=1u ng=1
 XMC_2 pm vcl md VDD sg13_hv_pmos w=4u l=1u ng=1
@@ -234,26 +306,26 @@ XRC0 vcl vcn rg0d VSS sg13_hv_nmos w=0.62u l=1u ng=1
 XRG0_1 rg0d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XRC1 rg1c vcn rg1d VSS sg13_hv_nmos w=0.62u l=1u ng=1
 XRG1_1 rg1d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
-XRS0N vcl trim0_t rg1c VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XRS0P vcl trim0_b rg1c VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XRD0N vcld trim0_b rg1c VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XRD0P vcld trim0_t rg1c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XRS0N vcl trim0_on rg1c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRS0P vcl trim0_onb rg1c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XRD0N vcld trim0_dumpb rg1c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRD0P vcld trim0_dump rg1c VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XRC2 rg2c vcn rg2d VSS sg13_hv_nmos w=1.25u l=1u ng=1
 XRG2_1 rg2d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XRG2_2 rg2d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
-XRS1N vcl trim1_t rg2c VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XRS1P vcl trim1_b rg2c VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XRD1N vcld trim1_b rg2c VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XRD1P vcld trim1_t rg2c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XRS1N vcl trim1_on rg2c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRS1P vcl trim1_onb rg2c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XRD1N vcld trim1_dumpb rg2c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRD1P vcld trim1_dump rg2c VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XRC3 rg3c vcn rg3d VSS sg13_hv_nmos w=2.5u l=1u ng=1
 XRG3_1 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XRG3_2 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XRG3_3 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
 XRG3_4 rg3d ng VSS VSS sg13_hv_nmos w=2.4u l=5u ng=1
-XRS2N vcl trim2_t rg3c VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XRS2P vcl trim2_b rg3c VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XRD2N vcld trim2_b rg3c VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XRD2P vcld trim2_t rg3c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XRS2N vcl trim2_on rg3c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRS2P vcl trim2_onb rg3c VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XRD2N vcld trim2_dumpb rg3c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRD2P vcld trim2_dump rg3c VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XBD vcl vcl VDD VDD sg13_hv_pmos w=2.4u l=8u ng=1
 XBDD vcld vcld VDD VDD sg13_hv_pmos w=2.4u l=8u ng=1
 XPN_mdac1N1 mdac1_en pd_mdac1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

@@ -44,6 +44,8 @@ STARTUP_STACK = 4
 SWITCH = {"n": (1.0, 0.45), "p": (1.0, 0.4)}
 OUTPUT_SWITCH = (4.0, 0.4)
 INVERTER = {"n": (1.0, 0.45), "p": (2.0, 0.4)}
+SCHMITT_FEEDBACK = {"n": (1.0, 0.45), "p": (2.0, 0.4)}
+DELAY = {"n": (0.5, 2.0), "p": (1.0, 2.0)}
 # rppd units (about 15 kOhm each) between the master's gate and the legs' gates, and between vcl and
 # the leg cascodes' gates. The gate filter gives the legs' gates a time constant of about 46 ns at tt.
 FILTER_UNIT = (0.5, 30.0)
@@ -230,11 +232,9 @@ class BiasGen:
             body.device(f"XTC{k}", drain, "vcn", f"tg{k}d", "VSS", NMOS, CASCODE_W_PER_HALF * group, CASCODE_L)
             if k:
                 bit = k - 1
-                # the pin drives only the first inverter, so every switch swings the full VDD
-                body.inverter(f"XTI{bit}", f"trim{bit}", f"trim{bit}_b")
-                body.inverter(f"XTB{bit}", f"trim{bit}_b", f"trim{bit}_t")
-                body.gate_switch(f"XTS{bit}", drain, "pm", f"trim{bit}_t", f"trim{bit}_b")
-                body.device(f"XTD{bit}", drain, f"trim{bit}_t", "VDD", "VDD", PMOS, *SWITCH["p"])
+                body.steering(f"XT{bit}", f"trim{bit}")
+                body.gate_switch(f"XTS{bit}", drain, "pm", f"trim{bit}_on", f"trim{bit}_onb")
+                body.device(f"XTD{bit}", drain, f"trim{bit}_dump", "VDD", "VDD", PMOS, *SWITCH["p"])
 
         # master diode and legs in one array; the master's gate is on its cascode's drain
         leg_drains = ["md"] + [f"{leg}_d" for leg in self.legs]
@@ -263,8 +263,8 @@ class BiasGen:
                 body.add(f"XRG{k}_{unit + 1} rg{k}d ng VSS VSS {NMOS} {half} ng=1")
             if k:
                 bit = k - 1
-                body.gate_switch(f"XRS{bit}", drain, "vcl", f"trim{bit}_t", f"trim{bit}_b")
-                body.gate_switch(f"XRD{bit}", drain, "vcld", f"trim{bit}_b", f"trim{bit}_t")
+                body.gate_switch(f"XRS{bit}", drain, "vcl", f"trim{bit}_on", f"trim{bit}_onb")
+                body.gate_switch(f"XRD{bit}", drain, "vcld", f"trim{bit}_dumpb", f"trim{bit}_dump")
         diode_w, diode_l = sizing.BIAS_DIODE
         body.device("XBD", "vcl", "vcl", "VDD", "VDD", PMOS, diode_w, diode_l)
         # the groups that are off run into a copy of the bias diode, which sits at or below vcl
@@ -341,6 +341,43 @@ class Body:
         self.device(f"{name}N2", node_out, second, "VSS", "VSS", NMOS, *INVERTER["n"])
         self.device(f"{name}P1", f"{name}_mid", first, "VDD", "VDD", PMOS, *INVERTER["p"])
         self.device(f"{name}P2", node_out, second, f"{name}_mid", "VDD", PMOS, *INVERTER["p"])
+
+    def delay(self, name, node_in, node_out):
+        self.device(f"{name}1N", f"{name}_mid", node_in, "VSS", "VSS", NMOS, *DELAY["n"])
+        self.device(f"{name}1P", f"{name}_mid", node_in, "VDD", "VDD", PMOS, *DELAY["p"])
+        self.device(f"{name}2N", node_out, f"{name}_mid", "VSS", "VSS", NMOS, *DELAY["n"])
+        self.device(f"{name}2P", node_out, f"{name}_mid", "VDD", "VDD", PMOS, *DELAY["p"])
+
+    def nand(self, name, first, second, node_out):
+        self.device(f"{name}N1", node_out, first, f"{name}_mid", "VSS", NMOS, *INVERTER["n"])
+        self.device(f"{name}N2", f"{name}_mid", second, "VSS", "VSS", NMOS, *INVERTER["n"])
+        self.device(f"{name}P1", node_out, first, "VDD", "VDD", PMOS, *INVERTER["p"])
+        self.device(f"{name}P2", node_out, second, "VDD", "VDD", PMOS, *INVERTER["p"])
+
+    def schmitt(self, name, node_in, node_out):
+        """Inverting Schmitt trigger; the feedback pair sets the hysteresis."""
+        self.device(f"{name}P1", f"{name}_p", node_in, "VDD", "VDD", PMOS, *INVERTER["p"])
+        self.device(f"{name}P2", node_out, node_in, f"{name}_p", "VDD", PMOS, *INVERTER["p"])
+        self.device(f"{name}PF", "VSS", node_out, f"{name}_p", "VDD", PMOS, *SCHMITT_FEEDBACK["p"])
+        self.device(f"{name}N1", f"{name}_n", node_in, "VSS", "VSS", NMOS, *INVERTER["n"])
+        self.device(f"{name}N2", node_out, node_in, f"{name}_n", "VSS", NMOS, *INVERTER["n"])
+        self.device(f"{name}NF", "VDD", node_out, f"{name}_n", "VSS", NMOS, *SCHMITT_FEEDBACK["n"])
+
+    def steering(self, name, pin):
+        """Controls of one trim group's two paths, from its pin: {pin}_on and {pin}_onb close the path
+        to the master, {pin}_dump low opens the dump. The pin enters through a Schmitt trigger, so a
+        slow pin gives one fast edge, and the NAND and NOR cross-couple so that the closed path always
+        opens before the other one closes."""
+        self.schmitt(f"{name}S", pin, f"{pin}_n")
+        self.inverter(f"{name}I", f"{pin}_n", f"{pin}_i")
+        self.nand(f"{name}A", f"{pin}_i", f"{pin}_dumpd", f"{pin}_onb")
+        self.inverter(f"{name}B", f"{pin}_onb", f"{pin}_on")
+        self.nor(f"{name}O", f"{pin}_i", f"{pin}_ond", f"{pin}_dumpb")
+        self.inverter(f"{name}D", f"{pin}_dumpb", f"{pin}_dump")
+
+        # two slow inverters in each cross path hold the paths apart by about a nanosecond
+        self.delay(f"{name}E", f"{pin}_dump", f"{pin}_dumpd")
+        self.delay(f"{name}F", f"{pin}_on", f"{pin}_ond")
 
     def gate_switch(self, name, node_a, node_b, on, on_b):
         """Transmission gate from node_a to node_b, closed when on is high."""

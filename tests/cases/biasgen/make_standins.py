@@ -238,9 +238,10 @@ CASES["leak_off_1p2na"] = ("steady legs of 40, 20 and 10 uA that source 1.2 nA e
 
 # mode changes: trimmed legs that are off while powered down, with dips in windows of time
 # that start at the modes bench's edges (pd and cyclic edges 1 us apart from 1 us, code steps
-# at 10, 11, 13 and 14 us). Each window is a PWL source, so the time steps land on its ends.
-# The legs follow the code through a 100 ns low-pass, as the master's node would, so a code
-# that passes through 0 or 7 for 2 ns moves them by no more than about 1.5 %.
+# at 10, 11, 13 and 14 us, slow code steps at 20, 23 and 26 us). Each window is a PWL source,
+# so the time steps land on its ends. The legs follow the code through a 100 ns low-pass, as the
+# master's node would, so a code that passes through 0 or 7 for 2 ns moves them by no more than
+# about 1.5 %.
 FILTERED_CODE = [
     f"Bcode code VSS V = {CODE}",
     "Rcode code code_lp 100k",
@@ -290,7 +291,28 @@ MODE_CASES = {
                          "mdac3": {"holds": [(10, 100, at_code("mdac3", 0, 0.88))]}}),
     "modes_rise_above": ("mdac1 at 1.1 of its code 7 current for 100 ns from the step 7 to 0",
                          {"mdac1": {"holds": [(11, 100, at_code("mdac1", 7, 1.1))]}}),
+    # The slow ramps start at 20, 23 and 26 us and cross VDD / 2 half way along, so a hold from
+    # 0.2 us in still sees the old code and one from 1.8 us in sees the new code settled.
+    "modes_slow_9p5pct": ("mdac2 at 0.905 of its code 0 current for 100 ns during the slow step 0 to 7, mdac1 "
+                          "at 0.93 of its code 0 current for 100 ns during the slow step 0 to 3",
+                          {"mdac1": {"holds": [(26.2, 100, at_code("mdac1", 0, 0.93))]},
+                           "mdac2": {"holds": [(20.2, 100, at_code("mdac2", 0, 0.905))]}}),
+    "modes_slow_10p5pct": ("mdac1 at 0.95 of its code 0 current for 100 ns during the slow step 0 to 7, mdac3 "
+                           "at 0.895 of its code 0 current for 100 ns after the slow step 7 to 0",
+                           {"mdac1": {"holds": [(20.2, 100, at_code("mdac1", 0, 0.95))]},
+                            "mdac3": {"holds": [(24.8, 100, at_code("mdac3", 0, 0.895))]}}),
 }
+# tools/trim_sweep.py with --edges 100n --steps 0:7,7:0 starts its ramps at 2 and 4.1 us
+MODE_CASES.update({
+    "sweep_dip_7_12": ("mdac2 at 0.93 of its code 0 current for 30 ns early in the ramp 0 to 7, mdac1 at 0.88 of "
+                       "its code 0 current for 50 ns after the ramp 7 to 0",
+                       {"mdac1": {"holds": [(5.5, 50, at_code("mdac1", 0, 0.88))]},
+                        "mdac2": {"holds": [(2.01, 30, at_code("mdac2", 0, 0.93))]}}),
+    "sweep_dip_12_7": ("mdac1 at 0.88 of its code 0 current for 30 ns early in the ramp 0 to 7, mdac2 at 0.93 of "
+                       "its code 0 current for 50 ns after the ramp 7 to 0",
+                       {"mdac1": {"holds": [(2.01, 30, at_code("mdac1", 0, 0.88))]},
+                        "mdac2": {"holds": [(5.5, 50, at_code("mdac2", 0, 0.93))]}}),
+})
 for name, (about, changes) in MODE_CASES.items():
     CASES[name] = (about, *(moded(leg, **changes.get(leg, {})) for leg in UNITS))
 
