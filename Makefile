@@ -2,12 +2,16 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/zebrabias.toml
 STAMP := build/.installed
+# ngspice runs at once, one thread each
+JOBS ?= $(shell nproc)
 
 .PHONY: all install gds netlists views check lvs pex drc signoff test bench gmid mc clean
 
 all: gds
 
-$(STAMP): pyproject.toml
+# refused when PYTHON has zebrabias from another folder, unless REPOINT=1 asks for it
+$(STAMP): pyproject.toml setup.py
+	@[ -n "$(REPOINT)" ] || $(PYTHON) tools/install_check.py "$(CURDIR)"
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
 	@mkdir -p build && touch $@
 
@@ -40,15 +44,15 @@ signoff: gds
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
-# the gm/Id table of the HV devices, committed; one ngspice thread a deck, JOBS decks at once
-JOBS ?= $(shell nproc)
+# the gm/Id table of the HV devices, committed; JOBS decks at once
 gmid: $(STAMP)
 	$(PYTHON) -m zebrabias.sizing.sweep --work build/gmid --jobs $(JOBS)
 
-# the bias generator's mismatch bench with N samples at trim codes 0 and 7, histograms in build/mc
+# the bias generator's mismatch bench with N samples at trim codes 0 and 7, histograms in build/mc;
+# a missed row fails the target (mc's status 3)
 N ?= 500
 mc: $(STAMP)
-	$(PYTHON) -m zebrabias.mc --samples $(N)
+	$(PYTHON) -m zebrabias.mc --samples $(N) --jobs $(JOBS)
 
 bench: $(STAMP)
 	$(PYTHON) tools/bench_backends.py

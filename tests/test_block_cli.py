@@ -1,12 +1,17 @@
 import os
+import threading
+import time
+from types import SimpleNamespace
 
+import klayout.db
 import pytest
 from test_cli import listing, read_only
 
+from zebrabias import status
 from zebrabias.blocks import BiasGen
 from zebrabias.cli import main
 from zebrabias.errors import ZebrabiasError
-from zebrabias.sizing import biasgen, run, spec
+from zebrabias.sizing import biasgen, ngspice, ota_check, run, spec
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "specs")
 
@@ -58,6 +63,21 @@ def no_sizing(monkeypatch):
     (["block", "fcota", "--spec", os.path.join(CASES, "mdac1_alias_bomb.yaml")], ["cs_pf must be a number"]),
     (["block", "biasgen", "--spec", os.path.join(CASES, "biasgen_leg_99ma.yaml")],
      ["biasgen_leg_99ma.yaml: unit_current_ua must be 100 uA or less, not 24750", "0.1 to 100 uA"]),
+    (["block", "fcota", "--spec", CASES], [f"spec file {CASES} is a folder, not a YAML mapping of the mdac spec keys"]),
+    (["block", "biasgen", "--mdac-spec", CASES], [f"spec file {CASES} is a folder", "mdac spec keys"]),
+    (["block", "biasgen", "--spec", os.path.join(CASES, "..", "centroid_worst_first.txt")],
+     ["centroid_worst_first.txt: garbled YAML"]),
+    (["block", "fcota", "--spec", os.path.join(CASES, "mdac1_exponent_tiny_cf.yaml")],
+     ["cf_pf must be 0.01 pF or more, not 1e-200", "0.01 to 100 pF"]),
+    (["block", "biasgen", "--pd-mode", "Cyclic"], ["Cyclic", "per_leg", "cyclic"]),
+    (["block", "fcota", "--jobs", "0"], ["argument --jobs: '0' is not a whole number of 1 or more"]),
+    (["block", "fcota", "--jobs", "-1"], ["argument --jobs: '-1' is not a whole number of 1 or more"]),
+    (["block", "fcota", "--jobs", "x"], ["argument --jobs: 'x' is not a whole number of 1 or more"]),
+    (["block", "biasgen", "--jobs", "0"], ["argument --jobs: '0' is not a whole number of 1 or more"]),
+    (["block", "biasgen", "--jobs", "-1"], ["argument --jobs: '-1' is not a whole number of 1 or more"]),
+    (["block", "biasgen", "--jobs", "x"], ["argument --jobs: 'x' is not a whole number of 1 or more"]),
+    (["block", "biasgen", "--jobs", "1.5"], ["argument --jobs: '1.5' is not a whole number of 1 or more"]),
+    (["block", "biasgen", "--jobs", ""], ["argument --jobs: '' is not a whole number of 1 or more"]),
 ])
 def test_bad_block_input_writes_nothing(tmp_path, capsys, no_sizing, argv, words):
     extra = ["--out", str(tmp_path / "out")] if argv[1] == "biasgen" else []
@@ -153,12 +173,126 @@ def test_fcota_report_at_one_section(tmp_path, capsys, monkeypatch):
     assert "| gain bound, eq. (3.29) | 1024 V/V, 60.2 dB |" in out
     assert "| tt |" in out and "| ss_hot |" not in out
     assert "not run" not in out.split("Differential gain")[1].split("Saturation")[0]
+    assert "; at least 0.2 V for M3 to M10 and 0.1 V for the tail\n" in out
+    assert out.endswith("every target met\nall targets met\n")
 
 
 def test_biasgen_block(tmp_path, capsys):
-    assert main(["block", "biasgen", "--legs", "mdac1,mdac2,mdac3", "--pd-mode", "cyclic",
-                 "--work", str(tmp_path / "work"), "--out", str(tmp_path / "out")]) == 0
+    code = main(["block", "biasgen", "--legs", "mdac1,mdac2,mdac3", "--pd-mode", "cyclic",
+                 "--work", str(tmp_path / "work"), "--out", str(tmp_path / "out")])
     out = capsys.readouterr().out
+    unmet = [line for line in out.splitlines() if line.startswith("UNMET ")]
+    assert code == (3 if unmet else 0)
+    assert out.splitlines()[-1] == status.count_line(len(unmet))
     assert "cyclic" in out and "chosen" in out
     assert sorted(os.listdir(tmp_path / "out")) == ["biasgen.report.txt", "biasgen.spice"]
     assert ".subckt biasgen VDD VSS ibias_mdac1" in (tmp_path / "out" / "biasgen.spice").read_text()
+
+
+# Exit status and the closing count, on stand-in reports
+
+@pytest.mark.parametrize("unmet, code, last", [
+    ([], 0, "all targets met"),
+    (["master margin at tt: 91 mV against 100 mV"], 3, "1 target unmet"),
+    (["master margin at tt: 91 mV against 100 mV", "master margin at ss_cold: 74 mV against 100 mV"], 3,
+     "2 targets unmet"),
+])
+@pytest.mark.parametrize("command, function", [("fcota", "fcota_report"), ("biasgen", "biasgen_block")])
+def test_unmet_targets_give_their_own_status(tmp_path, capsys, monkeypatch, command, function, unmet, code, last):
+    text = "stand-in report\n" + "".join(f"UNMET {item}\n" for item in unmet)
+    monkeypatch.setattr(run, function, lambda *args, **kwargs: run.Report(text, unmet))
+    assert main(["block", command, "--work", str(tmp_path / "work")]) == code
+    assert capsys.readouterr().out == text + last + "\n"
+
+
+def test_count_line():
+    assert [status.count_line(count) for count in (0, 1, 2, 11)] == [
+        "all targets met", "1 target unmet", "2 targets unmet", "11 targets unmet"]
+    assert [status.of(count) for count in (0, 1, 2)] == [0, 3, 3]
+
+
+# ngspice runs at once
+
+class StandIn:
+    """ngspice.run that counts the runs inside it at once. Every core deck fails,
+    so the sizing stops after one try at each candidate."""
+
+    def __init__(self, hold=0.03):
+        self.hold = hold
+        self.inside = 0
+        self.most = 0
+        self.starts = 0
+        self.lock = threading.Lock()
+
+    def __call__(self, folder, deck, name="deck.cir", extra_init=(), files=None):
+        with self.lock:
+            self.inside += 1
+            self.starts += 1
+            self.most = max(self.most, self.inside)
+        try:
+            time.sleep(self.hold)
+            if name == "probes.cir":
+                return "pair_gds_id = 0.01\nleg_gds_id_low = 0.01\nleg_gds_id_high = 0.01\n"
+            raise ZebrabiasError("stand-in ngspice")
+        finally:
+            with self.lock:
+                self.inside -= 1
+
+
+@pytest.mark.parametrize("command", ["fcota", "biasgen"])
+@pytest.mark.parametrize("jobs, most", [(1, 1), (3, 3)])
+def test_jobs_bound_the_runs_at_once(tmp_path, capsys, monkeypatch, command, jobs, most):
+    stand_in = StandIn()
+    monkeypatch.setattr(ngspice, "run", stand_in)
+    extra = ["--out", str(tmp_path / "out")] if command == "biasgen" else []
+    code = main(["block", command, "--jobs", str(jobs), "--work", str(tmp_path / "work")] + extra)
+    assert code == 2
+    assert "no half unit candidate gave a working core" in capsys.readouterr().err
+    candidates = len(biasgen.HALF_UNIT_WIDTHS) * len(biasgen.HALF_UNIT_LENGTHS)
+    assert stand_in.starts == 1 + candidates
+    assert stand_in.most == most
+
+
+def corner(name):
+    return SimpleNamespace(name=name, process=name[:2], temp=27, vdd=3.0)
+
+
+@pytest.mark.parametrize("jobs, most", [(1, 1), (2, 2), (8, 5)])
+def test_check_decks_at_once(tmp_path, monkeypatch, jobs, most):
+    names = ("tt", "ss_hot", "ss_cold", "ff_hot")
+    design = SimpleNamespace(corners={name: corner(name) for name in names},
+                             bias=SimpleNamespace(corner_ratio={name: 1.0 for name in names}))
+    stand_in = StandIn(hold=0.05)
+
+    def check(point, process, temp, vdd, scale, folder):
+        stand_in(folder, "", name="probes.cir")
+        return process, vdd, os.path.basename(folder)
+
+    monkeypatch.setattr(ota_check, "from_design", lambda design: "point")
+    monkeypatch.setattr(ota_check, "run", check)
+    found = run.run_checks(design, names, str(tmp_path), jobs)
+    assert list(found) == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_hot_3v3"]
+    assert found["ff_hot_3v3"] == ("ff", 3.3, "ff_hot_3v3") and found["ss_cold"] == ("ss", 3.0, "ss_cold")
+    assert stand_in.starts == 5 and stand_in.most == most
+
+
+@pytest.mark.parametrize("jobs", [0, -1, 1.5, True, "2"])
+def test_jobs_refused_by_the_api(tmp_path, no_sizing, jobs):
+    with pytest.raises(ZebrabiasError, match="jobs must be a whole number of 1 or more"):
+        run.biasgen_block("biasgen", "mdac1,mdac2,mdac3", "per_leg", 3, out=str(tmp_path / "out"),
+                          work=str(tmp_path / "work"), jobs=jobs)
+    with pytest.raises(ZebrabiasError, match="jobs must be a whole number of 1 or more"):
+        run.fcota_report("mdac1", "biasgen", "mos_tt", work=str(tmp_path / "work"), jobs=jobs)
+    assert listing(tmp_path) == []
+
+
+def test_gds_as_spec_refused(tmp_path, capsys, no_sizing):
+    layout = klayout.db.Layout()
+    layout.create_cell("TOP")
+    layout.write(str(tmp_path / "m124.gds"))
+    before = listing(tmp_path)
+    assert main(["block", "biasgen", "--spec", str(tmp_path / "m124.gds"), "--work", str(tmp_path / "work"),
+                 "--out", str(tmp_path / "out")]) == 2
+    assert capsys.readouterr().err == (f"zebrabias: error: spec file {tmp_path / 'm124.gds'} is a GDS layout, not a "
+                                       "YAML mapping of the biasgen spec keys (as in specs/biasgen.yaml)\n")
+    assert listing(tmp_path) == before

@@ -1,10 +1,20 @@
+import argparse
 import os
+import re
 import stat
 
 import klayout.db
 import pytest
 
-from zebrabias.cli import main
+from zebrabias import tech
+from zebrabias.backend import NAMES as BACKENDS
+from zebrabias.cli import build_parser, main
+from zebrabias.prims.pair import PATTERNS as PAIR_PATTERNS
+from zebrabias.prims.pattern import PATTERNS as MIRROR_PATTERNS
+from zebrabias.prims.ring import KINDS as RING_KINDS
+from zebrabias.prims.rstring import CONNECTIONS
+from zebrabias.sizing.biasgen import PD_MODES
+from zebrabias.sizing.run import SECTIONS
 from zebrabias.devices import parse_length
 from zebrabias.errors import ZebrabiasError
 from zebrabias.prims import CascodeStack, Mirror, Pair, ResistorString, Ring
@@ -303,3 +313,93 @@ def test_huge_cell_refused_by_the_api(tmp_path, make, words):
 def test_cell_at_the_extent_limit_is_drawn(tmp_path):
     assert least_extent(Ring(width=480 * 2083, height=4200)) == (999840, 4200)
     assert least_extent(Mirror(units=[2, 2], rows=2, w=500_000)) == (4000, 1_000_000)
+
+
+# Help texts
+
+# options whose values form a closed set, and where the library keeps that set
+CLOSED = {
+    "--dev": tuple(tech.DEVICES),
+    "--pattern": None,
+    "--ring": None,
+    "--kind": RING_KINDS,
+    "--connect": CONNECTIONS,
+    "--backend": BACKENDS,
+    "--pd-mode": PD_MODES,
+}
+# options that take a comma list from a closed set
+LISTS = {"--corners": tuple(SECTIONS), "--legs": ("mdac1", "mdac2", "mdac3")}
+
+
+def commands(parser, path=()):
+    for action in parser._actions:
+        if isinstance(action, argparse._SubParsersAction):
+            for name, sub in action.choices.items():
+                yield from commands(sub, path + (name,))
+    if not any(isinstance(action, argparse._SubParsersAction) for action in parser._actions):
+        yield path, parser
+
+
+def options(parser):
+    return [action for action in parser._actions if action.option_strings and action.dest != "help"]
+
+
+def flat_help(parser):
+    return " ".join(parser.format_help().split())
+
+
+ALL = list(commands(build_parser()))
+
+
+def test_every_command_is_walked():
+    assert sorted(" ".join(path) for path, _ in ALL) == [
+        "block biasgen", "block fcota", "prim cascode", "prim mirror", "prim pair", "prim ring", "prim rstring"]
+
+
+@pytest.mark.parametrize("path, parser", ALL, ids=[" ".join(path) for path, _ in ALL])
+def test_every_option_has_help_and_shows_its_default(path, parser):
+    text = flat_help(parser)
+    for action in options(parser):
+        assert action.help, (path, action.option_strings)
+        if action.required:
+            continue
+        if action.default is None:
+            assert "(default: " in parser._get_formatter()._expand_help(action), (path, action.option_strings)
+        elif isinstance(action, argparse.BooleanOptionalAction):
+            assert f"(default: --{action.dest})" in text
+        else:
+            assert re.search(rf"\(default: {re.escape(str(action.default))}[,)]", text), (path, action.option_strings)
+
+
+@pytest.mark.parametrize("path, parser", ALL, ids=[" ".join(path) for path, _ in ALL])
+def test_closed_options_list_their_choices(path, parser):
+    text = flat_help(parser)
+    for action in options(parser):
+        name = action.option_strings[-1]
+        if name in CLOSED:
+            assert action.choices, (path, name)
+            if CLOSED[name] is not None:
+                assert tuple(action.choices) == CLOSED[name], (path, name)
+            assert f"{name} {{{','.join(action.choices)}}}" in text
+        elif name in LISTS:
+            for choice in LISTS[name]:
+                assert choice in action.help, (path, name, choice)
+        else:
+            assert action.choices is None, (path, name)
+
+
+def test_choices_of_the_primitives():
+    parser = build_parser()
+    choices = {" ".join(path): {action.option_strings[-1]: action.choices for action in options(sub)}
+               for path, sub in commands(parser)}
+    assert choices["prim mirror"]["--pattern"] == MIRROR_PATTERNS
+    assert choices["prim pair"]["--pattern"] == PAIR_PATTERNS
+    assert choices["prim mirror"]["--ring"] == RING_KINDS
+    assert choices["prim rstring"]["--ring"] == ("ptap",)
+
+
+def test_status_in_the_epilog(capsys):
+    with pytest.raises(SystemExit):
+        main(["block", "biasgen", "--help"])
+    text = capsys.readouterr().out
+    assert "exit status:\n  0  done" in text and "\n  2  bad input" in text and "\n  3  a block command" in text

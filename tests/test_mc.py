@@ -200,9 +200,9 @@ def pictures(folder):
 def test_command_writes_every_figure(tmp_path, monkeypatch, capsys):
     calls = fake_signoff(monkeypatch)
     out = tmp_path / "out"
-    assert mc.main(["--samples", "3", "--out", str(out), "--work", str(tmp_path / "work")]) == 0
+    assert mc.main(["--samples", "3", "--out", str(out), "--work", str(tmp_path / "work"), "--jobs", "2"]) == 3
     assert calls == [["signoff", "sim", "signoff/zebrabias.toml", "mismatch", "--schematic", "--samples", "3",
-                      "--at", "trim=0,7", "--out", str(tmp_path / "work")]]
+                      "--at", "trim=0,7", "--out", str(tmp_path / "work"), "-j", "2"]]
     assert pictures(out) == sorted(f"{figure}_tt_trim{code}.png" for figure in mc.FIGURES for code in mc.CODES)
 
     with open(out / "samples.csv", newline="") as handle:
@@ -213,6 +213,45 @@ def test_command_writes_every_figure(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "note: signoff row mdac1_spread, missed" in printed
     assert f"imdac1_ua tt trim 7: 3 samples, mean 40.333 uA, 3 sigma {3 * math.sqrt(7 / 3):.4g} uA" in printed
+    assert printed.endswith(" s\n1 target unmet\n")
+
+
+MISSED_CODE_7 = MISSED.replace("trim=0.0", "trim=7.0")
+
+
+@pytest.mark.parametrize("code, lines, status, last", [
+    (0, [MET], 0, "all targets met"),
+    (1, [MET, MISSED], 3, "1 target unmet"),
+    (1, [MISSED, MISSED_CODE_7], 3, "2 targets unmet"),
+])
+def test_command_status_counts_missed_rows(tmp_path, monkeypatch, capsys, code, lines, status, last):
+    fake_signoff(monkeypatch, code=code, output="\n".join(lines))
+    assert mc.main(["--samples", "3", "--out", str(tmp_path / "out"), "--work", str(tmp_path / "work")]) == status
+    assert capsys.readouterr().out.splitlines()[-1] == last
+
+
+def test_command_jobs_default_to_the_cores(tmp_path, monkeypatch):
+    calls = fake_signoff(monkeypatch)
+    mc.main(["--samples", "3", "--out", str(tmp_path / "out"), "--work", str(tmp_path / "work")])
+    assert calls[0][-2:] == ["-j", str(len(os.sched_getaffinity(0)))]
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "x"])
+def test_command_bad_jobs_refused(tmp_path, monkeypatch, capsys, jobs):
+    calls = fake_signoff(monkeypatch)
+    with pytest.raises(SystemExit) as stop:
+        mc.main(["--samples", "3", "--out", str(tmp_path / "out"), "--work", str(tmp_path / "work"), "--jobs", jobs])
+    assert stop.value.code == 2
+    assert f"argument --jobs: '{jobs}' is not a whole number of 1 or more" in capsys.readouterr().err
+    assert calls == [] and not (tmp_path / "out").exists()
+
+
+def test_command_outside_a_checkout_fails(tmp_path, monkeypatch):
+    calls = fake_signoff(monkeypatch)
+    monkeypatch.setattr(mc, "ROOT", str(tmp_path))
+    with pytest.raises(ZebrabiasError, match="no signoff/zebrabias.toml in .*; mc runs from a checkout"):
+        mc.run_signoff(3, str(tmp_path / "work"))
+    assert calls == []
 
 
 def test_command_garbled_log_writes_no_picture(tmp_path, monkeypatch, capsys):

@@ -1,7 +1,11 @@
 import copy
+import os
+import re
 from pathlib import Path
 
+import klayout.db
 import pytest
+import yaml
 
 from zebrabias.errors import ZebrabiasError
 from zebrabias.sizing import relations, spec
@@ -302,3 +306,124 @@ def test_bits_per_stage():
     for bad in (1.0, 2.0, True, "1.5"):
         with pytest.raises(ZebrabiasError, match="stage_bits"):
             spec.bits_per_stage(bad)
+
+
+# Floats as YAML 1.2 reads them
+
+def test_yaml12_floats_load_as_the_committed_spec(mdac):
+    values = spec.load(CASES / "mdac1_yaml12_floats.yaml", kind="mdac")
+    assert values == mdac
+    assert isinstance(values["cf_pf"], float) and isinstance(values["resolution_bits"], int)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("1e0", 1.0), ("1E3", 1000.0), ("+1.5", 1.5), (".5", 0.5), ("1.e-3", 0.001), ("-.5e+2", -50.0),
+    ("+.5", 0.5), ("5E-1", 0.5), ("1.5e+1", 15.0), ("2.", 2.0),
+])
+def test_yaml12_float_read(text, value):
+    found = yaml.load(f"cf_pf: {text}", Loader=spec._Loader)["cf_pf"]
+    assert isinstance(found, float) and found == value
+
+
+@pytest.mark.parametrize("text", ["10", "+10", "-3"])
+def test_whole_number_stays_whole(text):
+    assert isinstance(yaml.load(f"n: {text}", Loader=spec._Loader)["n"], int)
+
+
+def test_plain_yaml_loader_is_left_alone():
+    assert yaml.safe_load("cf_pf: 1e0")["cf_pf"] == "1e0"
+
+
+@pytest.mark.parametrize("text", ["1e", "e3", "1.2.3", "1.5pF", "1e0.5", "+-1", ".e1", "true", "yes", "on", "'1e0'"])
+def test_not_a_number_refused(mdac, text):
+    found = yaml.load(f"cf_pf: {text}", Loader=spec._Loader)["cf_pf"]
+    with pytest.raises(ZebrabiasError, match=r"case.yaml: cf_pf must be a number, not "):
+        spec.check(variant(mdac, cf_pf=found), "mdac", source="case.yaml")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("9.9e-3", "cf_pf must be 0.01 pF or more, not 0.0099; its range is 0.01 to 100 pF"),
+    ("1.01E2", "cf_pf must be 100 pF or less, not 101; its range is 0.01 to 100 pF"),
+])
+def test_exponent_just_past_range_refused(mdac, text, words):
+    found = yaml.load(f"cf_pf: {text}", Loader=spec._Loader)["cf_pf"]
+    with pytest.raises(ZebrabiasError, match=re.escape(words)):
+        spec.check(variant(mdac, cf_pf=found), "mdac")
+
+
+@pytest.mark.parametrize("text", ["1e-2", "1E2"])
+def test_exponent_at_range_end_accepted(mdac, text):
+    spec.check(variant(mdac, cf_pf=yaml.load(f"cf_pf: {text}", Loader=spec._Loader)["cf_pf"]), "mdac")
+
+
+def test_exponent_on_a_whole_key_refused(mdac):
+    found = yaml.load("n_left: 9e0", Loader=spec._Loader)["n_left"]
+    with pytest.raises(ZebrabiasError, match="n_left must be a whole number, not 9.0"):
+        spec.check(variant(mdac, n_left=found), "mdac")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("mdac1_exponent_tiny_cf.yaml", "cf_pf must be 0.01 pF or more, not 1e-200; its range is 0.01 to 100 pF"),
+    ("mdac1_exponent_huge_cf.yaml", "cf_pf must be 100 pF or less, not inf; its range is 0.01 to 100 pF"),
+])
+def test_exponent_file_refused_by_range(name, words):
+    with pytest.raises(ZebrabiasError) as error:
+        spec.load(CASES / name, kind="mdac")
+    assert str(error.value) == f"{CASES / name}: {words}"
+
+
+def test_nan_is_not_a_number(mdac):
+    with pytest.raises(ZebrabiasError, match="cf_pf must be a number, not nan"):
+        spec.check(variant(mdac, cf_pf=yaml.load("x: .nan", Loader=spec._Loader)["x"]), "mdac")
+
+
+# Files that are no spec at all
+
+MDAC_EXPECTED = "not a YAML mapping of the mdac spec keys (as in specs/mdac1.yaml)"
+
+
+def gds(path):
+    layout = klayout.db.Layout()
+    layout.create_cell("TOP")
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("make, found", [
+    (lambda folder: folder, "a folder"),
+    (lambda folder: gds(folder / "mdac1.gds"), "a GDS layout"),
+    (lambda folder: write_bytes(folder / "mdac1.yaml", bytes(range(256))), "a binary file"),
+    (lambda folder: write_bytes(folder / "mdac1.yaml", b"cs_pf: \xff\xfe\n"),
+     "a binary file (byte 0xff at offset 7 is not UTF-8)"),
+    (lambda folder: fifo(folder / "mdac1.yaml"), "a special file"),
+    (lambda folder: write_bytes(folder / "mdac1.yaml", b" " * (spec.SIZE_LIMIT + 1)), "over 1 MiB"),
+])
+def test_no_spec_file_refused(tmp_path, make, found):
+    path = make(tmp_path)
+    with pytest.raises(ZebrabiasError) as error:
+        spec.load(path, kind="mdac")
+    assert str(error.value) == f"spec file {path} is {found}, {MDAC_EXPECTED}"
+
+
+def test_spec_at_size_limit_is_read(tmp_path):
+    path = write_bytes(tmp_path / "mdac1.yaml", b" " * spec.SIZE_LIMIT)
+    with pytest.raises(ZebrabiasError, match="the file is empty"):
+        spec.load(path)
+
+
+def test_kind_unknown_names_both_examples(tmp_path):
+    path = gds(tmp_path / "cell.gds")
+    with pytest.raises(ZebrabiasError) as error:
+        spec.load(path)
+    assert str(error.value) == (f"spec file {path} is a GDS layout, not a YAML mapping of the spec keys "
+                                "(as in specs/mdac1.yaml or specs/biasgen.yaml)")
+
+
+def write_bytes(path, data):
+    path.write_bytes(data)
+    return path
+
+
+def fifo(path):
+    os.mkfifo(path)
+    return path

@@ -4,11 +4,19 @@ import argparse
 import os
 import sys
 
+from . import status
+from .backend import NAMES as BACKENDS
 from .devices import parse_length
 from .errors import ZebrabiasError
 from .prims import CascodeStack, Mirror, Pair, ResistorString, Ring
 from .prims.base import check_name, check_output, report_path
+from .prims.pair import PATTERNS as PAIR_PATTERNS
+from .prims.pattern import PATTERNS as MIRROR_PATTERNS
 from .prims.pattern import parse_count, parse_units
+from .prims.ring import KINDS as RING_KINDS
+from .prims.rstring import CONNECTIONS
+from .sizing import ngspice
+from .tech import DEVICES
 
 
 class ArgumentError(ZebrabiasError):
@@ -57,97 +65,140 @@ def _ring(args):
     return Ring(kind=args.kind, width=parse_length(args.width), height=parse_length(args.height), name=args.name)
 
 
+class HelpFormatter(argparse.RawDescriptionHelpFormatter):
+    """Keeps the epilog's lines and adds every option's default to its help."""
+
+    def _get_help_string(self, action):
+        text = action.help or ""
+        if isinstance(action, argparse.BooleanOptionalAction):
+            # Python 3.11 adds its own "(default: True)"
+            text = text.replace(" (default: %(default)s)", "")
+        if "default" in text or not action.option_strings or action.default in (None, argparse.SUPPRESS):
+            return text
+        if isinstance(action, argparse.BooleanOptionalAction):
+            shown = action.option_strings[0] if action.default else action.option_strings[1]
+            return f"{text} (default: {shown})"
+        return f"{text} (default: %(default)s)"
+
+
+STATUS = f"""exit status:
+  {status.DONE}  done, and every target of a block command met
+  {status.BAD_INPUT}  bad input, or a run that failed; zebrabias: error: says which
+  {status.UNMET}  a block command ran to the end with targets unmet: its report's UNMET lines,
+     counted on the last line"""
+
+
 def build_parser():
-    parser = Parser(prog="zebrabias", description="Bias circuits of a pipeline ADC on IHP SG13G2, 3.3 V devices.")
+    from .sizing.biasgen import PD_MODES
+    from .sizing.run import SECTIONS
+
+    def subparser(group, name, help):
+        return group.add_parser(name, help=help, description=help[0].upper() + help[1:] + ".",
+                                formatter_class=HelpFormatter, epilog=STATUS)
+
+    parser = Parser(prog="zebrabias", description="Bias circuits of a pipeline ADC on IHP SG13G2, 3.3 V devices.",
+                    formatter_class=HelpFormatter, epilog=STATUS)
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
-    prim = commands.add_parser("prim", help="draw one primitive: GDS, netlist and report")
+    prim = subparser(commands, "prim", "draw one primitive: GDS, netlist and report")
     kinds = prim.add_subparsers(dest="prim", required=True, parser_class=Parser)
 
-    mirror = kinds.add_parser("mirror", help="common-centroid current-mirror array")
-    mirror.add_argument("--units", default="1:2:4", help="unit counts, for example 1:2:4")
-    mirror.add_argument("--w", default="2u", help="unit finger width (default 2u)")
-    mirror.add_argument("--l", default="1u", help="unit length (default 1u)")
-    mirror.add_argument("--rows", type=int, default=1)
-    mirror.add_argument("--pattern", default="centroid")
-    mirror.set_defaults(make=_mirror)
+    mirror = subparser(kinds, "mirror", "common-centroid current-mirror array")
+    mirror.add_argument("--units", default="1:2:4", help="unit count of each device, with colons")
+    mirror.add_argument("--w", default="2u", help="unit finger width")
+    mirror.add_argument("--l", default="1u", help="unit length")
+    mirror.add_argument("--rows", type=int, default=1,
+                        help="rows of units; the units must fill them evenly, and interdigitated needs every "
+                             "unit count to divide by the rows")
+    mirror.add_argument("--pattern", default="centroid", choices=MIRROR_PATTERNS,
+                        help="placement of the units: common centroid, or interdigitated rows")
 
-    pair = kinds.add_parser("pair", help="matched pair, ABBA in one row or the 2x2 cross")
-    pair.add_argument("--w", default="2u", help="unit finger width (default 2u)")
-    pair.add_argument("--l", default="1u", help="unit length (default 1u)")
-    pair.add_argument("--units", default="2", help="units of each device, even (default 2)")
-    pair.add_argument("--pattern", default="ABBA", help="ABBA or cross")
-    pair.set_defaults(make=_pair)
+    pair = subparser(kinds, "pair", "matched pair, ABBA in one row or the 2x2 cross")
+    pair.add_argument("--w", default="2u", help="unit finger width")
+    pair.add_argument("--l", default="1u", help="unit length")
+    pair.add_argument("--units", default="2", help="units of each device, even")
+    pair.add_argument("--pattern", default="ABBA", choices=PAIR_PATTERNS,
+                      help="ABBA along one row, or cross, a checkerboard of two rows")
 
-    cascode = kinds.add_parser("cascode", help="source device under its cascode")
-    cascode.add_argument("--w", default="2u", help="source device finger width (default 2u)")
-    cascode.add_argument("--l", default="2u", help="source device length (default 2u)")
-    cascode.add_argument("--wc", default="2u", help="cascode finger width (default 2u)")
-    cascode.add_argument("--lc", default="1u", help="cascode length (default 1u)")
-    cascode.add_argument("--units", default="2", help="units of each device (default 2)")
-    cascode.set_defaults(make=_cascode)
+    cascode = subparser(kinds, "cascode", "source device under its cascode")
+    cascode.add_argument("--w", default="2u", help="source device finger width")
+    cascode.add_argument("--l", default="2u", help="source device length")
+    cascode.add_argument("--wc", default="2u", help="cascode finger width")
+    cascode.add_argument("--lc", default="1u", help="cascode length")
+    cascode.add_argument("--units", default="2", help="units of each device")
 
-    rstring = kinds.add_parser("rstring", help="rppd string with dummies")
-    rstring.add_argument("--w", default="1u", help="unit width (default 1u)")
-    rstring.add_argument("--l", default="5u", help="unit length (default 5u)")
-    rstring.add_argument("--units", default="6")
-    rstring.add_argument("--connect", default="series", help="series or parallel")
-    rstring.add_argument("--ring", default="ptap")
-    rstring.set_defaults(make=_rstring)
+    rstring = subparser(kinds, "rstring", "rppd string with dummies")
+    rstring.add_argument("--w", default="1u", help="unit width")
+    rstring.add_argument("--l", default="5u", help="unit length")
+    rstring.add_argument("--units", default="6", help="rppd units, dummies not counted")
+    rstring.add_argument("--connect", default="series", choices=CONNECTIONS,
+                         help="units in series (head straps in a zigzag) or in parallel")
+    rstring.add_argument("--ring", default="ptap", choices=("ptap",),
+                         help="tap ring; rppd sits on the substrate, so only ptap")
 
-    ring = kinds.add_parser("ring", help="tap ring around an empty box")
-    ring.add_argument("--kind", default="ptap")
+    ring = subparser(kinds, "ring", "tap ring around an empty box")
+    ring.add_argument("--kind", default="ptap", choices=RING_KINDS, help="ptap (tied to VSS) or ntap (tied to VDD)")
     ring.add_argument("--width", default="4.8u", help="inside width, a multiple of 0.48 um")
     ring.add_argument("--height", default="4.2u", help="inside height, a multiple of 0.42 um")
-    ring.set_defaults(make=_ring)
 
     for sub in (mirror, pair, cascode):
-        sub.add_argument("--dev", default="sg13_hv_nmos")
-        sub.add_argument("--ring", default=None, help="ptap for nmos, ntap for pmos (the default)")
+        sub.add_argument("--dev", default="sg13_hv_nmos", choices=tuple(DEVICES), help="the kit's 3.3 V device")
+        sub.add_argument("--ring", default=None, choices=RING_KINDS,
+                         help="tap ring (default: ptap for nmos, ntap for pmos)")
         sub.add_argument("--opening", default=None,
                          help="ring opening WIDTH,HEIGHT on the placement grid, at least what the array needs "
                               "(default: just that)")
     for sub in (mirror, pair, cascode, rstring):
-        sub.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
-    for sub in (mirror, pair, cascode, rstring, ring):
-        sub.add_argument("--name", default=None, help="cell name (default from the parameters)")
-        sub.add_argument("--backend", default=None, help="laygo2 or klayout (default: laygo2 when it imports)")
+        sub.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True,
+                         help="a dummy unit at each end of every row")
+    for sub, make in ((mirror, _mirror), (pair, _pair), (cascode, _cascode), (rstring, _rstring), (ring, _ring)):
+        sub.add_argument("--name", default=None, help="cell name (default: the stem of the output)")
+        sub.add_argument("--backend", default=None, choices=BACKENDS,
+                         help="placement backend (default: $ZEBRABIAS_BACKEND, else laygo2 when it imports, "
+                              "else klayout)")
         sub.add_argument("-o", "--output", required=True, help="GDS path; the netlist and report go beside it")
+        sub.set_defaults(make=make)
 
-    block = commands.add_parser("block", help="size a block and print its report")
+    block = subparser(commands, "block", "size a block and print its report")
     blocks = block.add_subparsers(dest="block", required=True, parser_class=Parser)
-    fcota = blocks.add_parser("fcota", help="size the folded-cascode OTA and run its sizing check deck")
-    fcota.add_argument("--spec", default="specs/mdac1.yaml", help="MDAC spec file (default specs/mdac1.yaml)")
-    fcota.add_argument("--bias-spec", default="specs/biasgen.yaml",
-                       help="bias generator spec file, for the OTA's bias currents (default specs/biasgen.yaml)")
+    fcota = subparser(blocks, "fcota", "size the folded-cascode OTA and run its sizing check deck")
+    fcota.add_argument("--spec", default="mdac1", help="MDAC spec: a name in specs/ or a YAML file")
+    fcota.add_argument("--bias-spec", default="biasgen",
+                       help="bias generator spec, for the OTA's bias currents: a name in specs/ or a YAML file")
     fcota.add_argument("--corners", default="mos_tt,mos_ss,mos_ff",
-                       help="kit sections to report, for example mos_tt,mos_ss,mos_ff")
+                       help=f"kit sections to report, with commas, from {', '.join(SECTIONS)}")
     fcota.set_defaults(report=_fcota)
-    biasgen = blocks.add_parser("biasgen", help="size the bias generator")
-    biasgen.add_argument("--spec", default="specs/biasgen.yaml", help="spec file (default specs/biasgen.yaml)")
-    biasgen.add_argument("--mdac-spec", default="specs/mdac1.yaml",
-                         help="MDAC spec file whose scaling S the legs must follow (default specs/mdac1.yaml)")
-    biasgen.add_argument("--legs", default="mdac1,mdac2,mdac3", help="legs, for example mdac1,mdac2,mdac3")
-    biasgen.add_argument("--pd-mode", default="per_leg", help="per_leg or cyclic")
-    biasgen.add_argument("--trim-bits", type=int, default=3, help="trim bits (default 3)")
+
+    biasgen = subparser(blocks, "biasgen", "size the bias generator and write its netlist")
+    biasgen.add_argument("--spec", default="biasgen", help="bias generator spec: a name in specs/ or a YAML file")
+    biasgen.add_argument("--mdac-spec", default="mdac1",
+                         help="MDAC spec whose scaling S the legs must follow: a name in specs/ or a YAML file")
+    biasgen.add_argument("--legs", default="mdac1,mdac2,mdac3",
+                         help="legs to build, with commas, from mdac1, mdac2 and mdac3")
+    biasgen.add_argument("--pd-mode", default="per_leg", choices=PD_MODES,
+                         help="power-down: one pin for each leg, or the legs in turn")
+    biasgen.add_argument("--trim-bits", type=int, default=3, help="trim bits, 1 to 6")
     biasgen.add_argument("--out", default="build/blocks", help="folder for the netlist and report")
     biasgen.set_defaults(report=_biasgen)
     for sub in (fcota, biasgen):
         sub.add_argument("--work", default="build/sizing", help="run folders of the sizing decks")
+        sub.add_argument("--jobs", type=ngspice.parse_jobs, default=ngspice.cores(),
+                         help="ngspice runs at once, 1 or more (default: %(default)s, the cores this process may use)")
     return parser
 
 
 def _fcota(args):
     from .sizing import run as sizing
-    return sizing.fcota_report(args.spec, args.bias_spec, args.corners, work=args.work)
+    return sizing.fcota_report(args.spec, args.bias_spec, args.corners, work=args.work, jobs=args.jobs)
 
 
 def _biasgen(args):
     from .sizing import run as sizing
     return sizing.biasgen_block(args.spec, args.legs, args.pd_mode, args.trim_bits, out=args.out, work=args.work,
-                                mdac_spec_path=args.mdac_spec)
+                                mdac_spec_path=args.mdac_spec, jobs=args.jobs)
 
 
-VALUE_OPTIONS = ("--units", "--w", "--l", "--wc", "--lc", "--width", "--height", "--opening", "--corners", "--legs")
+VALUE_OPTIONS = ("--units", "--w", "--l", "--wc", "--lc", "--width", "--height", "--opening", "--corners", "--legs",
+                 "--jobs")
 
 
 def _join_values(argv):
@@ -166,10 +217,13 @@ def _join_values(argv):
 
 
 def run(argv):
+    """Run one command; returns its exit status."""
     args = build_parser().parse_args(_join_values(list(argv)))
     if args.command == "block":
-        print(args.report(args), end="")
-        return
+        report = args.report(args)
+        print(report.text, end="")
+        print(status.count_line(len(report.unmet)))
+        return status.of(len(report.unmet))
     if not args.output.endswith(".gds"):
         raise ZebrabiasError(f"output '{args.output}' must end in .gds")
     netlist_path = os.path.splitext(args.output)[0] + ".spice"
@@ -182,15 +236,15 @@ def run(argv):
     prim.write_netlist(netlist_path)
     print(report, end="")
     print(f"wrote {args.output}, {netlist_path} and {report_path(args.output)}")
+    return status.DONE
 
 
 def main(argv=None):
     try:
-        run(sys.argv[1:] if argv is None else argv)
+        return run(sys.argv[1:] if argv is None else argv)
     except ZebrabiasError as error:
         print(f"zebrabias: error: {error}", file=sys.stderr)
-        return 2
-    return 0
+        return status.BAD_INPUT
 
 
 if __name__ == "__main__":

@@ -10,9 +10,12 @@ import subprocess
 import sys
 import time
 
+from . import paths, status
 from .errors import ZebrabiasError
+from .sizing import ngspice
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# signoff runs the checkout's own configuration and benches, which no wheel carries
+ROOT = paths.CHECKOUT
 CONFIG = "signoff/zebrabias.toml"
 BENCH = "mismatch"
 CODES = (0, 7)
@@ -33,14 +36,15 @@ OWN_PNG = re.compile(rf"^({'|'.join(FIGURES)})_.+_trim\d+\.png$")
 
 # signoff
 
-def signoff_command(samples, work):
+def signoff_command(samples, work, jobs):
     return ["signoff", "sim", CONFIG, BENCH, "--schematic", "--samples", str(samples),
-            "--at", "trim=" + ",".join(str(code) for code in CODES), "--out", work]
+            "--at", "trim=" + ",".join(str(code) for code in CODES), "--out", work, "-j", str(jobs)]
 
 
 def check_signoff(code, output):
-    """The rows that signoff reports as missed. Those are results, so they pass; any
-    other reason for a non-zero exit, and any failed run, is an error."""
+    """The rows that signoff reports as missed. Those are results, unmet targets
+    that still give the histograms; any other reason for a non-zero exit, and any
+    failed run, is an error."""
     lines = output.splitlines()
     last = next((line for line in reversed(lines) if line.strip()), "no output")
     if code not in (0, 1):
@@ -54,8 +58,10 @@ def check_signoff(code, output):
     return missed
 
 
-def run_signoff(samples, work):
-    command = signoff_command(samples, work)
+def run_signoff(samples, work, jobs=1):
+    if not os.path.isfile(os.path.join(ROOT, CONFIG)):
+        raise ZebrabiasError(f"no {CONFIG} in {ROOT}; mc runs from a checkout of zebrabias, not an installed wheel")
+    command = signoff_command(samples, work, jobs)
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
@@ -193,23 +199,34 @@ def summary(tree):
     return lines
 
 
+STATUS = f"""exit status:
+  {status.DONE}  every row met
+  1  signoff or a sample's run failed, or its output could not be read
+  {status.BAD_INPUT}  bad arguments
+  {status.UNMET}  every sample ran, and signoff reports rows missed (counted on the last line)"""
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zebrabias.mc",
                                      description="Mismatch samples of the bias generator through signoff, "
-                                                 "with a histogram of each leg figure at trim codes 0 and 7.")
+                                                 "with a histogram of each leg figure at trim codes 0 and 7.",
+                                     formatter_class=argparse.RawDescriptionHelpFormatter, epilog=STATUS)
     parser.add_argument("--samples", type=int, required=True, help="samples at each trim code, 2 or more")
-    parser.add_argument("--out", default="build/mc", help="folder for the PNGs and samples.csv")
-    parser.add_argument("--work", default="build/signoff/mc", help="signoff's folder, emptied first")
+    parser.add_argument("--out", default="build/mc", help="folder for the PNGs and samples.csv (default: build/mc)")
+    parser.add_argument("--work", default="build/signoff/mc",
+                        help="signoff's folder, emptied first (default: build/signoff/mc)")
+    parser.add_argument("--jobs", type=ngspice.parse_jobs, default=ngspice.cores(),
+                        help="ngspice runs at once, 1 or more (default: %(default)s, the cores this process may use)")
     args = parser.parse_args(argv)
     if args.samples < 2:
         print("mc: error: --samples must be 2 or more", file=sys.stderr)
-        return 2
+        return status.BAD_INPUT
 
     started = time.monotonic()
     out, work = os.path.abspath(args.out), os.path.abspath(args.work)
     try:
         clear_outputs(out)
-        output, missed = run_signoff(args.samples, work)
+        output, missed = run_signoff(args.samples, work, args.jobs)
         tree = read_tree(work)
         check_tree(tree, args.samples)
         lines = summary(tree)
@@ -225,7 +242,8 @@ def main(argv=None):
     print("\n".join(lines))
     print(f"wrote {len(pictures)} PNGs and {os.path.basename(table)} in {args.out} "
           f"in {time.monotonic() - started:.0f} s")
-    return 0
+    print(status.count_line(len(missed)))
+    return status.of(len(missed))
 
 
 if __name__ == "__main__":

@@ -6,13 +6,13 @@ import math
 import os
 import time
 
+from .. import paths
 from ..errors import ZebrabiasError
 from . import gmid, limits, mismatch, ngspice, spec as specs
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-DECK = os.path.join(ROOT, "benches", "sizing", "core.cir")
-PROBE_DECK = os.path.join(ROOT, "benches", "sizing", "probes.cir")
+DECK = paths.path("benches", "sizing", "core.cir")
+PROBE_DECK = paths.path("benches", "sizing", "probes.cir")
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 PD_MODES = ("per_leg", "cyclic")
@@ -716,7 +716,7 @@ def size(spec, legs=None, pd_mode="per_leg", work="build/sizing/biasgen", sigma_
     """Size the bias generator and return a Sizing. candidates are the (W, L) in um
     of M1's half unit to try, every width and length above by default; a third
     number is the rppd unit length (um) to start from. jobs is the number of
-    ngspice runs at once."""
+    ngspice runs at once, the cores this process may use when None."""
     started = time.monotonic()
     spec = _check_spec(spec)
     legs = check_legs(spec, legs)
@@ -740,9 +740,7 @@ def size(spec, legs=None, pd_mode="per_leg", work="build/sizing/biasgen", sigma_
         raise ZebrabiasError("a half unit is given more than once among the candidates")
     corners = {name: _corner(name) for name in CORNERS}
     _deck()
-    if jobs is None:
-        jobs = os.cpu_count() or 1
-    jobs = max(1, min(jobs, len(candidates)))
+    jobs = min(ngspice.check_jobs(jobs), len(candidates))
 
     result = Sizing(spec, legs, pd_mode, sigma_target)
     trim_bits = spec["trim_bits"]

@@ -553,7 +553,8 @@ def report(design, corners=None, checks=None):
             lines.append(f"| {name} | {text} | not run | |")
     lines.append("")
 
-    lines += [f"Saturation margin Vds - Vdsat (V) at {outputs[0]:g} / {outputs[-1]:g} V; at least {MARGIN_V:g} V",
+    lines += [f"Saturation margin Vds - Vdsat (V) at {outputs[0]:g} / {outputs[-1]:g} V; at least {MARGIN_V:g} V "
+              f"for M3 to M10 and {TAIL_MARGIN_V:g} V for the tail",
               "", "| Corner | M3, M4 | M5, M6 | M7, M8 | M9, M10 | tail |", "|---|---|---|---|---|---|"]
     for name in names:
         corner = design.corners[name]

@@ -1,13 +1,12 @@
 """The locked sign-off corners and specification rows, as the sizing reads them."""
 
 import functools
-import os
 import tomllib
 
+from .. import paths
 from ..errors import ZebrabiasError
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-LIMITS = os.path.join(ROOT, "signoff", "zebrabias.limits.toml")
+LIMITS = paths.path("signoff", "zebrabias.limits.toml")
 
 
 class Corner:

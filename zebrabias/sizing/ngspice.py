@@ -1,5 +1,6 @@
 """Run one ngspice deck in its own folder with the kit's models and read what it prints."""
 
+import argparse
 import os
 import re
 import shutil
@@ -30,6 +31,32 @@ def kit_lines():
         f"osdi {os.path.join(osdi, 'psp103_nqs.osdi')}",
         f"osdi {os.path.join(osdi, 'r3_cmc.osdi')}",
     ]
+
+
+def parse_jobs(text):
+    """--jobs: a whole number of 1 or more."""
+    if text.isascii() and text.isdigit():
+        try:
+            value = int(text)
+        except ValueError:
+            value = 0   # more digits than int() takes
+        if value >= 1:
+            return value
+    raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of 1 or more")
+
+
+def cores():
+    """The cores this process may use."""
+    return len(os.sched_getaffinity(0))
+
+
+def check_jobs(jobs):
+    """ngspice runs at once: a whole number of 1 or more, the cores this process may use when None."""
+    if jobs is None:
+        return cores()
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise ZebrabiasError(f"jobs must be a whole number of 1 or more, not {jobs!r}")
+    return jobs
 
 
 def run(folder, deck, name="deck.cir", extra_init=(), files=None):

@@ -1,12 +1,10 @@
 """Run the OTA sizing check deck (benches/sizing/ota.cir) on a set of sizes."""
 
-import os
-
+from .. import paths
 from ..errors import ZebrabiasError
 from . import fcota, ngspice
 
-DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
-                    "benches", "sizing", "ota.cir")
+DECK = paths.path("benches", "sizing", "ota.cir")
 FIGURES = ("gain_low", "gain_mid", "gain_high", "supply_ma", "vod_low", "vod_mid", "vod_high",
            "cm_low", "cm_mid", "cm_high", "tail_v")
 

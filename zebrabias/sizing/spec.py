@@ -8,13 +8,19 @@ import math
 import numbers
 import re
 import reprlib
+import stat
 from pathlib import Path
 
 import yaml
 
+from zebrabias import paths
 from zebrabias.errors import ZebrabiasError
 
-SPEC_DIR = Path(__file__).resolve().parents[2] / "specs"
+SPEC_DIR = Path(paths.path("specs"))
+# a spec file takes well under a kilobyte, so a megabyte is none
+SIZE_LIMIT = 1 << 20
+GDS_HEADER = b"\x00\x06\x00\x02"
+EXAMPLES = {"mdac": "specs/mdac1.yaml", "biasgen": "specs/biasgen.yaml"}
 
 NUMBER = "a number"
 WHOLE = "a whole number"
@@ -105,12 +111,7 @@ def load(name_or_path, kind=None):
     taken from the file name (mdac<n>, biasgen) when not given.
     """
     path = _locate(name_or_path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ZebrabiasError(f"spec file {path} does not exist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ZebrabiasError(f"cannot read spec file {path}: {error}") from None
+    text = _read(path, kind)
 
     if kind is None:
         kind = _kind_of(path)
@@ -166,10 +167,61 @@ def _kind_of(path):
     raise ZebrabiasError(f"cannot tell the spec kind of {path} from its name, pass kind='mdac' or kind='biasgen'")
 
 
-# YAML that refuses a key given twice
+def _read(path, kind):
+    """The text of a spec file. A folder, a special file, a layout or any other
+    binary file is refused with what a spec file must be."""
+    try:
+        mode = path.stat().st_mode
+    except FileNotFoundError:
+        raise ZebrabiasError(f"spec file {path} does not exist") from None
+    except OSError as error:
+        raise ZebrabiasError(f"cannot read spec file {path}: {error.strerror}") from None
+    if stat.S_ISDIR(mode):
+        _refuse(path, kind, "a folder")
+    if not stat.S_ISREG(mode):
+        _refuse(path, kind, "a special file")
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read(SIZE_LIMIT + 1)
+    except OSError as error:
+        raise ZebrabiasError(f"cannot read spec file {path}: {error.strerror}") from None
+
+    if data.startswith(GDS_HEADER):
+        _refuse(path, kind, "a GDS layout")
+    if len(data) > SIZE_LIMIT:
+        _refuse(path, kind, f"over {SIZE_LIMIT >> 20} MiB")
+    if b"\0" in data:
+        _refuse(path, kind, "a binary file")
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        _refuse(path, kind, f"a binary file (byte 0x{data[error.start]:02x} at offset {error.start} is not UTF-8)")
+
+
+def _refuse(path, kind, found):
+    if kind is None:
+        try:
+            kind = _kind_of(path)
+        except ZebrabiasError:
+            pass
+    if kind in EXAMPLES:
+        expected = f"a YAML mapping of the {kind} spec keys (as in {EXAMPLES[kind]})"
+    else:
+        expected = f"a YAML mapping of the spec keys (as in {' or '.join(EXAMPLES.values())})"
+    raise ZebrabiasError(f"spec file {path} is {found}, not {expected}")
+
+
+# YAML that refuses a key given twice, and reads floats as YAML 1.2 does
 
 class _Loader(yaml.SafeLoader):
     pass
+
+
+# PyYAML follows YAML 1.1, which reads 1e0, 1E3 and +.5 as strings. YAML 1.2 reads
+# them as floats, so they are added here. A number with neither a point nor an
+# exponent stays a whole number.
+FLOAT = re.compile(r"^[-+]?(?:\.[0-9]+(?:[eE][-+]?[0-9]+)?|[0-9]+\.[0-9]*(?:[eE][-+]?[0-9]+)?|[0-9]+[eE][-+]?[0-9]+)$")
+_Loader.add_implicit_resolver("tag:yaml.org,2002:float", FLOAT, list("-+.0123456789"))
 
 
 def _construct_mapping(loader, node):
@@ -217,7 +269,8 @@ def _is_type(value, kind):
         return False
     if kind == WHOLE:
         return isinstance(value, int)
-    return isinstance(value, int) or isinstance(value, float) and math.isfinite(value)
+    # an infinity (1e400 overflows to one) is a number out of every range, which check_ranges says
+    return isinstance(value, int) or isinstance(value, float) and not math.isnan(value)
 
 
 # Ranges

@@ -9,12 +9,12 @@ import subprocess
 import sys
 import time
 
+from .. import paths
 from ..backend.canvas import write_text_atomic
 from ..errors import ZebrabiasError
 from . import ngspice
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-DECKS = os.path.join(ROOT, "benches", "gmid")
+DECKS = paths.path("benches", "gmid")
 TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "gmid_hv.csv")
 
 # device: deck, model instance inside the kit's subcircuit, L of each deck instance (um)
