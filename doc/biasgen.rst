@@ -16,19 +16,19 @@ cyclic                                       input     with pd_mode cyclic only:
 trim0, trim1, trim2                          input     trim code, trim2 is the MSB
 ============================================ ========= =================================================
 
-The pd, cyclic and trim pins are 3.3 V CMOS inputs: low below 0.3 VDD and high above 0.7 VDD. Each drives one inverter (or the NOR of cyclic mode) first, and the table gives where that gate switches, from ``signoff sim signoff/zebrabias.toml levels --schematic`` (a DC sweep of each pin alone, read at the leg it switches).
+The pd, cyclic and trim pins are 3.3 V CMOS inputs: low below 0.3 VDD and high above 0.7 VDD. A pd pin drives one inverter (or the NOR of cyclic mode) first, and a trim pin a Schmitt trigger, which switches at one level on the way up and at a lower one on the way down. The table gives where those gates switch, from ``signoff sim signoff/zebrabias.toml levels --schematic`` (a DC sweep of each pin alone, read at the leg it switches, up and then down for the trim pins).
 
-======== ==================== ==================== ==================== ====================
-Corner   pd_mdac1, pd_mdac2   pd_mdac3             cyclic               trim0, trim1, trim2
-         (V)                  (V)                  (V)                  (V)
-======== ==================== ==================== ==================== ====================
-tt       1.52                 1.54                 1.40                 1.54
-ss_hot   1.43                 1.45                 1.32                 1.45
-ss_cold  1.36                 1.37                 1.26                 1.37
-ff_hot   1.70                 1.73                 1.56                 1.74
-======== ==================== ==================== ==================== ====================
+======== ==================== ==================== ==================== ==================== ====================
+Corner   pd_mdac1, pd_mdac2   pd_mdac3             cyclic               trim0 to trim2,      trim0 to trim2,
+         (V)                  (V)                  (V)                  rising (V)           falling (V)
+======== ==================== ==================== ==================== ==================== ====================
+tt       1.52                 1.54                 1.40                 2.06                 1.14
+ss_hot   1.43                 1.45                 1.32                 1.91                 1.07
+ss_cold  1.36                 1.37                 1.26                 1.90                 1.01
+ff_hot   1.70                 1.73                 1.56                 2.24                 1.31
+======== ==================== ==================== ==================== ==================== ====================
 
-Every threshold lies between 1.26 and 1.74 V, well inside the 0.3 and 0.7 VDD levels at 3.0 V (0.9 and 2.1 V) and at 3.6 V (1.08 and 2.52 V). The trim pins must change within 5 ns of each other. A code that stays at 0 on its way from 3 to 4 for 10 ns dips the legs by 5.8 %, and for 20 ns by 11.6 %, over the 10 % of trim_step (design review, R1).
+Every threshold lies inside the 0.3 and 0.7 VDD levels at 3.0 V (0.9 and 2.1 V) and at 3.6 V (1.08 and 2.52 V). The trim pins keep the least room, 0.11 V above 0.3 VDD falling at ss_cold and 0.19 V under 0.7 VDD rising at ss_hot. The trim pins should change within 5 ns of each other. A code that stays at 0 on its way from 3 to 4 for 10 ns dips the legs by 5.9 %, and for 20 ns by 11.9 %, over the 10 % of trim_step (ss_cold, design review, R1). The Schmitt inputs do not change this, because the code itself passes through 0.
 
 ``BiasGen(legs=["mdac1", "mdac2", "mdac3"], trim_bits=3, pd_mode="cyclic")`` is the signed-off configuration (``views/spice/biasgen.spice``). Legs and trim bits can change. With ``pd_mode="per_leg"`` (the default) there is no cyclic pin. ``zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic`` writes the netlist and a report under build/blocks.
 
@@ -41,13 +41,15 @@ How it works
 
 **Trim.** The trim array is NMOS half units of M1's size in groups of 2, 2, 4 and 8, drawn in one common-centroid array with M1. Every group draws its current all the time through an NMOS cascode whose gate sits on vcn. The first group's cascode drains into the master diode (pm). Each other group's cascode drain is steered by its bit: a transmission gate takes it to pm when the bit is high, and a PMOS takes it to VDD when the bit is low. At code c the master therefore carries Iref (c + 1) / 8, no switch sits in a mirror path, and no switch ever moves a gate of the core or of a cascode.
 
+The two paths of a group must never conduct together, because the dump PMOS and the transmission gate in series tie pm to VDD, which turns the master and every leg off. Each trim pin therefore enters through a Schmitt trigger, and the controls of the two paths come from a NAND and a NOR that cross-couple through two slow inverters each (0.5/2 um and 1/2 um). On a rising bit the dump opens first and the transmission gate closes 1.1 to 1.9 ns later, and on a falling bit the gate opens 1.5 to 2.3 ns before the dump closes (``tests/test_biasgen_steering.py``, a 1 us ramp at every corner). The Schmitt trigger gives the pair one edge of about 0.3 ns whatever the pin's slope, so the gap holds for a slow pin too. The same controls steer the replica groups between vcl and vcld. While both paths are open, for a nanosecond or two, the group's cascode drain falls toward its source and the group's current stops. For the largest group at ff_hot that pulls vcn down by 0.10 to 0.125 V for a moment and dips the legs 2.4 %, so the break does move a cascode gate briefly (design review, T3).
+
 **Legs.** The master diode and the legs (mdac1 4 units, mdac2 2, mdac3 1, each unit 8/8 um) share one common-centroid PMOS array, with a 4/1 um cascode unit under every unit. The master has a gate of its own (pm), which sits on its cascode's drain. The leg units share a second gate, pl, fed from pm through two rppd units of 0.5/30 um (about 30 kOhm), and the leg cascodes' gates, vcll, come from vcl through four such units. The master cascodes sit on vcl itself. vcl is a PMOS diode of 2.4/8 um fed by a half-size replica of the trim array, which is steered by the same bits, so vcl follows the master current, as finding P2 asks. A replica group that is off runs into a copy of the bias diode (vcld) rather than VDD, which keeps it near vcl. vcld sits below vcl at the low codes, from which the large steps start, but 0.29 V above it at code 4 and 0.95 V above it at code 6, and at code 7 it carries no current at all. The steps that switch a group in from above vcl (4 to 3 and 6 to 7) dipped the legs by 0.27 % at most in the review's runs.
 
 The filters are there for the code steps. A step from 0 to 7 moves pm by about 0.25 V within a few ns, and a leg unit's drain then gives up part of the charge that its channel gains, which took the legs 30 % below their code 0 current in one-off runs without them. In those runs pl moved at about 5 mV/ns behind the filter, and the leg cascodes no longer saw the few-ns spike of vcl. Neither filter carries DC current, so neither moves a leg's current or its matching.
 
 **Power-down and cyclic mode.** A powered-down leg keeps its current, which is steered away from its output. The leg's cascode drains (node ``mdacN_c``) pass through a 4/0.4 um PMOS to the output while the leg is on and through a 1/0.45 um NMOS to VSS when it is down. The PMOS has its gate low while the leg is on and its well on its own source, so neither its gate nor its well carries VDD onto the output. The leg and master units, their gates and vcl therefore never see a switched node, which is what let a released leg cut the running legs off in the first schematic (design review, L2). A powered-down leg costs its own current, which is small against the OTA it turns off, and power-down saves nothing inside the block: at ff_hot the block draws 141 uA at code 0 and 234 uA at code 7 with every leg on or every leg down, and cyclic mode dumps 88 uA of mdac1 and mdac2 to VSS at code 7 (operating points of the review below). With pd_mode cyclic, every leg but the last takes the NOR of its pd and the cyclic pin. The core never powers down.
 
-**Pins.** The pd, cyclic and trim pins are 3.3 V CMOS inputs. Each drives only its first inverter (or the NOR of cyclic mode), so every switch swings the full internal VDD even when a pin's high level sits under it.
+**Pins.** The pd, cyclic and trim pins are 3.3 V CMOS inputs. A pd pin drives only its first inverter (or the NOR of cyclic mode), and a trim pin only its Schmitt trigger, so every switch swings the full internal VDD even when a pin's high level sits under it. A trim pin may move slowly, and the row ``trim_slow`` holds the legs while every pin crosses its thresholds on one 1 us ramp (section Mode changes). The pins must be driven. A trim pin held near VDD / 2 draws 121 to 328 uA through its Schmitt trigger, and a floating pin has no state. The pd and cyclic pins have no hysteresis, so a slow pd edge with noise on it toggles its leg (design review, T6 and T7).
 
 **Start-up help on pm.** The gate filter slows pm's own start-up, because during the VDD ramp pm follows VDD and at code 0 only 2.5 uA pulls it down afterwards. A 2/8 um sense PMOS on pm works against a 0.3/8 um NMOS on ng. While the sense PMOS carries less than about a quarter of its code 0 current, a PMOS switch lets 8 half units on ng pull Iref / 2 out of pm. An NMOS in series with it, gated by sug, keeps the help off until the core runs. In the running state the switch's gate sits about 0.9 V above its source, so it is off.
 
@@ -140,9 +142,77 @@ The sizing lies within 5 % of the 500 samples at both codes on both cores. The r
 Mode changes
 ------------
 
-The modes bench holds VDD steady and runs 19 us with gear integration, every leg into its OTA diode. From 1 us, pd_mdac1, pd_mdac2, pd_mdac3 and cyclic rise and fall in turn with 1 ns edges, 1 us apart, at the code of the run. For each edge it prints edge_ns, the time until every leg that stays powered is back within 1 % of its current before the edge for good, move_pct, the deepest move of such a leg, and released_ns, the released leg's own time to 1 % of its current before it was powered down. switch_ns is the worst edge_ns. From 9 us the code steps 0 to 7, 7 to 0, 3 to 4 and 4 to 3, and then 3 to 4 and 4 to 3 twice more with the bits 2 ns apart, the MSB first (through 7 and through 0) and the MSB last (through 0 and through 7). For each step it prints step_dip_pct, the deepest fall of a leg below the smaller of its currents before the step and 1 us after it, step_settle_ns, the time to 1 % of the new current, and vcn_low_v, the lowest vcn during the step. trim_dip_pct is the worst step_dip_pct. The bench reads times on a 0.5 ns grid and rounds them up to its next point, and it stops with an error when a pin edge or a code it expects is missing from the wave. It probes the ports, its own sources and the net vcn.
+The modes bench holds VDD steady and runs 29 us, every leg into its OTA diode. From 1 us, pd_mdac1, pd_mdac2, pd_mdac3 and cyclic rise and fall in turn with 1 ns edges, 1 us apart, at the code of the run. For each edge it prints edge_ns, the time until every leg that stays powered is back within 1 % of its current before the edge for good, move_pct, the deepest move of such a leg, and released_ns, the released leg's own time to 1 % of its current before it was powered down. switch_ns is the worst edge_ns. From 9 us the code steps 0 to 7, 7 to 0, 3 to 4 and 4 to 3, and then 3 to 4 and 4 to 3 twice more with the bits 2 ns apart, the MSB first (through 7 and through 0) and the MSB last (through 0 and through 7). For each step it prints step_dip_pct, the deepest fall of a leg below the smaller of its currents before the step and 1 us after it, step_settle_ns, the time to 1 % of the new current, and vcn_low_v, the lowest vcn during the step. trim_dip_pct is the worst step_dip_pct. From 20 us every trim pin moves on one 1 us ramp for the steps 0 to 7, 7 to 0 and 0 to 3, and slow_dip_pct is the same dip read over the ramp and the 2 us after it. trim_slow_dip_pct is the worst of those three. The bench reads times on a 0.5 ns grid and rounds them up to its next point, and it stops with an error when a pin edge or a code it expects is missing from the wave. It probes the ports, its own sources and the net vcn.
 
-The figures come from ``signoff sim signoff/zebrabias.toml modes --schematic --at trim=0,7``, before the change on the resized core with switched cascode gates and after it on the commit that made trim and power-down steer currents. leg_switch allows 50 ns and trim_step 10 %.
+The bench integrates with first-order gear (backward Euler) and a step limit of 0.5 ns. With second-order gear ngspice stopped with "timestep too small" at the core drain of the largest trim group (tg3d) in one or two of the twelve runs, always at tt and just as the trim pins crossed a threshold together on a slow step, both on the old design and on the new one. rshunt, a lower gmin, trtol, reltol, abstol, itl4 and a 1 ns step limit each moved the stop to another run rather than removing it (one-off runs of the bench's decks at every corner and code). First-order gear ran all twelve to their end. It reads switch_ns 2.5 to 5 ns lower at code 0 than second-order gear did (7.5 to 12 ns before), and the stand-in tests hold its figures to their hand calculations with the 0.5 ns step.
+
+The figures of the current design come from ``signoff run signoff/zebrabias.toml --only spec``. leg_switch allows 50 ns, trim_step 10 % and trim_slow 10 %.
+
+======== ================== ============================= ==================== ==========================
+Corner   switch_ns, code 0  switch_ns, code 7             trim_dip_pct         trim_slow_dip_pct
+======== ================== ============================= ==================== ==========================
+tt       6.0                2.5                           1.17                 2.78
+ss_hot   6.0                2.5                           2.14                 3.76
+ss_cold  7.0                2.5                           1.13                 2.39
+ff_hot   5.0                2.0                           3.95                 3.04
+======== ================== ============================= ==================== ==========================
+
+Before the Schmitt inputs, the same bench (second-order gear with rshunt of 1e15, in one-off runs at code 7) read trim_slow_dip_pct of 91.7 % at tt, 48.0 % at ss_hot, 72.7 % at ss_cold and 100.7 % at ff_hot, where the legs fell to nothing. At tt the run stopped at 23.5 us, after the step 0 to 7. Design review E1 gives the cause.
+
+``python3 tools/trim_sweep.py`` runs the same dip over other ramps and steps, one step after another, with the bench's integration. The tables below are its output for the design before the change (the committed netlist of the mode-change commit) and after it.
+
+Before, the steps of the row on 100 ns and 1 us ramps (dip in %, ``python3 tools/trim_sweep.py build/sweep_old --netlist build/old.spice --edges 100n,1u --steps 0:7,7:0,0:3``, with build/old.spice written by ``git show 5094525:views/spice/biasgen.spice``):
+
+======= ======= ====== ====== ====== ======
+corner  ramp    0 to 7 7 to 0 0 to 3 worst 
+======= ======= ====== ====== ====== ======
+tt      100 ns  16.37  0.00   13.13  16.37
+tt      1000 ns 90.47  0.00   79.34  90.47
+ss_hot  100 ns  6.32   0.00   4.79   6.32
+ss_hot  1000 ns 45.75  0.00   36.80  45.75
+ss_cold 100 ns  9.30   0.00   8.26   9.30
+ss_cold 1000 ns 69.64  0.00   55.35  69.64
+ff_hot  100 ns  21.17  0.00   17.60  21.17
+ff_hot  1000 ns 100.58 0.00   97.70  100.58
+======= ======= ====== ====== ====== ======
+
+After, the same steps on ramps from 10 ns to 10 us (``python3 tools/trim_sweep.py build/sweep_new --edges 10n,100n,1u,10u --steps 0:7,7:0,0:3``):
+
+======= ======== ====== ====== ====== =====
+corner  ramp     0 to 7 7 to 0 0 to 3 worst
+======= ======== ====== ====== ====== =====
+tt      10 ns    1.28   0.00   0.83   1.28
+tt      100 ns   2.40   0.00   1.50   2.40
+tt      1000 ns  2.51   0.00   1.40   2.51
+tt      10000 ns 2.12   0.00   1.23   2.12
+ss_hot  10 ns    3.50   0.00   1.78   3.50
+ss_hot  100 ns   2.44   0.00   1.11   2.44
+ss_hot  1000 ns  3.19   0.00   1.75   3.19
+ss_hot  10000 ns 2.39   0.00   1.19   2.39
+ss_cold 10 ns    0.81   0.00   0.42   0.81
+ss_cold 100 ns   2.07   0.00   1.14   2.07
+ss_cold 1000 ns  2.15   0.00   1.14   2.15
+ss_cold 10000 ns 0.86   0.00   0.50   0.86
+ff_hot  10 ns    3.75   0.00   1.98   3.75
+ff_hot  100 ns   3.78   0.00   2.14   3.78
+ff_hot  1000 ns  2.65   0.00   1.23   2.65
+ff_hot  10000 ns 2.64   0.00   1.90   2.64
+======= ======== ====== ====== ====== =====
+
+After, sixteen steps one after another on 1 us ramps, in which every bit rises and falls alone and with the others (``python3 tools/trim_sweep.py build/sweep_steps --edges 1u``):
+
+======= ======= ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== =====
+corner  ramp    0 to 7 7 to 0 0 to 3 3 to 0 0 to 4 4 to 3 3 to 4 4 to 7 7 to 3 3 to 7 7 to 1 1 to 6 6 to 1 1 to 2 2 to 5 5 to 0 worst
+======= ======= ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== =====
+tt      1000 ns 2.51   0.00   1.40   0.00   1.30   0.00   0.17   0.08   0.00   0.19   0.00   0.73   0.00   0.28   0.35   0.00   2.51
+ss_hot  1000 ns 3.19   0.00   1.75   0.00   1.86   0.00   0.22   0.00   0.00   0.23   0.00   1.11   0.00   0.41   0.46   0.00   3.19
+ss_cold 1000 ns 2.15   0.00   1.14   0.00   1.27   0.00   0.09   0.01   0.00   0.06   0.00   0.55   0.00   0.23   0.13   0.00   2.15
+ff_hot  1000 ns 2.65   0.00   1.23   0.00   1.86   0.00   0.10   0.18   0.00   0.08   0.00   0.55   0.00   0.21   0.21   0.00   2.65
+======= ======= ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== =====
+
+Every step that moves the bits one way stays under 4 %. The steps 3 to 4 and 4 to 3 move bits in both directions, and identical ramps only pass through another code for as long as the rising and the falling thresholds are crossed apart, which is 0.2 % at most here. A longer ramp on one pin is another matter (design review, T1), and so are bits that arrive apart (R1). The block latches no code, so the trim pins must cross their thresholds within 5 ns of each other. A slow step that moves bits both ways meets that only while the ramps are equal and about 1 us or shorter, and at the crossing of sf, 3.0 V and 125 C the reviewer's 10 us ramps on 3 to 4 dipped the legs 46 % (T1).
+
+The table below is the earlier change, from ``signoff sim signoff/zebrabias.toml modes --schematic --at trim=0,7`` with the 19 us bench and second-order gear, before it on the resized core with switched cascode gates and after it on the commit that made trim and power-down steer currents.
 
 ======== ==== ============================ ============================= ==========================
 Corner   Code switch_ns, before / after    trim_dip_pct, before / after  lowest vcn (V), before /

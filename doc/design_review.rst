@@ -555,7 +555,7 @@ case the modes bench does not cover, and it is open.
        doc/biasgen.rst states beside the input levels.
      - the reviewer's one-off runs with 10 and 20 ns of skew on the schematic, and
        ``tests/test_biasgen_modes.py::test_trim_bits_20ns_apart``, a listed miss (strict xfail)
-       that reads 12.2 % at ss_cold on the committed netlist
+       that reads 12.2 % at ss_cold on the committed netlist, and 11.9 % with the Schmitt inputs
      - open
    * - R2
      - The stretch row startup keeps little margin: at code 0 the legs settle in 1.861 us at
@@ -621,6 +621,189 @@ case the modes bench does not cover, and it is open.
      - every bench in ``signoff run`` converges at every corner and code
      - built
 
+Review of the slow-edge, check and packaging repairs
+====================================================
+
+Runs of the landed bias generator outside our benches, and a new user's first
+session with the command line, found the cases below. Each row names the run
+or test that shows it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 20 13
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+     - Status
+   * - E1
+     - Trim pins that move slowly collapse the legs. With every pin on one 1 us ramp, the step
+       0 to 7 took the legs down by 91.7 % at tt and 72.7 % at ss_cold, and 0 to 3 by 57 % at
+       ss_cold. The cause, from a run with series sources on each group's transmission gate
+       and dump PMOS: while a pin crossed its first inverter, both paths of a group conducted,
+       the dump carried up to 23 uA from VDD and the gate passed 15 to 17 uA of it back into
+       pm (0.28 to 0.48 pC a step), so pm rose by 0.72 to 0.79 V and the master and every leg
+       turned off. ngspice also stopped with "timestep too small" at tt on the old design.
+     - high
+     - Each trim pin enters through a Schmitt trigger, and the two paths are driven by a
+       cross-coupled NAND and NOR with two slow inverters in each cross path, so one path
+       opens 1.1 to 2.3 ns before the other closes. Either half alone already held the dip
+       to 1.4 to 2.6 % at tt and ss_cold in one-off runs. The modes bench uses first-order
+       gear with a 0.5 ns step limit, and runs to its end at every corner and code.
+     - the modes bench's three slow steps, judged by ``trim_slow`` in ``signoff run``;
+       ``tests/test_biasgen_steering.py`` (gaps at every corner, and a miswired dump that
+       fails); ``tools/trim_sweep.py`` over edges and steps (doc/biasgen.rst)
+     - met on the schematic
+   * - E2
+     - Our ring check passed a ptap ring whose implant was turned into ntap (pSD removed,
+       NWell added) on ``mirror_n124`` and ``pair_n_abba``.
+     - medium
+     - The check compares the ring's kind with the gates and poly inside its opening: a ptap
+       ring may hold only NMOS and poly off NWell, an ntap ring only PMOS and poly inside
+       NWell that joins the ring's own.
+     - ``tests/test_broken_layouts.py`` (ptap as ntap on mirror, pair and rstring, ntap as
+       ptap on both PMOS cells) and ``tests/test_check_kinds.py``
+     - built
+   * - E3
+     - Our centroid check passed an NMOS end dummy redrawn as PMOS (pSD and NWell added), and
+       called a unit of another W "not a dummy".
+     - medium
+     - The end-dummy rule compares the device type with W and L, and a row whose units differ
+       in size or type reads as mixed unit sizes, with the sizes found.
+     - ``tests/test_broken_layouts.py`` and ``tests/test_check_kinds.py`` (dummies of the
+       other type in NMOS and PMOS rows, a unit 1 nm narrower and wider, a PMOS unit)
+     - built
+   * - E4
+     - The span limit of 1000 um was held on a lower bound only. ``Mirror([8, 8], w=300,
+       l=55000)`` drew 1015 um, a 512:512 mirror 1974 um, a string of 300 um wide units
+       1507 um and a ring of 999.84 um 1002 um outside.
+     - medium
+     - Every primitive works out its drawn box, ring and wells included, from the placement
+       before drawing, and refuses it with its size.
+     - ``tests/test_span.py``: each primitive just under (drawn and measured) and just over
+       (refused, nothing written) in width and height, and the four cases above
+     - built
+   * - E5
+     - A plain ``pip install .`` left out ``zebrabias.blocks``, and the block commands then
+       looked for the limits file beside the installed package.
+     - medium
+     - Packages are found by pattern, and setup.py copies the locked limits, the spec files
+       and the sizing and gm/Id decks into the wheel at build time. ``make install`` refuses
+       a Python whose zebrabias came from another folder, and the README sets up in a venv.
+     - ``tests/test_wheel.py``: the wheel in a fresh venv outside the tree runs ``prim
+       mirror`` and ``block biasgen``
+     - built
+   * - E6
+     - ``block biasgen`` and ``make mc`` exited 0 while they printed unmet targets, so a
+       script could not tell.
+     - low
+     - Unmet targets exit with 3, a closing line counts them, and ``--help`` and the README
+       give the statuses. make turns the 3 of ``make mc`` into its own 2.
+     - ``tests/test_block_cli.py`` and ``tests/test_mc.py`` (stand-in reports with and
+       without an unmet line)
+     - built
+
+Review of the slow-edge repair
+==============================
+
+One fresh reviewer read the plan, the locked rows, the block's description and
+netlist and the modes and levels benches, and ran ngspice decks of its own on
+the schematic (its runs are one-off, at most two at a time). It found the
+binding rows met at the four sign-off corners (trim_slow 4.26 % and trim_step
+4.00 % at worst, on the bench of that moment) and the faults below. T2 was seen
+on the bench before it took first-order gear, and the bench now runs all twelve
+of its runs to the end in ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 20 13
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+     - Status
+   * - T1
+     - A slow step that moves bits both ways passes through another code, because a rising
+       pin switches at the upper threshold and a falling one at the lower. With trim2 on a
+       1.1 us ramp and the others on 1 us, 3 to 4 dips 21.8 % at tt. At the crossing of sf,
+       3.0 V and 125 C, 3 to 4 on equal 10 us ramps dips 46.3 % and 4 to 3 40.5 %. The row
+       lists only steps that move every bit one way.
+     - high
+     - None yet. It is the class of R1 and needs a latched code load, a new pin. The doc asks
+       for the pins to cross their thresholds within 5 ns of each other.
+     - ``tests/test_biasgen_modes.py::test_slow_step_with_skewed_ramps``, a listed miss
+       (strict xfail, 21.8 %); the reviewer's crossing runs
+     - open
+   * - T2
+     - The modes bench stopped with "timestep too small" at tg3d at tt and code 0, so
+       leg_switch was not measured there.
+     - high
+     - First-order gear with a 0.5 ns step limit; every run ends.
+     - the modes bench in ``signoff run`` at every corner and code
+     - built
+   * - T3
+     - While both paths of the largest group are open, its cascode drain falls and its current
+       stops, so vcn drops 0.10 to 0.125 V at ff_hot and the legs dip 2.4 %.
+     - low
+     - The rows hold. doc/biasgen.rst states it. Layout parasitics on tg3c will change it.
+     - the modes bench on the extracted netlist (vcn_low_v is printed), not built yet
+     - open
+   * - T4
+     - The falling Schmitt threshold keeps only 81 mV above 0.3 VDD at fs, -40 C and 3.0 V
+       (0.981 V), before mismatch, and no row judges the thresholds.
+     - medium
+     - None yet. A smaller hysteresis would centre both thresholds.
+     - the levels bench at the sign-off corners (1.01 to 1.31 V falling); the reviewer's
+       sweep at the crossings
+     - open
+   * - T5
+     - The operating point needs source stepping at most corners, and at fs, 3.6 V and -40 C
+       it comes only from the transient fallback. In ``signoff run`` the trim bench at ss_hot
+       takes its first point from the transient fallback, and reads trim_error 0.0517 % as
+       before the change.
+     - medium
+     - None yet. The cause is not isolated.
+     - the trim bench in ``signoff run``; the reviewer's crossing run
+     - open
+   * - T6
+     - The pd and cyclic pins have no hysteresis. A slow clean pd edge moves the running legs
+       no more than a fast one, but 0.1 V of 10 MHz noise on a 10 us ramp toggles mdac1 13
+       times.
+     - medium
+     - None yet. The same Schmitt trigger on the pd and cyclic pins would hold them.
+     - the reviewer's one-off run; no bench has a noisy edge
+     - open
+   * - T7
+     - A Schmitt trigger draws 121 to 328 uA at mid-rail, and three trim pins held at VDD / 2
+       raise the block's current at ss_cold from 76 to 386 uA. A floating pin has no state.
+     - low
+     - The pins must be driven. doc/biasgen.rst states it.
+     - the reviewer's one-off runs
+     - open
+   * - T8
+     - Power-up with the pins at VDD / 2 or at VDD: no fault, the legs settle by 1.615 us.
+     - none
+     - 
+     - the startup bench and the reviewer's runs
+     - built
+   * - T9
+     - Supply rejection is unchanged (8.95 and 19.91 dB at ss_cold, codes 0 and 7).
+     - none
+     - leg_psrr stays ``stretch:leg_psrr``.
+     - the psrr bench in ``signoff run``
+     - stretch row missed
+   * - T10
+     - The slow-step bench uses one ideal ramp for every pin, with no skew, and runs only at the
+       sign-off corners.
+     - medium
+     - As T1.
+     - as T1
+     - open
+
 What has run so far
 ===================
 
@@ -635,7 +818,7 @@ because the rest of the specification is on the pending list. The faults
 the same run. The bias generator's line and trim benches run on its schematic
 at every corner in that run, with its start-up, power-down leakage and supply
 rejection benches, and its mismatch bench at tt with 50 samples. The fault
-``startup_removed`` fails ``startup_reached`` in the same run, and the modes bench judges leg_switch and trim_step at every corner. The OTA has been simulated only in its
+``startup_removed`` fails ``startup_reached`` in the same run, and the modes bench judges leg_switch, trim_step and trim_slow at every corner. The OTA has been simulated only in its
 sizing check deck, with ideal bias, and no layout of a block exists yet. Every
 row marked "not built yet" stays on ``signoff/pending`` until its part exists
 and passes.

@@ -24,7 +24,7 @@ vcm_v, vin_cm_v         1.4, 1.2                       output and input common m
 noise_temperature_k     300                            temperature of the kT/C bound
 ======================= ============================== ===================================
 
-``biasgen.yaml`` gives the legs mdac1, mdac2 and mdac3 with 4, 2 and 1 units, 3 trim bits, a leg unit of 10 uA at trim code 7 and the same supply range. A missing key, a key of the wrong type, an unknown key, a duplicated key, an empty or garbled file and a missing file each give an error that names the key, or the file and line. Values that contradict each other are refused as well. For example n_left must equal resolution_bits minus stage times (B - 1), where a 1.5-bit stage has B = 2.
+``biasgen.yaml`` gives the legs mdac1, mdac2 and mdac3 with 4, 2 and 1 units, 3 trim bits, a leg unit of 10 uA at trim code 7 and the same supply range. A missing key, a key of the wrong type, an unknown key, a duplicated key, an empty or garbled file and a missing file each give an error that names the key, or the file and line. A folder, a GDS file or any other binary file given as a spec is refused with its name and what a spec file must be, a YAML mapping of the spec keys. Numbers are read as YAML 1.2 reads them, so 1e0, 1E3, +1.5, .5 and 1.e-3 are numbers, where PyYAML's YAML 1.1 alone would keep the first two as strings. Values that contradict each other are refused as well. For example n_left must equal resolution_bits minus stage times (B - 1), where a 1.5-bit stage has B = 2.
 
 Every key also has a plausible range, given below and in ``RANGES`` of ``zebrabias.sizing.spec``. A value outside it is refused with an error that names the file, the key and the range. The ranges catch a value typed in the wrong unit (a capacitance in fF, a temperature in Celsius), and within them every relation stays finite. A kelvin key below its range gets the Celsius reading in its error, so ``noise_temperature_k: 85`` is reported as 85 C, which is 358.15 K. trim_bits stops at 6 because M1 is split into 2^(b+1) half units, each at least 0.3 um wide.
 
@@ -216,7 +216,7 @@ A cascode's Vgs error moves the drain of the device below it, whose current then
 
 ``tests/test_biasgen_sizing.py`` checks these weights on the committed netlist. Moving the gates of a cascode group by 20 mV in the mismatch bench moves the mdac1 current by 0.92 to 1.27 times the sizing's weight (the test allows 30 %), and making every rppd unit 1 % longer moves it by the sizing's resistance sensitivity within 0.4 % (the test allows 10 %). A Monte Carlo of the string alone (400 samples) gives its sigma within 0.2 % of the formula (the test allows 15 %).
 
-The leg unit has 0.355 % sigma at code 0 (1.24 uA, gm/Id 6.2) and 0.146 % at code 7. The worst leg pair is mdac3 against mdac2 at 1.31 % (code 0) and 0.54 % (code 7) at 3 sigma, against 3 %. The master cascode keeps 0.37 V above Vdsat at code 0 and 3.0 V (ss_hot, the least). The master itself keeps only 74 mV above Vdsat at ss_cold and code 0 and 91 mV at tt, under the report's 100 mV target, and the report marks both UNMET. The narrow cascode unit costs this room, and it was chosen for the power-down leakage (doc/biasgen.rst). At code 7 the master's Vds lies beyond the table's Vsb of 0.7 V at tt, ss_hot and ff_hot, so the report gives ranges there whose low ends are negative at ss_hot and ff_hot. Saturation of the master stack at code 7 is therefore not known from the table and must come from the biasgen netlist's benches.
+The leg unit has 0.355 % sigma at code 0 (1.24 uA, gm/Id 6.2) and 0.146 % at code 7. The worst leg pair is mdac3 against mdac2 at 1.31 % (code 0) and 0.54 % (code 7) at 3 sigma, against 3 %. The master cascode keeps 0.37 V above Vdsat at code 0 and 3.0 V (ss_hot, the least). The master itself keeps only 74 mV above Vdsat at ss_cold and code 0 and 91 mV at tt, under the report's 100 mV target, and the report marks both UNMET, so ``zebrabias block biasgen`` ends with ``2 targets unmet`` and exit status 3. The narrow cascode unit costs this room, and it was chosen for the power-down leakage (doc/biasgen.rst). At code 7 the master's Vds lies beyond the table's Vsb of 0.7 V at tt, ss_hot and ff_hot, so the report gives ranges there whose low ends are negative at ss_hot and ff_hot. Saturation of the master stack at code 7 is therefore not known from the table and must come from the biasgen netlist's benches.
 
 Sizing the OTA
 --------------

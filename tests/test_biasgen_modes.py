@@ -79,7 +79,15 @@ def test_leg_above_both_currents_reads_zero(tmp_path):
     # before the next step; the code moves half way along the 1 ns edge
     new = 1 + 7 * math.exp(-(1000 - 2 - 0.5) / 100)
     hand = 0.5 + 100 * math.log(7 / (1.01 * new - 1))
-    assert hand <= found["step_settle_ns"][1] <= hand + STEP_NS
+    # The bench's first-order gear decays the low-pass by 1 / (1 + h / tau) a step instead of
+    # exp(-h / tau), which reads the settling later by about t h / (2 tau), 1.6 ns here. The same
+    # stand-in under second-order gear holds the measurement itself to one output step.
+    assert hand <= found["step_settle_ns"][1] <= hand * (1 + 0.5 / 200) + STEP_NS
+    deck = benchrun.deck("modes", "tt", 7)
+    assert deck.count(".options method=gear maxord=1") == 1
+    exact = printed(tmp_path / "gear2", standin("modes_rise_above"),
+                    deck=deck.replace(".options method=gear maxord=1", ".options method=gear"))
+    assert hand <= exact["step_settle_ns"][1] <= hand + STEP_NS
 
 
 def test_code_through_zero_against_hand(tmp_path):
@@ -197,3 +205,23 @@ def test_trim_bits_20ns_apart(tmp_path):
     output = ngspice.run(str(tmp_path), deck, name="skew.sp", files={"cells.spice": benchrun.committed()})
     found = ngspice.values(output, ["dip_pct"], where=f"{tmp_path}/ngspice.log")
     assert found["dip_pct"] <= limits.row("trim_step", "max")
+
+
+SLOW_SKEWED_STEP = SKEWED_STEP.replace(
+    ".options method=gear\n", ".options method=gear maxord=1\n").replace(
+    "Vt0 t0 0 pwl(0 {vdd} 100n {vdd} 101n 0)", "Vt0 t0 0 pwl(0 {vdd} 100n {vdd} 1.1u 0)").replace(
+    "Vt1 t1 0 pwl(0 {vdd} 100n {vdd} 101n 0)", "Vt1 t1 0 pwl(0 {vdd} 100n {vdd} 1.1u 0)").replace(
+    "Vt2 t2 0 pwl(0 0 LATE 0 LATE_EDGE {vdd})", "Vt2 t2 0 pwl(0 0 100n 0 1.2u {vdd})").replace(
+    "tran 0.5n 2u 0 2n", "tran 0.5n 4u 0 0.5n")
+
+
+@pytest.mark.xfail(strict=True, reason="design review T1: on a slow step 3 to 4 whose trim2 ramp is 10 % longer "
+                   "than the others, the code passes through 0 while the pins cross their thresholds, and the "
+                   "legs dip by more than 10 %; the block latches no code")
+def test_slow_step_with_skewed_ramps(tmp_path):
+    assert SLOW_SKEWED_STEP.count("1.1u 0)") == 2 and "maxord=1" in SLOW_SKEWED_STEP
+    lines = SLOW_SKEWED_STEP.splitlines()
+    deck = "\n".join(lines[:1] + benchrun.header("tt", 3) + lines[1:]) + "\n"
+    output = ngspice.run(str(tmp_path), deck, name="skew.sp", files={"cells.spice": benchrun.committed()})
+    found = ngspice.values(output, ["dip_pct"], where=f"{tmp_path}/ngspice.log")
+    assert found["dip_pct"] <= limits.row("trim_slow", "max")

@@ -286,14 +286,16 @@ def test_psrr_reads_worst_frequency(tmp_path, name, hand_db, legs, worst_hz):
 # Committed netlist
 
 def supply_sweep(folder, text, trim=7):
-    """mdac1 current at the tt supply and its change from 10 mV below to 10 mV above, in the psrr bench."""
+    """mdac1 current at the tt supply and its change from 50 mV below to 50 mV above, in the psrr bench."""
     vdd = limits.corners()["tt"].vdd
     deck = benchrun.deck("psrr", "tt", trim)
     control = "\n".join([
         ".control",
-        # a 20 mV step moves the leg by about 1 nA, under the default tolerances of an operating point
+        # A 100 mV step moves the leg by about 3 nA, under the default tolerances of an operating point.
+        # With the Schmitt inputs a 20 mV step read half the slope at this reltol, and 1e-8 or the
+        # wider step agree with the AC run.
         "option reltol=1e-6",
-        f"dc vsup {vdd - 0.01:.4f} {vdd + 0.01:.4f} 0.01",
+        f"dc vsup {vdd - 0.05:.4f} {vdd + 0.05:.4f} 0.05",
         "let points = length(v(vdd))",
         "let v_mid = v(vdd)[1]",
         "let i_mid_ua = i(vm1)[1] * 1e6",
@@ -315,7 +317,7 @@ def test_low_frequency_psrr_against_supply_sweep(tmp_path):
     assert len(low) == 1
     assert sweep["points"] == 3
     assert sweep["v_mid"] == pytest.approx(3.3, abs=1e-9)
-    assert sweep["dv_mv"] == pytest.approx(20, rel=1e-6)
+    assert sweep["dv_mv"] == pytest.approx(100, rel=1e-6)
     # the running state, not the core at rest
     assert 20 < sweep["i_mid_ua"] < 80
 

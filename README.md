@@ -4,14 +4,18 @@ zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG
 
 This release holds the grid and the primitives: the common-centroid mirror array, the ABBA and cross pair, the cascode stack, the rppd string and the tap rings, with two layout checks of our own (common centroid with end dummies, and closed, contacted tap rings). The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst) and `pair_n_abba`, `pair_p_cross`, `cascode_n` and `rstring_8k` (doc/primitives.rst). Five pmos cells whose ntap ring corners used to break Cnt.b and M1.b (`corner_*`, doc/mirror.rst) pass too. Three more (`bus_pair_n6`, `bus_cascode_n3`, `rstring_w4`) hold the sizes at which a source bus or an rppd string used to break M1.b or Sal.b (doc/primitives.rst). Every cell passes our own checks (doc/checks.rst).
 
-The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The bias generator's schematic netlist is built, and its line, mismatch, trim, start-up, power-down leakage, supply rejection and mode-change benches run in the sign-off on it (doc/biasgen.rst). A core that never starts fails the binding row startup_reached, a leg that power-down leaves on fails pd_off, and a pd, cyclic or trim edge that upsets the running legs fails leg_switch or trim_step. Trim and power-down steer currents and never switch a gate. The OTA's netlist and both layouts are not built yet.
+The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The bias generator's schematic netlist is built, and its line, mismatch, trim, start-up, power-down leakage, supply rejection and mode-change benches run in the sign-off on it (doc/biasgen.rst). A core that never starts fails the binding row startup_reached, a leg that power-down leaves on fails pd_off, and a pd, cyclic or trim edge that upsets the running legs fails leg_switch or trim_step. Trim and power-down steer currents and never switch a gate. Each trim pin enters through a Schmitt trigger, and each trim group opens one path before it closes the other, so trim pins that move slowly do not collapse the legs (the row trim_slow). The OTA's netlist and both layouts are not built yet.
 
 ## Set-up and use
 
-On a fresh machine with the kit tools below, these two commands do all the set-up. The first installs the package, draws the signed-off cells and runs the whole sign-off. The second runs the tests.
+Each checkout is set up in a venv of its own, so that its set-up never re-points the zebrabias of another checkout. On a fresh machine with the kit tools below, these commands do all the set-up. The venv sees the machine's packages (klayout and numpy among them). `make signoff` installs the package into it, draws the signed-off cells and runs the whole sign-off, and `make test` runs the tests.
 
+    python3 -m venv --system-site-packages .venv
+    . .venv/bin/activate
     make signoff
     make test
+
+`make install` refuses a Python whose zebrabias was installed from another folder, and names that folder. `make install REPOINT=1` re-points it on purpose, as CI does in its fresh clone. A plain install (`pip install .`) carries the spec files, the sizing decks and a copy of the locked limits that setup.py makes at build time, so the commands run from any folder.
 
 Only a last line of `SIGNOFF PASS` means signed off. While parts of the specification are not built, the run ends in `SIGNOFF OPEN`, and `signoff/pending` lists every open item.
 
@@ -52,9 +56,19 @@ The sizing relations and the gm/Id table, in Python:
     zebrabias block fcota --spec specs/mdac1.yaml --corners mos_tt,mos_ss,mos_ff
     zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic
 
-`block biasgen` writes the bias generator's netlist and report into build/blocks (`--trim-bits` changes the trim width, `--mdac-spec` names the MDAC spec whose scaling the legs must follow). `block fcota` also runs the OTA sizing check deck (`benches/sizing/ota.cir`) at the corners of the named kit sections and prints its gains and supply beside the estimates (doc/sizing.rst).
+`block biasgen` writes the bias generator's netlist and report into build/blocks (`--trim-bits` changes the trim width, `--mdac-spec` names the MDAC spec whose scaling the legs must follow). `block fcota` also runs the OTA sizing check deck (`benches/sizing/ota.cir`) at the corners of the named kit sections and prints its gains and supply beside the estimates (doc/sizing.rst). A spec is named (`mdac1` reads specs/mdac1.yaml) or given as the path of a YAML file, whose numbers are read as YAML 1.2 reads them, so 1e0, 1E3 and .5 are numbers. Both commands run up to `--jobs` ngspice decks at once, by default one on every core the process may use.
 
-Bad input gets a clear error and writes nothing: the command line prints `zebrabias: error: ...` and exits with 2, and the Python calls raise `ZebrabiasError`. Every output path is checked before any drawing or sizing runs, so a path that is a folder, or a folder that is a file or cannot be written, is refused at once. Lengths on the command line must be finite and at most 1000 um, and no primitive may span more than 1000 um on a side (its units side by side, or its ring opening). Every primitive refuses more than 1024 units, counting every unit of every device but not the dummies. That is four times the largest array the bias generator uses (256 units at 6 trim bits), and a mirror of 512:512 draws in about 20 s. Every key of the spec files has a range (doc/sizing.rst), and the block commands refuse legs that break the stage scaling or carry more than 1 mA. Files are written under a temporary name and renamed, so an interrupted build leaves no half-written view.
+A block command ends with a line that counts the targets its report marks UNMET (`2 targets unmet`, or `all targets met`), and its exit status tells a script the outcome:
+
+| Status | Outcome |
+|---|---|
+| 0 | done, every target met |
+| 2 | bad input, or a run that failed (`zebrabias: error: ...`) |
+| 3 | done, with targets unmet |
+
+`make mc` ends in the same way and counts the rows that signoff reports missed. `python3 -m zebrabias.mc` gives the status 3 itself, while make turns any failed step into its own status 2.
+
+Bad input gets a clear error and writes nothing: the command line prints `zebrabias: error: ...` and exits with 2, and the Python calls raise `ZebrabiasError`. Every output path is checked before any drawing or sizing runs, so a path that is a folder, or a folder that is a file or cannot be written, is refused at once. Lengths on the command line must be finite and at most 1000 um. No primitive may draw more than 1000 um on a side, measured over everything it draws out to the outer edge of its ring and wells. The size is worked out from the placement before anything is drawn, and the error names the primitive and that size. When the units side by side or the ring opening alone are already over the limit, the error gives that lower bound instead ("at least ..."). Every primitive refuses more than 1024 units, counting every unit of every device but not the dummies. That is four times the largest array the bias generator uses (256 units at 6 trim bits). A mirror of 512:512 fits the span limit only in two or more rows. With the default units it needs four rows (623.76 x 23.58 um), and at l=0.45u two rows are enough (991.44 x 13.5 um). Either draws in about 4 s with laygo2, or in under 1 s with klayout.db alone. Every key of the spec files has a range (doc/sizing.rst), and the block commands refuse legs that break the stage scaling or carry more than 1 mA. Files are written under a temporary name and renamed, so an interrupted build leaves no half-written view.
 
 ## Tools the project needs
 
@@ -77,8 +91,9 @@ Bad input gets a clear error and writes nothing: the command line prints `zebrab
 | `make signoff` | the whole sign-off run |
 | `make test` | the tests |
 | `make bench` | times drawing mirror_n124 on each backend |
-| `make mc N=500` | the bias generator's mismatch bench with N samples at trim codes 0 and 7 through `signoff sim`, histograms in build/mc |
+| `make mc N=500` | the bias generator's mismatch bench with N samples at trim codes 0 and 7 through `signoff sim` (`JOBS=` runs at once), histograms in build/mc; fails when a row is missed |
 | `python3 tools/plot_startup.py doc/figures/biasgen_startup_ss_cold.png` | reruns the start-up bench at ss_cold through `signoff sim` and redraws the figure of doc/biasgen.rst |
+| `python3 tools/trim_sweep.py build/trim_sweep --edges 10n,100n,1u` | runs the bias generator through code steps whose trim pins move on one ramp, at every corner, and prints the deepest leg dip of each (doc/biasgen.rst) |
 | `make gmid` | sweeps both HV devices with ngspice and rewrites the committed gm/Id table (`JOBS=` decks at once) |
 
 CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, the tests and the whole sign-off, and prints `signoff/pending`.
@@ -87,6 +102,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, t
 
 | Path | Contents |
 |---|---|
+| `setup.py` | copies the files the commands read (the locked limits, the specs and the sizing and gm/Id decks) into the wheel |
 | `zebrabias/tech.py` | layers and rule values, each with its section of the SG13G2 layout rules |
 | `zebrabias/grid.py` | placement grid (0.48 x 0.42 um) and Metal2/Metal3 tracks (0.48 um) |
 | `zebrabias/devices.py` | the kit's PCells as unit templates, finger checks |
