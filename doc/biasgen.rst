@@ -126,7 +126,7 @@ Ratio        Simulated, worst      Sizing estimate         Limit
 3_2          1.54 %                1.31 %                  3 %
 ============ ===================== ======================= ======
 
-The one-sigma spread of the mdac1 current at tt and code 7 is 1.22 % in the same run, so the ``mdac1_spread`` row (1.35 %, code 7 only) is met on the schematic. ``make mc N=500`` runs the mismatch bench with 500 samples at codes 0 and 7 through ``signoff sim`` and plots the three ratio errors and imdac1_ua into build/mc. It is a run outside CI, and it took 13 minutes on two cores of a shared machine. The table gives the spread at both codes from ``signoff sim signoff/zebrabias.toml mismatch --schematic --samples 50 --at trim=0,7`` (the samples of the row) and from ``make mc N=500``, with the sizing's figure beside them (Sizing relations and the gm/Id table, section Sizing the bias generator). The first core (16 half units of 2.4/4 um, 6 rppd units of 1 x 2.98 um) is given too. Its sizing figure is the one the sizing gives now, with the terms of the rppd string and the cascodes. It gave 1.35 % at code 7 and 1.86 % at code 0 without them, 8 % and 10 % under the 500 samples.
+The one-sigma spread of the mdac1 current at tt and code 7 is 1.22 % in the same run, so the ``mdac1_spread`` row (1.35 %, code 7 only) is met on the schematic. On the netlist with the Schmitt inputs the same run reads 0.94, -1.18 and -1.25 % for the three ratios and 1.21 % for the spread. They moved most likely because the added devices take mismatch draws of their own and shift the draws of the others, and no run has separated that. ``make mc N=500`` runs the mismatch bench with 500 samples at codes 0 and 7 through ``signoff sim`` and plots the three ratio errors and imdac1_ua into build/mc. It is a run outside CI, and it took 13 minutes on two cores of a shared machine. The table gives the spread at both codes from ``signoff sim signoff/zebrabias.toml mismatch --schematic --samples 50 --at trim=0,7`` (the samples of the row) and from ``make mc N=500``, with the sizing's figure beside them (Sizing relations and the gm/Id table, section Sizing the bias generator). The first core (16 half units of 2.4/4 um, 6 rppd units of 1 x 2.98 um) is given too. Its sizing figure is the one the sizing gives now, with the terms of the rppd string and the cascodes. It gave 1.35 % at code 7 and 1.86 % at code 0 without them, 8 % and 10 % under the 500 samples.
 
 ============================== ==== ========== =========== ======
 Core                           Code 50 samples 500 samples Sizing
