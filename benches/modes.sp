@@ -7,7 +7,8 @@
 * "timestep too small" at the third trim group's core drain (tg3d) at tt, as the three trim pins'
 * Schmitt triggers began to switch together on a slow step, and rshunt, gmin, trtol, reltol,
 * abstol, itl4 or a 1 ns step limit each still left some corner or code stopped. The step limit of
-* 0.5 ns keeps the stand-ins' hand figures, which the first order misses by 6 % with 2 ns steps.
+* 0.5 ns keeps the stand-ins' dips at their hand figures, which the first order misses by 6 % with
+* 2 ns steps, and reads their settling about 0.25 % late.
 .options method=gear maxord=1
 * the code of the pd and cyclic edges, as pin levels
 .param code = {trim}

@@ -332,9 +332,9 @@ class Body:
         self.lines.append(f"{name} {drain} {gate} {source} {bulk} {model} w={um(_nm(w_um))} "
                           f"l={um(int(round(l_um * 1000)))} ng=1")
 
-    def inverter(self, name, node_in, node_out):
-        self.device(f"{name}N", node_out, node_in, "VSS", "VSS", NMOS, *INVERTER["n"])
-        self.device(f"{name}P", node_out, node_in, "VDD", "VDD", PMOS, *INVERTER["p"])
+    def inverter(self, name, node_in, node_out, sizes=INVERTER):
+        self.device(f"{name}N", node_out, node_in, "VSS", "VSS", NMOS, *sizes["n"])
+        self.device(f"{name}P", node_out, node_in, "VDD", "VDD", PMOS, *sizes["p"])
 
     def nor(self, name, first, second, node_out):
         self.device(f"{name}N1", node_out, first, "VSS", "VSS", NMOS, *INVERTER["n"])
@@ -343,10 +343,8 @@ class Body:
         self.device(f"{name}P2", node_out, second, f"{name}_mid", "VDD", PMOS, *INVERTER["p"])
 
     def delay(self, name, node_in, node_out):
-        self.device(f"{name}1N", f"{name}_mid", node_in, "VSS", "VSS", NMOS, *DELAY["n"])
-        self.device(f"{name}1P", f"{name}_mid", node_in, "VDD", "VDD", PMOS, *DELAY["p"])
-        self.device(f"{name}2N", node_out, f"{name}_mid", "VSS", "VSS", NMOS, *DELAY["n"])
-        self.device(f"{name}2P", node_out, f"{name}_mid", "VDD", "VDD", PMOS, *DELAY["p"])
+        self.inverter(f"{name}1", node_in, f"{name}_mid", DELAY)
+        self.inverter(f"{name}2", f"{name}_mid", node_out, DELAY)
 
     def nand(self, name, first, second, node_out):
         self.device(f"{name}N1", node_out, first, f"{name}_mid", "VSS", NMOS, *INVERTER["n"])
@@ -365,7 +363,7 @@ class Body:
 
     def steering(self, name, pin):
         """Controls of one trim group's two paths, from its pin: {pin}_on and {pin}_onb close the path
-        to the master, {pin}_dump low opens the dump. The pin enters through a Schmitt trigger, so a
+        to the master, {pin}_dump low turns the dump to VDD on. The pin enters through a Schmitt trigger, so a
         slow pin gives one fast edge, and the NAND and NOR cross-couple so that the closed path always
         opens before the other one closes."""
         self.schmitt(f"{name}S", pin, f"{pin}_n")
