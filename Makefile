@@ -5,7 +5,7 @@ STAMP := build/.installed
 # ngspice runs at once, one thread each
 JOBS ?= $(shell nproc)
 
-.PHONY: all install gds netlists views check lvs pex drc signoff test bench gmid mc clean
+.PHONY: all install gds netlists views check lvs pex drc signoff test bench gmid mc characterise explain floorplan clean
 
 all: gds
 
@@ -53,6 +53,18 @@ gmid: $(STAMP)
 N ?= 500
 mc: $(STAMP)
 	$(PYTHON) -m zebrabias.mc --samples $(N) --jobs $(JOBS)
+
+# the long form of the mode-change bench (1 us windows, skewed steps) on the extracted netlist, both codes
+characterise: gds
+	$(SIGNOFF) sim benches/characterise.toml modes_long --at trim=0,7
+
+# the figures that read devices by their schematic names, on the schematic at tt
+explain: $(STAMP)
+	$(SIGNOFF) sim benches/explain.toml explain_line explain_mismatch --schematic --corner tt
+
+# the floorplan picture of doc/biasgen.rst, and the block's areas
+floorplan: gds
+	$(PYTHON) tools/plot_floorplan.py build/gds/biasgen.gds doc/figures/biasgen_floorplan.png
 
 bench: $(STAMP)
 	$(PYTHON) tools/bench_backends.py

@@ -28,6 +28,10 @@ XD3B n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
 XD3C n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
 XD3D n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
 
+* Straight to gmin stepping. On the extracted netlist at ss_cold and code 0 the first Newton
+* iteration of every operating point failed, and the gmin stepping that followed it landed on
+* points that put 30 to 40 nA into a powered-down leg's diode at 19 mV, which no diode carries.
+.options noopiter
 * a hint for the first operating point only
 .nodeset v(xdut.ng)=0.8 v(xdut.pg)={vdd - 1.5} v(xdut.vcn)=1.5 v(xdut.vcp)={vdd - 2} v(xdut.sug)={vdd}
 

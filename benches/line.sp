@@ -1,5 +1,5 @@
 * biasgen line regulation: mdac1 leg current for VDD from 3.0 to 3.6 V, into the OTA's reference diode size
-* Prints the peak-to-peak move against 3.3 V, the core current, and the leg cascode margins at 3.0 V.
+* Prints the peak-to-peak move against 3.3 V and the mdac1 unit's source-drain voltage at 3.0 V.
 
 Vsup vdd 0 {vdd}
 Vt0 t0 0 {vdd * (trim - 2 * floor(trim / 2))}
@@ -36,6 +36,13 @@ set low = $&i_low
 dc vsup 3.3 3.0 -0.05
 let imdac1 = i(vm1)
 let i_nominal = $nominal
+* Each sweep starts from an operating point of its own at 3.3 V. When ngspice reached one of
+* them only through its transient fallback, the two disagreed and the move read 3.8 % instead
+* of 0.07 % (extracted netlist, ss_cold, code 0), so a disagreement stops the run.
+if abs(imdac1[0] / i_nominal - 1) gt 1e-3
+  echo line: the two operating points at 3.3 V disagree
+  let stop = nominal_points_disagree[0]
+end
 let i_high = vecmax(imdac1)
 let i_low = vecmin(imdac1)
 if i_high < $high
@@ -47,14 +54,11 @@ end
 let iref_move_pct = (i_high - i_low) / i_nominal * 100
 print iref_move_pct
 
-* at the lowest supply: the core current and the margins of the mdac1 leg and the master
+* the mdac1 unit's room at the lowest supply (explain_line.sp reads the margins there)
 alter vsup dc = 3.0
 op
-let iref_ua = @n.xdut.xc2.nsg13_hv_nmos[ids] * 1e6
-let leg_cascode_margin_v = abs(@n.xdut.xlc_mdac1_1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xlc_mdac1_1.nsg13_hv_pmos[vdss])
-let master_cascode_margin_v = abs(@n.xdut.xmc_1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmc_1.nsg13_hv_pmos[vdss])
 let leg_unit_vsd_v = v(vdd) - v(xdut.mdac1_d)
-print iref_ua leg_cascode_margin_v master_cascode_margin_v leg_unit_vsd_v
+print leg_unit_vsd_v
 .endc
 
 .end

@@ -1,5 +1,5 @@
 * biasgen mismatch: each leg into an NMOS diode of the OTA's reference size, ratios against nominal
-* Prints the leg ratio errors, the absolute mdac1 current and the core current beside them.
+* Prints the leg ratio errors and the absolute leg currents. explain_mismatch.sp prints the core current.
 
 Vsup vdd 0 {vdd}
 Vt0 t0 0 {vdd * (trim - 2 * floor(trim / 2))}
@@ -40,8 +40,7 @@ let imdac3_ua = i(vm3) * 1e6
 let ratio_2_1_pct = (i(vm2) / i(vm1) / (2 / 4) - 1) * 100
 let ratio_3_1_pct = (i(vm3) / i(vm1) / (1 / 4) - 1) * 100
 let ratio_3_2_pct = (i(vm3) / i(vm2) / (1 / 2) - 1) * 100
-let iref_ua = @n.xdut.xc2.nsg13_hv_nmos[ids] * 1e6
-print imdac1_ua imdac2_ua imdac3_ua ratio_2_1_pct ratio_3_1_pct ratio_3_2_pct iref_ua
+print imdac1_ua imdac2_ua imdac3_ua ratio_2_1_pct ratio_3_1_pct ratio_3_2_pct
 .endc
 
 .end

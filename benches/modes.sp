@@ -1,6 +1,7 @@
 * biasgen mode changes: pd and cyclic edges while the other legs run, then trim code steps
 * Gear integration, VDD steady, 1 ns pin edges but for the three slow code steps at the end,
-* every leg into the OTA's reference diode size.
+* every leg into the OTA's reference diode size. Short form for sign-off: 0.5 us windows, and the code
+* steps only in a run at code 7; benches/modes_long.sp has 1 us windows and skewed steps.
 * Only ports, bench sources and the labelled net vcn are probed.
 
 * Gear of the first order (backward Euler). With the default second order, ngspice stopped with
@@ -15,29 +16,30 @@
 .param b0 = {vdd * (code - 2 * floor(code / 2))}
 .param b1 = {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 .param b2 = {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+* The trim rows are judged at code 7, so a run at another code stops after the pd edges. Its code
+* steps would repeat those of the run at code 7 and cost two thirds of the bench's time.
+.csparam steps = {code > 6.5}
 
 Vsup vdd 0 {vdd}
 
-* power-down edges, 1 us apart: pd_mdac1 (p1), pd_mdac2 (p2), pd_mdac3 (p3) and cyclic (p4), each up and down
-Vp1 p1 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0)
-Vp2 p2 0 pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0)
-Vp3 p3 0 pwl(0 0 5u 0 5.001u {vdd} 6u {vdd} 6.001u 0)
-Vp4 p4 0 pwl(0 0 7u 0 7.001u {vdd} 8u {vdd} 8.001u 0)
+* power-down edges, 0.5 us apart: pd_mdac1 (p1), pd_mdac2 (p2), pd_mdac3 (p3) and cyclic (p4), each up and down
+Vp1 p1 0 pwl(0 0 0.5u 0 0.501u {vdd} 1u {vdd} 1.001u 0)
+Vp2 p2 0 pwl(0 0 1.5u 0 1.501u {vdd} 2u {vdd} 2.001u 0)
+Vp3 p3 0 pwl(0 0 2.5u 0 2.501u {vdd} 3u {vdd} 3.001u 0)
+Vp4 p4 0 pwl(0 0 3.5u 0 3.501u {vdd} 4u {vdd} 4.001u 0)
 
-* code steps from 9 us: trim, 0, 7, 0, 3, 4, 3, then 4, 3, 4, 3 with the bits 2 ns apart,
-* the MSB first (through 7 and 0), then last (through 0 and 7); back to 0 at 19 us, then
-* 0 to 7, 7 to 0 and 0 to 3 with every pin on one 1 us ramp, from 20, 23 and 26 us
-Vt0 t0 0 pwl(0 {b0} 9u {b0} 9.001u 0 10u 0 10.001u {vdd} 11u {vdd} 11.001u 0 12u 0 12.001u {vdd}
-+ 13u {vdd} 13.001u 0 14u 0 14.001u {vdd} 15.002u {vdd} 15.003u 0 16.002u 0 16.003u {vdd}
-+ 17u {vdd} 17.001u 0 18u 0 18.001u {vdd} 19u {vdd} 19.001u 0 20u 0 21u {vdd} 23u {vdd} 24u 0
-+ 26u 0 27u {vdd})
-Vt1 t1 0 pwl(0 {b1} 9u {b1} 9.001u 0 10u 0 10.001u {vdd} 11u {vdd} 11.001u 0 12u 0 12.001u {vdd}
-+ 13u {vdd} 13.001u 0 14u 0 14.001u {vdd} 15.002u {vdd} 15.003u 0 16.002u 0 16.003u {vdd}
-+ 17u {vdd} 17.001u 0 18u 0 18.001u {vdd} 19u {vdd} 19.001u 0 20u 0 21u {vdd} 23u {vdd} 24u 0
-+ 26u 0 27u {vdd})
-Vt2 t2 0 pwl(0 {b2} 9u {b2} 9.001u 0 10u 0 10.001u {vdd} 11u {vdd} 11.001u 0
-+ 13u 0 13.001u {vdd} 14u {vdd} 14.001u 0 15u 0 15.001u {vdd} 16u {vdd} 16.001u 0
-+ 17.002u 0 17.003u {vdd} 18.002u {vdd} 18.003u 0 20u 0 21u {vdd} 23u {vdd} 24u 0)
+* code steps from 4.5 us: to 0, then 0 to 7 at 5.5 us and 7 to 0 at 6 us; to 3 at 6.5 us, then 3 to 4
+* at 7.5 us and 4 to 3 at 8 us; back to 0 at 8.5 us, then 0 to 7, 7 to 0 and 0 to 3 with every pin on
+* one 1 us ramp, from 9.5, 11.5 and 13.5 us. Every step whose current rises starts 1 us after the code
+* last moved, so the current it starts from has settled.
+Vt0 t0 0 pwl(0 {b0} 4.5u {b0} 4.501u 0 5.5u 0 5.501u {vdd} 6u {vdd} 6.001u 0 6.5u 0 6.501u {vdd}
++ 7.5u {vdd} 7.501u 0 8u 0 8.001u {vdd} 8.5u {vdd} 8.501u 0 9.5u 0 10.5u {vdd} 11.5u {vdd} 12.5u 0
++ 13.5u 0 14.5u {vdd})
+Vt1 t1 0 pwl(0 {b1} 4.5u {b1} 4.501u 0 5.5u 0 5.501u {vdd} 6u {vdd} 6.001u 0 6.5u 0 6.501u {vdd}
++ 7.5u {vdd} 7.501u 0 8u 0 8.001u {vdd} 8.5u {vdd} 8.501u 0 9.5u 0 10.5u {vdd} 11.5u {vdd} 12.5u 0
++ 13.5u 0 14.5u {vdd})
+Vt2 t2 0 pwl(0 {b2} 4.5u {b2} 4.501u 0 5.5u 0 5.501u {vdd} 6u {vdd} 6.001u 0
++ 7.5u 0 7.501u {vdd} 8u {vdd} 8.001u 0 9.5u 0 10.5u {vdd} 11.5u {vdd} 12.5u 0)
 
 Xdut vdd 0 o1 o2 o3 p1 p2 p3 p4 t0 t1 t2 biasgen
 
@@ -62,14 +64,15 @@ XD3D n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
 
 .control
 save i(vm1) i(vm2) i(vm3) v(vdd) v(p1) v(p2) v(p3) v(p4) v(t0) v(t1) v(t2) v(xdut.vcn)
-tran 0.5n 29u 0 0.5n
-if vecmax(time) lt 28.99u
+let tstop = 4.5u + 11u * steps
+tran 0.5n $&tstop 0 0.5n
+if vecmax(time) lt tstop - 0.01u
   echo modes: the transient ended before its last step
   let stop = wave_ends_early[0]
 end
 linearize
 let step = time[1] - time[0]
-let span = 1u
+let span = 0.5u
 let half = v(vdd)[0] / 2
 let missing = 0
 
@@ -110,13 +113,14 @@ foreach pin 1 1 2 2 3 3 4 4
   print edge edge_ns move_pct released_ns
   let switch_ns = switch_ns + (edge_ns - switch_ns) * (edge_ns gt switch_ns)
 end
-* code steps: old and new code, the bits at 2 ns apart from 15 us on
-compose starts values 10u 11u 13u 14u 15u 16u 17u 18u
-compose olds values 0 7 3 4 3 4 3 4
-compose news values 7 0 4 3 4 3 4 3
+if steps gt 0.5
+* code steps: old and new code
+compose starts values 5.5u 6u 7.5u 8u
+compose olds values 0 7 3 4
+compose news values 7 0 4 3
 let trim_dip_pct = 0
 let n = 0
-repeat 8
+repeat 4
   let ts = starts[n]
   let k = floor(ts / step + 0.5)
   let code_before = (v(t0)[k - 4] gt half) + 2 * (v(t1)[k - 4] gt half) + 4 * (v(t2)[k - 4] gt half)
@@ -125,7 +129,6 @@ repeat 8
   let kend = k + floor(span / step + 0.5) - 4
   let win = (time gt ts) * (time lt (ts + span - 4 * step))
   let step_dip_pct = 0
-  let step_settle_ns = 0
   foreach leg 1 2 3
     let old = i(vm$leg)[k - 4]
     let new = i(vm$leg)[kend]
@@ -134,23 +137,20 @@ repeat 8
     let dip = (low - least) / low * 100
     let dip = dip * (dip gt 0)
     let step_dip_pct = step_dip_pct + (dip - step_dip_pct) * (dip gt step_dip_pct)
-    let last = vecmax(time * win * (abs(i(vm$leg) / new - 1) gt 0.01))
-    let back = (last gt 0) * (last + step - ts) * 1e9
-    let step_settle_ns = step_settle_ns + (back - step_settle_ns) * (back gt step_settle_ns)
   end
   let vcn_low_v = vecmin(v(xdut.vcn) * win + 10 * (1 - win))
   let step_from = olds[n]
   let step_to = news[n]
-  print step_from step_to step_dip_pct step_settle_ns vcn_low_v
+  print step_from step_to step_dip_pct vcn_low_v
   let trim_dip_pct = trim_dip_pct + (step_dip_pct - trim_dip_pct) * (step_dip_pct gt trim_dip_pct)
   let n = n + 1
 end
-* slow code steps: the dip is read as for the fast ones, over the ramp and 2 us after it
-compose starts values 20u 23u 26u
+* slow code steps: the dip is read as for the fast ones, over the ramp and 1 us after it
+compose starts values 9.5u 11.5u 13.5u
 compose olds values 0 7 0
 compose news values 7 0 3
 let ramp = 1u
-let slow_span = 3u
+let slow_span = 2u
 let trim_slow_dip_pct = 0
 let n = 0
 repeat 3
@@ -178,11 +178,13 @@ repeat 3
   let trim_slow_dip_pct = trim_slow_dip_pct + (slow_dip_pct - trim_slow_dip_pct) * (slow_dip_pct gt trim_slow_dip_pct)
   let n = n + 1
 end
+print trim_dip_pct trim_slow_dip_pct
+end
 if missing > 0
   echo modes: a pd, cyclic or trim edge is missing from the wave
   let stop = missing_edge[0]
 end
-print switch_ns trim_dip_pct trim_slow_dip_pct
+print switch_ns
 .endc
 
 .end

@@ -31,6 +31,9 @@ XD3B n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
 XD3C n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
 XD3D n3 n3 0 0 sg13_hv_nmos w=10u l=4u ng=1
 
+* Straight to gmin stepping: on the extracted netlist the first Newton iteration failed, and
+* the fallbacks after it could land on the zero-current state or on an unconverged point.
+.options noopiter
 * a hint for the running operating point only
 .nodeset v(xdut.ng)=0.8 v(xdut.pg)={vdd - 1.5} v(xdut.vcn)=1.5 v(xdut.vcp)={vdd - 2} v(xdut.sug)={vdd}
 

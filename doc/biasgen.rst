@@ -1,7 +1,7 @@
 Bias generator
 ==============
 
-The bias generator sets one reference current with a beta multiplier and hands out copies of it, trimmed by a 3-bit code, to the legs that bias the MDAC stages. ``zebrabias.blocks.BiasGen`` writes its transistor netlist from the sizing of doc/sizing.rst and the primitives' netlists. The block is a schematic so far, and its layout is not drawn yet.
+The bias generator sets one reference current with a beta multiplier and hands out copies of it, trimmed by a 3-bit code, to the legs that bias the MDAC stages. ``zebrabias.blocks.BiasGen`` writes its transistor netlist from the sizing of doc/sizing.rst and the primitives' netlists, and draws its layout from the same netlist (section Layout). Every row of the bias generator is judged on the extracted netlist.
 
 Ports
 -----
@@ -30,7 +30,7 @@ ff_hot   1.70                 1.73                 1.56                 2.24    
 
 Every threshold lies inside the 0.3 and 0.7 VDD levels at 3.0 V (0.9 and 2.1 V) and at 3.6 V (1.08 and 2.52 V). The trim pins keep the least room, 0.11 V above 0.3 VDD falling at ss_cold and 0.19 V under 0.7 VDD rising at ss_hot. The trim pins should change within 5 ns of each other. A code that stays at 0 on its way from 3 to 4 for 10 ns dips the legs by 5.9 %, and for 20 ns by 11.9 %, over the 10 % of trim_step (ss_cold, design review, R1). The Schmitt inputs do not change this, because the code itself passes through 0.
 
-``BiasGen(legs=["mdac1", "mdac2", "mdac3"], trim_bits=3, pd_mode="cyclic")`` is the signed-off configuration (``views/spice/biasgen.spice``). Legs and trim bits can change. With ``pd_mode="per_leg"`` (the default) there is no cyclic pin. ``zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic`` writes the netlist and a report under build/blocks.
+``BiasGen(legs=["mdac1", "mdac2", "mdac3"], trim_bits=3, pd_mode="cyclic")`` is the signed-off configuration (``views/spice/biasgen.spice``, and ``build/gds/biasgen.gds`` from ``make gds``). Legs and trim bits can change. With ``pd_mode="per_leg"`` (the default) there is no cyclic pin. ``zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic`` writes the netlist and a report under build/blocks, and with ``--gds`` the layout and a layout report too.
 
 How it works
 ------------
@@ -55,17 +55,59 @@ The filters are there for the code steps. A step from 0 to 7 moves pm by about 0
 
 The netlist holds kit devices only (sg13_hv_nmos, sg13_hv_pmos and rppd). It has no ideal element and no m= on any instance. The first version fed the cascode bias from a copy of the master current (a leg unit through its cascode into an NMOS mirror). In one-off ngspice runs outside CI, that loop made ngspice's operating point fail at some codes and fall back to a transient operating point, which ended before the legs had settled and read up to 35 % low. The half-size replica of the trim array has no such loop. The benches also give a ``.nodeset`` on the core's nodes. It is a hint for the first operating point only, because the block has no zero-current solution.
 
+Layout
+------
+
+``BiasGen.layout(path)`` draws the block from the netlist it writes, so the layout holds exactly the netlist's devices and a patched netlist moves the layout with it. The matched groups are the primitives of doc/primitives.rst, each in its own tap ring with end dummies: the core array (M1 and the trim groups, two rows, common centroid), M2 (64 half units in four rows), the PMOS top pair (ABBA), and the master with the legs (one row, common centroid). Three banks and strings follow the same pattern: the copies of M1 that feed vcp, the start-up help and the replica groups (two rows, no common centroid, because two of their groups have one unit each), and the three rppd strings, each with a dummy at both ends. Every other transistor sits in a row of single devices in a ring of its own polarity (``zebrabias.prims.devrow``). The three output switches have wells of their own, tied to their sources, so each sits in its own ntap ring on ``mdacN_c``.
+
+.. image:: figures/biasgen_floorplan.png
+
+The picture is ``make floorplan`` (``tools/plot_floorplan.py``), drawn from ``build/gds/biasgen.gds``. The cells stand in five tiers: the core and M2 at the bottom, then the copies of M1, the resistor and the NMOS cascodes and bias devices, then the steering logic of the trim bits with each group's cascode and switches, then the top pair and the PMOS cascodes of the core, and at the top the legs with their gate filter, their cascodes, the output switches and the cascode filter. The block is 312.48 x 219.12 um (68 471 um2). The subcells' boxes take 23.4 % of it, and the gate area of every transistor with the body area of every resistor, dummies included, is 3 252 um2 or 4.7 %. The rest is routing, and most of it is the shielding described below.
+
+Routing
+~~~~~~~
+
+Every cell brings its nets up as Metal2 stubs on the 0.48 um tracks, through the top of its ring. Above each tier a channel of Metal3 tracks joins them, each net on one track, with nets that do not overlap sharing a track (left-edge packing). A net that more than one tier uses runs on a Metal2 spine at the right of the block. ``zebrabias.route.Router`` draws every wire and via stack, and it refuses a wire off its track. In the laygo2 backend the track checks go through laygo2 ``RoutingGrid`` objects built from ``zebrabias/grid.py``, in the klayout backend through the same arithmetic, and both backends give the same GDS (``tests/test_route.py`` compares them by XOR). Each ring reaches its supply through via stacks on its bottom bar and a strap down to the supply band under its tier: VSS on Metal4 and VDD on Metal5, joined by spines at the left of the block. The ports and the nets that the benches probe (ng, pg, vcn, vcp, sug, mdac1_d) are labelled on Metal3 in the top cell, and VDD and VSS on their spines.
+
+A shield track lies between every two tracks of a channel and between every two spines. It is VDD for the nets that must follow VDD (the PMOS gates pm and pl, the cascode biases vcp, vcl, vcll and vcld, the nodes steered into them and the PMOS drains of the legs and the pair) and VSS for every other net. The first layout had no shields, and its extraction failed the mode rows badly, because long parallel tracks coupled the switched nets into the bias nets. These are the steps that brought the rows back, each from one-off ``signoff sim ... modes`` runs on the extracted netlist of that step:
+
+=== ============================================================== ================================================
+No. Layout                                                         Worst figures on the extracted netlist
+=== ============================================================== ================================================
+1   no shields, the cells in five tiers by kind                    trim_dip_pct 162 % and switch_ns 243 ns at tt;
+                                                                   a pd edge moved vcl by 0.29 V
+2   VSS shields everywhere                                         switch_ns 14.5 ns, trim_dip_pct 22 % at tt; each
+                                                                   switched trim group's cascode drain held 150 to
+                                                                   190 fF
+3   each group's cascode beside its switches                       trim 5.3 / 6.0 % at tt, 10.7 / 12.0 % at ss_hot;
+                                                                   switch_ns 76 ns at ss_cold, code 0; leg_psrr
+                                                                   -2.4 dB
+4   VDD shields on the nets that follow VDD, the leg cluster in    leg_psrr 11 to 14 dB; trim 21.9 / 19.6 % at
+    one tier                                                       ss_hot
+5   the master's and legs' tracks at twice the pitch               trim 12.8 / 11.3 % at ss_hot
+6   an empty track between the stubs of a device in the analog     trim 6.9 / 4.4 % at ss_hot; switch_ns 51 ns at
+    rows                                                           ss_cold, code 0
+7   the gate filter beside the legs, the output switches beside    trim 7.0 / 4.2 % at ss_hot; switch_ns 45 ns at
+    the leg cascodes                                               ss_cold, code 0
+=== ============================================================== ================================================
+
+Step 3 took a trim group's cascode drain (tg1c to tg3c) from 150 to 190 fF down to 22 to 25 fF. When a group switched from its dump to pm, that drain's charge went into pm and lifted the master and the legs. The VDD shields of step 4 matter only for supply rejection, because a bench's VDD and VSS are both ideal. Step 5 took the coupling of the master's drain into mdac1's from 23.4 to 8.0 fF, and of pm into pl from 37.5 to 22.3 fF, and step 6 that of vcll into mdac1_d from 31.8 to 11.9 fF. mdac1 dipped alone at step 3 (10.7 % at ss_hot, the other legs about 1 %), because its unit drains followed the master's drain through that coupling, faster than the leg cascodes' gate could follow vcl through its filter. Making vcl bare, with empty tracks instead of shields, halved its capacitance (407 to 197 fF), left switch_ns at 51 ns and raised the ss_hot trim figure, so it was not kept.
+
+Checks
+~~~~~~
+
+``make check`` runs our centroid check on the core, the pair and the legs inside ``build/gds/biasgen.gds`` and our ring check on all 22 subcells. M2 and the bank of M1 copies get the ring check only. The centroid check judges groups against each other, so it cannot judge M2 (one group of 64 units), and the bank's replica groups of one unit each cannot share a centroid. signoff runs the kit's DRC and LVS on the flattened block and extracts it with Magic (wiring capacitance only, ``parasitics = "c"``).
+
 Benches
 -------
 
-``signoff run`` runs six benches at the four sign-off corners on the schematic. Each leg feeds an NMOS diode of 4 fingers of 10/4 um, the size that the OTA sizing gives its reference device.
+``signoff run`` runs seven benches at the four sign-off corners on the extracted netlist. Each leg feeds an NMOS diode of 4 fingers of 10/4 um, the size that the OTA sizing gives its reference device. Because the extraction renumbers the devices, a signed-off bench probes only ports, its own elements and the labelled nets. The figures that read a device (the core current and the cascode margins) come from ``make explain``, which runs ``benches/explain_line.sp`` and ``benches/explain_mismatch.sp`` on the schematic through ``signoff sim benches/explain.toml ... --schematic``. Every bench with an operating point sets ``.options noopiter``: on the extracted netlist the first Newton iteration failed at ss_cold, and the fallbacks after it landed on the zero-current state (the start-up bench's running point, 1.8e-4 uA) or on unconverged points (the leak bench read 32 nA into a powered-down leg's diode at 19 mV). Going straight to gmin stepping found the running point in every run.
 
 =========== ======================================================================= ==================================================================
 Bench       What it does                                                            Prints
 =========== ======================================================================= ==================================================================
-line        two DC sweeps of VDD from 3.3 V, up to 3.6 V and down to 3.0 V          iref_move_pct; at 3.0 V the core current and the cascode margins of
-                                                                                    the mdac1 leg and the master
-mismatch    one operating point, at the trim code of the run                        the three leg ratio errors, imdac1_ua to imdac3_ua, iref_ua
+line        two DC sweeps of VDD from 3.3 V, up to 3.6 V and down to 3.0 V          iref_move_pct; at 3.0 V the Vsd of the mdac1 leg units
+mismatch    one operating point, at the trim code of the run                        the three leg ratio errors, imdac1_ua to imdac3_ua
 trim        a DC sweep of the code from 0 to 7, each bit a logic level              trim_error_pct against (code + 1) / (trim + 1) of code trim's
                                                                                     current, and the currents at code 0 and code trim
 startup     an operating point for the running currents, then a 1 us VDD ramp       settle_us, end_error_pct; the running mdac1 current and its ratio
@@ -73,8 +115,9 @@ startup     an operating point for the running currents, then a 1 us VDD ramp   
 leak        operating points with each pd asserted in turn, then with cyclic        ileg_off_na and off_pct for each leg that is down, mdac3_move_pct
                                                                                     under cyclic
 psrr        AC on VDD from 1 Hz to 10 MHz, 50 points a decade                       leg_psrr_db and worst_hz for each leg, low_hz_db of mdac1 at 1 Hz
-modes       a 19 us transient with gear integration: each pd pin and cyclic up and  switch_ns, trim_dip_pct; per edge edge_ns, move_pct and
-            down 1 us apart with 1 ns edges, then the code steps of Mode changes    released_ns; per step step_dip_pct, step_settle_ns and vcn_low_v
+modes       a 15.5 us transient with gear integration (4.5 us at codes under 7):   switch_ns, trim_dip_pct, trim_slow_dip_pct; per edge edge_ns,
+            each pd pin and cyclic up and down 0.5 us apart with 1 ns edges, then  move_pct and released_ns; per step step_dip_pct and vcn_low_v
+            the code steps of Mode changes
 levels      a DC sweep of each pin alone from 0 to VDD                              threshold_v of each pin (no row reads it)
 =========== ======================================================================= ==================================================================
 
@@ -142,7 +185,9 @@ The sizing lies within 5 % of the 500 samples at both codes on both cores. The r
 Mode changes
 ------------
 
-The modes bench holds VDD steady and runs 29 us, every leg into its OTA diode. From 1 us, pd_mdac1, pd_mdac2, pd_mdac3 and cyclic rise and fall in turn with 1 ns edges, 1 us apart, at the code of the run. For each edge it prints edge_ns, the time until every leg that stays powered is back within 1 % of its current before the edge for good, move_pct, the deepest move of such a leg, and released_ns, the released leg's own time to 1 % of its current before it was powered down. switch_ns is the worst edge_ns. From 9 us the code steps 0 to 7, 7 to 0, 3 to 4 and 4 to 3, and then 3 to 4 and 4 to 3 twice more with the bits 2 ns apart, the MSB first (through 7 and through 0) and the MSB last (through 0 and through 7). For each step it prints step_dip_pct, the deepest fall of a leg below the smaller of its currents before the step and 1 us after it, step_settle_ns, the time to 1 % of the new current, and vcn_low_v, the lowest vcn during the step. trim_dip_pct is the worst step_dip_pct. From 20 us every trim pin moves on one 1 us ramp for the steps 0 to 7, 7 to 0 and 0 to 3, and slow_dip_pct is the same dip read over the ramp and the 2 us after it. trim_slow_dip_pct is the worst of those three. The bench reads times on a 0.5 ns grid and rounds them up to its next point, and it stops with an error when a pin edge or a code it expects is missing from the wave. It probes the ports, its own sources and the net vcn.
+The modes bench holds VDD steady, every leg into its OTA diode. From 0.5 us, pd_mdac1, pd_mdac2, pd_mdac3 and cyclic rise and fall in turn with 1 ns edges, 0.5 us apart, at the code of the run. For each edge it prints edge_ns, the time until every leg that stays powered is back within 1 % of its current before the edge for good, move_pct, the deepest move of such a leg, and released_ns, the released leg's own time to 1 % of its current before it was powered down. switch_ns is the worst edge_ns. A run at a code under 7 ends there, at 4.5 us. A run at code 7 goes on with the code steps 0 to 7 (at 5.5 us), 7 to 0, 3 to 4 (at 7.5 us) and 4 to 3, each read over 0.5 us. For each step it prints step_dip_pct, the deepest fall of a leg below the smaller of its currents before the step and 0.5 us after it, and vcn_low_v, the lowest vcn during the step. trim_dip_pct is the worst step_dip_pct. From 9.5 us every trim pin moves on one 1 us ramp for the steps 0 to 7, 7 to 0 and 0 to 3, and slow_dip_pct is the same dip read over the ramp and the 1 us after it. trim_slow_dip_pct is the worst of those three. Every step whose current rises starts 1 us after the code last moved, so its old current has settled. The bench reads times on a 0.5 ns grid and rounds them up to its next point, and it stops with an error when a pin edge or a code it expects is missing from the wave. It probes the ports, its own sources and the net vcn.
+
+This is the short form, which ``signoff run`` runs twelve times (four corners at codes 0 and 7, and at the corners' own code 7 for the trim rows). The long form, ``benches/modes_long.sp``, has 1 us windows, prints step_settle_ns, the time to 1 % of the new current, and adds 3 to 4 and 4 to 3 twice more with the bits 2 ns apart, the MSB first (through 7 and through 0) and the MSB last (through 0 and through 7). ``make characterise`` runs it on the extracted netlist at codes 0 and 7 (``signoff sim benches/characterise.toml modes_long --at trim=0,7``). On the extracted netlist the long form took 337 s for one run on one core, against 180 s for the short form at code 7 and about 50 s at code 0, and the twelve long runs alone would take about 35 minutes of CI's 60 on two cores. On the step 3's netlist of section Layout the two forms read the same trim_dip_pct and trim_slow_dip_pct at tt (5.32 and 6.02 %, one-off runs), and on the schematic at tt the short form reads 1.15, 2.82 and 2.5 ns against the long form's 1.17, 2.78 and 2.5 ns.
 
 The bench integrates with first-order gear (backward Euler) and a step limit of 0.5 ns. With second-order gear ngspice stopped with "timestep too small" at the core drain of the largest trim group (tg3d) in one or two of the twelve runs, always at tt and just as the trim pins crossed a threshold together on a slow step, both on the old design and on the new one. rshunt, a lower gmin, trtol, reltol, abstol, itl4 and a 1 ns step limit each moved the stop to another run rather than removing it (one-off runs of the bench's decks at every corner and code). First-order gear ran all twelve to their end. It reads switch_ns 2.5 to 5 ns lower at code 0 than second-order gear did (7.5 to 12 ns before), and the stand-in tests hold its figures to their hand calculations with the 0.5 ns step.
 

@@ -804,6 +804,43 @@ of its runs to the end in ``signoff run``.
      - as T1
      - open
 
+Findings V4 and V5 in the layout
+================================
+
+The plan's design review names two faults for the layout of the bias generator.
+Both are covered now, by the runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 20 13
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - V4
+     - Once the start-up rows are judged after extraction, a startup_removed patch that
+       changes only the netlist leaves the injectors in the layout, or breaks LVS.
+     - high
+     - The layout is drawn from the block's netlist, so the patch, which leaves both
+       injectors out of the netlist, leaves them out of the GDS too, and LVS still matches.
+     - the fault ``startup_removed`` in ``signoff run``, caught on the laid-out block (faults
+       4 of 4 in the run of the layout commit)
+     - built
+   * - V5
+     - leg_switch and trim_step were not named after extraction, although the charge that a
+       switched gate shares scales with its net's capacitance.
+     - medium
+     - leg_switch, trim_step, trim_slow and pd_off are judged on the extracted netlist. The
+       first extraction failed them (trim_dip_pct 162 %, switch_ns 243 ns at tt), and the
+       shields, the short steered nodes and the spread tracks of doc/biasgen.rst, section
+       Layout, brought them back.
+     - the modes and leak benches in ``signoff run`` on the extracted netlist; the steps of
+       doc/biasgen.rst, section Layout, from one-off ``signoff sim`` runs
+     - built
+
 What has run so far
 ===================
 

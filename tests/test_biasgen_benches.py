@@ -89,9 +89,20 @@ def test_mismatch_bench_reads_leg_ratios(tmp_path, name, currents, ratios):
         assert found[ratio] == pytest.approx(value, abs=1e-4), ratio
 
 
-def test_missing_probe_devices_fail(tmp_path):
+@pytest.mark.parametrize("name", ["explain_mismatch", "explain_line"])
+def test_missing_probe_devices_fail(tmp_path, name):
     with pytest.raises(ZebrabiasError, match="xc2"):
-        benchrun.run(tmp_path, "mismatch", standin("mismatch_no_probes"))
+        benchrun.run(tmp_path, name, standin("mismatch_no_probes"))
+
+
+# the extracted netlist renumbers the devices, so the signed-off decks must run without them
+@pytest.mark.parametrize("name, figure, value", [
+    ("mismatch", "imdac1_ua", 40),
+    ("line", "iref_move_pct", 0),
+])
+def test_signed_off_decks_run_without_probe_devices(tmp_path, name, figure, value):
+    found = benchrun.run(tmp_path, name, standin("mismatch_no_probes"))
+    assert found[figure] == pytest.approx(value, abs=1e-4)
 
 
 def test_corner_temperature_reaches_ngspice(tmp_path):
@@ -136,6 +147,22 @@ def test_line_bench_reads_supply_move(tmp_path, name, move, within):
     assert (found["iref_move_pct"] <= limits.row("line_reg", "max")) == within
 
 
+
+@pytest.mark.parametrize("factor, stops", [(1.0011, True), (1.0009, False), (0.9989, True), (0.9991, False)])
+def test_line_bench_stops_when_the_nominal_points_disagree(tmp_path, factor, stops):
+    # the first sweep's point at 3.3 V, scaled in the deck, against the second sweep's
+    text = benchrun.deck("line", "tt", 7)
+    old = "let i_nominal = $nominal\n"
+    assert text.count(old) == 1
+    text = text.replace(old, f"let i_nominal = $nominal * {factor}\n")
+    if stops:
+        with pytest.raises(ZebrabiasError, match="nominal_points_disagree"):
+            ngspice.run(str(tmp_path), text, name="line.sp", files={"cells.spice": standin("line_rising")})
+        assert "the two operating points at 3.3 V disagree" in (tmp_path / "ngspice.log").read_text()
+    else:
+        output = ngspice.run(str(tmp_path), text, name="line.sp", files={"cells.spice": standin("line_rising")})
+        assert "iref_move_pct" in output
+
 # Committed netlist
 
 def instances(text, subckt, drain):
@@ -167,7 +194,7 @@ print resistance_ohm
 
 def test_core_current_against_beta_multiplier_formula(tmp_path):
     text = committed()
-    iref = benchrun.run(tmp_path / "bench", "mismatch", text)["iref_ua"] * 1e-6
+    iref = benchrun.run(tmp_path / "bench", "explain_mismatch", text)["iref_ua"] * 1e-6
     m1 = instances(text, "biasgen_core", "d0")
     m2 = instances(text, "biasgen", "m2d")
     assert m1 and set(m1) == set(m2) == {m1[0]}

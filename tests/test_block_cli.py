@@ -296,3 +296,30 @@ def test_gds_as_spec_refused(tmp_path, capsys, no_sizing):
     assert capsys.readouterr().err == (f"zebrabias: error: spec file {tmp_path / 'm124.gds'} is a GDS layout, not a "
                                        "YAML mapping of the biasgen spec keys (as in specs/biasgen.yaml)\n")
     assert listing(tmp_path) == before
+
+
+def test_biasgen_block_draws_its_layout(tmp_path, capsys, monkeypatch):
+    # the sizing is the slow part and is tested above; here it is one that has nothing unmet
+    class Sized:
+        unmet = []
+
+        def report(self):
+            return "sized\n"
+
+    monkeypatch.setattr(biasgen, "size", lambda *args, **kwargs: Sized())
+    code = main(["block", "biasgen", "--legs", "mdac1,mdac2,mdac3", "--pd-mode", "cyclic", "--gds",
+                 "--backend", "klayout", "--work", str(tmp_path / "work"), "--out", str(tmp_path / "out")])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert sorted(os.listdir(tmp_path / "out")) == ["biasgen.gds", "biasgen.layout.txt", "biasgen.report.txt",
+                                                    "biasgen.spice"]
+    assert "backend: klayout" in (tmp_path / "out" / "biasgen.layout.txt").read_text()
+    assert "sized" in (tmp_path / "out" / "biasgen.report.txt").read_text()
+    assert "biasgen.gds" in out
+
+
+def test_biasgen_block_unknown_backend_writes_nothing(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(biasgen, "size", lambda *args, **kwargs: pytest.fail("sized before the backend was checked"))
+    assert main(["block", "biasgen", "--gds", "--backend", "nokit", "--out", str(tmp_path / "out")]) == status.BAD_INPUT
+    assert "invalid choice: 'nokit'" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

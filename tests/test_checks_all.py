@@ -16,8 +16,10 @@ def folder(tmp_path):
     return tmp_path
 
 
-def case_cells(monkeypatch, names):
+def case_cells(monkeypatch, names, inside=()):
     monkeypatch.setattr(cells, "checked", lambda: [(name, ["ring"]) for name in names])
+    # a block's subcells are read from the block's GDS; here each case file stands for a block
+    monkeypatch.setattr(cells, "block_checked", lambda: [(name, name, ["ring"]) for name in inside])
 
 
 @pytest.mark.parametrize("order", [[GOOD, BAD], [BAD, GOOD]])
@@ -38,6 +40,20 @@ def test_missing_gds_outranks_a_failure(monkeypatch, capsys, folder, order):
 def test_all_pass(monkeypatch, folder):
     case_cells(monkeypatch, [GOOD])
     assert main(["all", "--gds", str(folder)]) == 0
+
+
+@pytest.mark.parametrize("order", [[GOOD, BAD], [BAD, GOOD]])
+def test_a_failing_block_subcell_fails_the_lot(monkeypatch, capsys, folder, order):
+    case_cells(monkeypatch, [GOOD], inside=order)
+    assert main(["all", "--gds", str(folder)]) == 1
+    out = capsys.readouterr().out
+    assert f"{BAD}/{BAD}: ring: FAIL" in out and f"{GOOD}/{GOOD}: ring: PASS" in out
+
+
+def test_missing_block_gds_is_an_error(monkeypatch, capsys, folder):
+    case_cells(monkeypatch, [GOOD], inside=["missing"])
+    assert main(["all", "--gds", str(folder)]) == 2
+    assert "missing/missing: ring: ERROR" in capsys.readouterr().out
 
 
 def test_every_signed_off_cell_is_checked():

@@ -1,4 +1,4 @@
-"""Build every signed-off cell (GDS and report in build/gds, netlist in build/spice) and the blocks' netlists."""
+"""Build every signed-off cell and block: GDS and report in build/gds, netlist in build/spice."""
 
 import argparse
 import os
@@ -17,8 +17,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="default: every signed-off cell")
     args = parser.parse_args(argv)
     cells = {cell.name: cell for cell in signed_off()}
-    schematics = {block.name: block for block in blocks()}
-    cells.update(schematics)
+    drawn_blocks = {block.name: block for block in blocks()}
+    cells.update(drawn_blocks)
     unknown = [name for name in args.cells if name not in cells]
     if unknown:
         print(f"zebrabias.build: unknown cell {', '.join(unknown)}; known: {', '.join(cells)}", file=sys.stderr)
@@ -26,12 +26,13 @@ def main(argv=None):
     try:
         for name in args.cells or list(cells):
             cell = cells[name]
-            if name in schematics:
+            if name in drawn_blocks:
                 text = cell.netlist()
+                report = cell.layout(os.path.join(args.out, "gds", f"{name}.gds"), backend=args.backend)
                 write_text_atomic(os.path.join(args.out, "spice", f"{name}.spice"), text)
                 if args.views:
                     write_text_atomic(os.path.join("views", "spice", f"{name}.spice"), text)
-                print(f"{name}: netlist only")
+                print(report.splitlines()[1].replace("backend:", f"{name}:"))
                 continue
             report = cell.layout(os.path.join(args.out, "gds", f"{name}.gds"), backend=args.backend)
             cell.write_netlist(os.path.join(args.out, "spice", f"{name}.spice"))

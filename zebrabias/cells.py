@@ -80,6 +80,22 @@ def checked():
     return [(cell.name, ["centroid", "ring"] if centred(cell) else ["ring"]) for cell in signed_off()]
 
 
+def block_checked():
+    """(GDS file stem, subcell, our own layout checks) for every ring and array drawn inside a
+    block: the centroid check on its mirrors and pairs, the ring check on every subcell. The
+    banks of single half units hold groups that are not matched to each other (M2 alone, and
+    copies of M1 with odd unit counts), so they get the ring check only."""
+    from .blocks import biasgen_layout
+
+    found = []
+    for block in blocks():
+        for tier in biasgen_layout.floorplan(block).tiers:
+            for cell in tier:
+                centred = isinstance(cell.prim, (Mirror, Pair)) and cell.prim.dummies
+                found.append((block.name, cell.name, ["centroid", "ring"] if centred else ["ring"]))
+    return found
+
+
 def blocks():
-    """The blocks, drawn as schematics until their layouts exist."""
+    """The blocks, each with its netlist and layout."""
     return [BiasGen(legs=["mdac1", "mdac2", "mdac3"], trim_bits=3, pd_mode="cyclic", name="biasgen")]

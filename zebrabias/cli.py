@@ -178,6 +178,9 @@ def build_parser():
                          help="power-down: one pin for each leg, or the legs in turn")
     biasgen.add_argument("--trim-bits", type=int, default=3, help="trim bits, 1 to 6")
     biasgen.add_argument("--out", default="build/blocks", help="folder for the netlist and report")
+    biasgen.add_argument("--gds", action="store_true", help="also draw the layout, OUT/NAME.gds and its layout report")
+    biasgen.add_argument("--backend", default=None, choices=BACKENDS,
+                         help="layout backend for --gds (default: laygo2 when it imports)")
     biasgen.set_defaults(report=_biasgen)
     for sub in (fcota, biasgen):
         sub.add_argument("--work", default="build/sizing", help="run folders of the sizing decks")
@@ -194,7 +197,7 @@ def _fcota(args):
 def _biasgen(args):
     from .sizing import run as sizing
     return sizing.biasgen_block(args.spec, args.legs, args.pd_mode, args.trim_bits, out=args.out, work=args.work,
-                                mdac_spec_path=args.mdac_spec, jobs=args.jobs)
+                                mdac_spec_path=args.mdac_spec, jobs=args.jobs, gds=args.gds, backend=args.backend)
 
 
 VALUE_OPTIONS = ("--units", "--w", "--l", "--wc", "--lc", "--width", "--height", "--opening", "--corners", "--legs",

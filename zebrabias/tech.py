@@ -24,6 +24,12 @@ LAYERS = {
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.label": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.label": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.label": (67, 25),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "Substrate": (40, 0),
@@ -86,7 +92,10 @@ RULES = {r.name: r for r in [
     _rule("V1.c1", 0.05, "5.19 Via1"),
     _rule("Vn.a", 0.19, "5.20 Via(n=2-4)"),
     _rule("Vn.c", 0.005, "5.20 Via(n=2-4)"),
+    _rule("Vn.b", 0.22, "5.20 Via(n=2-4)"),
     _rule("Vn.c1", 0.05, "5.20 Via(n=2-4)"),
+    _rule("NW.b1", 1.80, "5.1 NWell"),
+    _rule("NBL.c", 3.20, "5.3 nBuLay"),
     # not in the layout rules document; the kit's KLayout deck lists it among its extra rules
     _rule("Rppd.a", 0.50, "Rppd, extra rules of the KLayout DRC deck"),
 ]}

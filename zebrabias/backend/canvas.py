@@ -12,6 +12,7 @@ class Canvas:
 
     def __init__(self, cell_name):
         self.cell_name = cell_name
+        self.tracks = grid.routing_tracks(self.backend)
 
     def place(self, template, mn):
         raise NotImplementedError
@@ -22,18 +23,33 @@ class Canvas:
     def label(self, layer, text, x, y):
         raise NotImplementedError
 
+    def cell(self, child, x, y):
+        """Place another canvas of the same backend as a subcell, its origin at (x, y) on the placement grid."""
+        raise NotImplementedError
+
     def items(self):
-        """(kind, data) in drawing order: ('pcell', (template, xy)), ('box', (layer, box)), ('label', (layer, text, xy))."""
+        """(kind, data) in drawing order: ('pcell', (template, xy)), ('box', (layer, box)),
+        ('label', (layer, text, xy)), ('cell', (canvas, xy))."""
         raise NotImplementedError
 
     def layout(self):
+        layout = new_layout()
+        top = self._write(layout, {}, {})
+        return layout, top
+
+    def _write(self, layout, variants, written):
         import klayout.db as db
 
-        layout = new_layout()
         top = layout.create_cell(self.cell_name)
+        written[self.cell_name] = top
         layers = {name: layout.layer(*spec) for name, spec in tech.LAYERS.items()}
-        variants = {}
         for kind, data in self.items():
+            if kind == "cell":
+                child, (x, y) = data
+                if child.cell_name not in written:
+                    child._write(layout, variants, written)
+                top.insert(db.CellInstArray(written[child.cell_name].cell_index(), db.Trans(int(x), int(y))))
+                continue
             if kind == "pcell":
                 template, (x, y) = data
                 key = (template.name, tuple(sorted(template.params.items())))
@@ -46,7 +62,7 @@ class Canvas:
             else:
                 layer, text, (x, y) = data
                 top.shapes(layers[layer]).insert(db.Text(text, db.Trans(int(x), int(y))))
-        return layout, top
+        return top
 
 
 def write_atomic(path, writer):
@@ -73,6 +89,13 @@ def write_text_atomic(path, text):
         with open(tmp, "w") as handle:
             handle.write(text)
     write_atomic(path, writer)
+
+
+def check_cell_origin(x, y):
+    from ..errors import ZebrabiasError
+
+    if x % grid.PLACE_X or y % grid.PLACE_Y:
+        raise ZebrabiasError(f"a subcell at ({x}, {y}) nm is off the placement grid")
 
 
 def grid_xy(template, mn):

@@ -1,4 +1,4 @@
-from .canvas import Canvas, grid_xy
+from .canvas import Canvas, check_cell_origin, grid_xy
 
 
 class KlayoutCanvas(Canvas):
@@ -18,6 +18,10 @@ class KlayoutCanvas(Canvas):
 
     def label(self, layer, text, x, y):
         self._items.append(("label", (layer, text, (x, y))))
+
+    def cell(self, child, x, y):
+        check_cell_origin(x, y)
+        self._items.append(("cell", (child, (x, y))))
 
     def items(self):
         return list(self._items)

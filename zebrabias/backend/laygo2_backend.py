@@ -4,7 +4,7 @@ from laygo2.object.physical import Pin, Rect, Text
 from laygo2.object.template import ParameterizedInstanceTemplate
 
 from .. import grid, tech
-from .canvas import Canvas
+from .canvas import Canvas, check_cell_origin
 
 
 class Laygo2Canvas(Canvas):
@@ -13,7 +13,7 @@ class Laygo2Canvas(Canvas):
     def __init__(self, cell_name):
         super().__init__(cell_name)
         self.design = Design(name=cell_name, libname="zebrabias")
-        self.place_grid, self.tracks = grid.laygo2_grids()
+        self.place_grid, self.track_grids = grid.laygo2_grids()
         self._templates = {}
         self._order = []
         self._count = 0
@@ -58,10 +58,16 @@ class Laygo2Canvas(Canvas):
         self.design.append(item)
         self._order.append(("label", item))
 
+    def cell(self, child, x, y):
+        check_cell_origin(x, y)
+        self._order.append(("cell", (child, (x, y))))
+
     def items(self):
         out = []
         for kind, item in self._order:
-            if kind == "pcell":
+            if kind == "cell":
+                out.append(("cell", item))
+            elif kind == "pcell":
                 template, inst = item
                 out.append(("pcell", (template, (int(inst.xy[0]), int(inst.xy[1])))))
             elif kind == "box":

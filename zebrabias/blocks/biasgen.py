@@ -13,6 +13,7 @@ import math
 
 from ..devices import um
 from ..errors import ZebrabiasError
+from ..grid import TRACK
 from ..prims import Mirror, Pair, ResistorString
 from ..prims.array import Device
 from ..sizing import biasgen as sizing
@@ -292,6 +293,33 @@ class BiasGen:
         top = [title, f".subckt {self.name} {' '.join(self.ports)}"] + body.lines + [".ends"]
         return "\n".join(parts) + "\n".join(top) + "\n"
 
+    def layout(self, path, backend=None, report_file=None):
+        """Write the GDS and its report (by default the same stem, .report.txt); returns the report text."""
+        from ..backend import select
+        from ..backend.canvas import write_atomic, write_text_atomic
+        from ..prims.base import check_output, report_path
+        from . import biasgen_layout
+
+        if not str(path).endswith(".gds"):
+            raise ZebrabiasError(f"layout path '{path}' must end in .gds")
+        report_file = report_file or report_path(path)
+        check_output(path)
+        check_output(report_file)
+        canvas_class, reason = select(backend)
+        canvas, plan = biasgen_layout.draw(self, canvas_class)
+        layout, top = canvas.layout()
+        box = top.bbox()
+        cells = [cell for tier in plan["tiers"] for cell, _, _ in tier["cells"]]
+        report = "\n".join([
+            f"cell: {self.name}",
+            f"backend: {canvas.backend} ({reason})",
+            f"size: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um",
+            f"tiers: {len(plan['tiers'])}, cells: {len(cells)}, spines: {len(plan['spines'])}",
+        ]) + "\n"
+        write_atomic(path, layout.write)
+        write_text_atomic(report_file, report)
+        return report
+
     def devices(self):
         """(kit device, W nm, L nm) of every transistor and resistor, with the primitives' units expanded."""
         found = []
@@ -308,7 +336,11 @@ class BiasGen:
 
 
 class MasterMirror(Mirror):
-    """Mirror whose first device, the master, has its own gate gm."""
+    """Mirror whose first device, the master, has its own gate gm. Its tracks and trunks run at
+    twice the pitch, because the master's drain and gate move on every code step and couple
+    into the legs' drains and gate along the whole array."""
+
+    track_pitch = 2 * TRACK
 
     def __init__(self, **options):
         super().__init__(**options)

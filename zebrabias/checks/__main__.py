@@ -44,13 +44,17 @@ def run_one(name, path, cell_name=None, prefix=""):
 
 
 def run_all(folder):
-    from ..cells import checked
+    from ..cells import block_checked, checked
 
     worst = 0
     for cell_name, names in checked():
         path = os.path.join(folder, f"{cell_name}.gds")
         for name in names:
             worst = max(worst, run_one(name, path, cell_name, prefix=f"{cell_name}: "))
+    for stem, cell_name, names in block_checked():
+        path = os.path.join(folder, f"{stem}.gds")
+        for name in names:
+            worst = max(worst, run_one(name, path, cell_name, prefix=f"{stem}/{cell_name}: "))
     return worst
 
 

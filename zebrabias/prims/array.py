@@ -77,6 +77,10 @@ class MosArray(Prim):
     """Common part of the transistor primitives: netlist and layout from
     self.devices (a list of Device) and self.rows (a list of Row)."""
 
+    # pitch of the Metal3 tracks over each row and of the Metal2 trunks; a wider pitch keeps
+    # neighbouring nets' long parallel wires further apart
+    track_pitch = grid.TRACK
+
     def setup(self, dev, ring, opening=None):
         info = check_device(dev)
         self.opening = check_opening_size(opening)
@@ -164,7 +168,7 @@ class MosArray(Prim):
         margin = RING_MARGIN[self.ring]
         x_start = grid.snap_up(margin, grid.PLACE_X)
         array_right = max(x_start + p["lead"] + len(p["row"].slots) * p["unit"].bbox[2] for p in plans)
-        trunk_x = {net: array_right + grid.TRACK * (k + 1) for k, net in enumerate(nets)}
+        trunk_x = {net: array_right + self.track_pitch * (k + 1) for k, net in enumerate(nets)}
 
         # Tracks keep the first row's offset from each row's base, so rows of one
         # geometry repeat at one pitch and a multi-row centroid stays exact.
@@ -172,7 +176,7 @@ class MosArray(Prim):
         for plan in plans:
             offset = grid.snap_up(first_base + plan["strip_top"] + 100 + VIA_HALF, grid.TRACK) - first_base
             plan["base"] = base
-            plan["tracks"] = {net: base + offset + k * grid.TRACK for k, net in enumerate(nets)}
+            plan["tracks"] = {net: base + offset + k * self.track_pitch for k, net in enumerate(nets)}
             base = grid.snap_up(plan["tracks"][nets[-1]] + grid.TRACK, grid.PLACE_Y)
         top = grid.snap_up(base + margin - grid.PLACE_Y, grid.PLACE_Y)
         inner = (0, 0, grid.snap_up(trunk_x[nets[-1]] + margin, grid.PLACE_X), top)

@@ -76,7 +76,7 @@ def run_checks(design, corner_names, work, jobs=1):
 
 
 def biasgen_block(bias_spec_path, legs, pd_mode, trim_bits, out="build/blocks", work="build/sizing",
-                  mdac_spec_path="mdac1", jobs=None):
+                  mdac_spec_path="mdac1", jobs=None, gds=False, backend=None):
     """Write the bias generator's netlist and report into out; returns the Report.
 
     The legs must follow the scaling S of the MDAC spec at mdac_spec_path. jobs
@@ -90,10 +90,15 @@ def biasgen_block(bias_spec_path, legs, pd_mode, trim_bits, out="build/blocks", 
     block = BiasGen(legs=names, trim_bits=trim_bits, pd_mode=pd_mode, spec=bias_spec, mdac=mdac)
     netlist_path = os.path.join(out, f"{block.name}.spice")
     report_path = os.path.join(out, f"{block.name}.report.txt")
+    gds_path = os.path.join(out, f"{block.name}.gds")
+    layout_report = os.path.join(out, f"{block.name}.layout.txt")
     check_folder(out)
     check_folder(os.path.join(work, "biasgen"))
-    for path in (netlist_path, report_path):
+    for path in (netlist_path, report_path) + ((gds_path, layout_report) if gds else ()):
         check_output(path)
+    if gds:
+        from ..backend import select
+        select(backend)
 
     design = biasgen.size(bias_spec, legs=names, pd_mode=pd_mode, work=os.path.join(work, "biasgen"), jobs=jobs)
     counts = {}
@@ -108,4 +113,8 @@ def biasgen_block(bias_spec_path, legs, pd_mode, trim_bits, out="build/blocks", 
     report = "\n".join(lines) + "\n\n" + design.report()
     write_text_atomic(netlist_path, block.netlist())
     write_text_atomic(report_path, report)
-    return Report(report + f"wrote {netlist_path} and its report\n", list(design.unmet))
+    if not gds:
+        return Report(report + f"wrote {netlist_path} and its report\n", list(design.unmet))
+    layout = block.layout(gds_path, backend=backend, report_file=layout_report)
+    return Report(report + layout + f"wrote {netlist_path}, its report, {gds_path} and {layout_report}\n",
+                  list(design.unmet))

@@ -5,12 +5,14 @@ and tests/test_biasgen_startup.py run.
 
 Each stand-in is a subckt biasgen with the ports of the real one, whose legs are ideal
 current sources from VDD into ibias_mdac1..3, so we know exactly what the benches must
-print. The benches also probe XC2, XLC_mdac1_1, XMC_1 and the net mdac1_d, and set
-nodesets on the core's inner nets, and ngspice stops on a probe or nodeset that has
-nothing behind it. So every stand-in holds those nets at VSS through 1 MOhm, and every
-one except mismatch_no_probes carries idle kit devices under those names. The modes
-stand-ins take their dips from windows of time at the modes bench's edges, and the levels
-stand-ins switch their legs at a threshold of their own for each pin.
+print. The explain decks probe XC2, XLC_mdac1_1 and XMC_1, the line bench probes the net
+mdac1_d, every bench sets nodesets on the core's inner nets, and ngspice stops on a probe
+or nodeset that has nothing behind it. So every stand-in holds those nets at VSS through
+1 MOhm, and every one except mismatch_no_probes carries idle kit devices under those
+names. The modes stand-ins take their dips from windows of time at the edges of the modes
+bench, in its long form (benches/modes_long.sp) or, named *_short, its short form
+(benches/modes.sp), and the levels stand-ins switch their legs at a threshold of their own
+for each pin.
 """
 
 import math
@@ -121,7 +123,7 @@ CASES = {
     "mismatch_mdac2_high": ("mdac2 1 % high (20.2 uA)", 40e-6, 20.2e-6, 10e-6),
     "mismatch_mdac2_low": ("mdac2 1 % low (19.8 uA)", 40e-6, 19.8e-6, 10e-6),
     "mismatch_swapped_1_3": ("mdac1 and mdac3 exchanged (10, 20, 40 uA)", 10e-6, 20e-6, 40e-6),
-    "mismatch_no_probes": ("nominal legs without XC2, XLC_mdac1_1 and XMC_1, so the benches must fail", 40e-6, 20e-6, 10e-6),
+    "mismatch_no_probes": ("nominal legs without XC2, XLC_mdac1_1 and XMC_1, so only the explain decks must fail", 40e-6, 20e-6, 10e-6),
     "trim_exact": ("mdac1 exactly (code + 1) / 8 of 40 uA", TRIMMED, 20e-6, 10e-6),
     "trim_code3_high_6pct": ("as trim_exact, with code 3 6 % high", f"{TRIMMED} * (1 + 0.06 * {CODE3})", 20e-6, 10e-6),
     "trim_code3_high_4p9pct": ("as trim_exact, with code 3 4.9 % high", f"{TRIMMED} * (1 + 0.049 * {CODE3})", 20e-6, 10e-6),
@@ -237,16 +239,23 @@ CASES["leak_off_1p2na"] = ("steady legs of 40, 20 and 10 uA that source 1.2 nA e
 
 
 # mode changes: trimmed legs that are off while powered down, with dips in windows of time
-# that start at the modes bench's edges (pd and cyclic edges 1 us apart from 1 us, code steps
-# at 10, 11, 13 and 14 us, slow code steps at 20, 23 and 26 us). Each window is a PWL source,
+# that start at the modes bench's edges. In the long form, pd and cyclic edges are 1 us apart
+# from 1 us, code steps at 10, 11, 13 and 14 us and slow code steps at 20, 23 and 26 us; in the
+# short form, the pd and cyclic edges are 0.5 us apart from 0.5 us, the code steps at 5.5, 6,
+# 7.5 and 8 us and the slow code steps at 9.5, 11.5 and 13.5 us. Each window is a PWL source,
 # so the time steps land on its ends. The legs follow the code through a 100 ns low-pass, as the
 # master's node would, so a code that passes through 0 or 7 for 2 ns moves them by no more than
-# about 1.5 %.
-FILTERED_CODE = [
-    f"Bcode code VSS V = {CODE}",
-    "Rcode code code_lp 100k",
-    "Ccode code_lp VSS 1p",
-]
+# about 1.5 %. The short form's stand-ins keep a 50 ns low-pass. The form starts each rising step
+# 1 us after the code last moved, but reads a falling step's new current 0.5 us after the step,
+# when through 100 ns a leg is still 0.7 % of the step away: modes_dip_12pct_short would read
+# 5.16 % at its step 4 to 3 where the hand has 5 %.
+def filtered_code(resistance):
+    """The code on the net code_lp, through resistance into 1 pF."""
+    return [
+        f"Bcode code VSS V = {CODE}",
+        f"Rcode code code_lp {resistance}",
+        "Ccode code_lp VSS 1p",
+    ]
 
 
 def window(name, start_us, length_ns):
@@ -254,9 +263,10 @@ def window(name, start_us, length_ns):
     return f"V{name} {name} VSS pwl(0 0 {start:g}n 0 {start + 0.1:g}n 1 {start + length_ns:g}n 1 {start + length_ns + 0.1:g}n 0)"
 
 
-def moded(leg, dips=(), holds=()):
+def moded(leg, dips=(), holds=(), resistance="100k"):
     """A trimmed leg, off while powered down, that falls by depth in each (start us, ns, depth) of dips,
-    and reads value in each (start us, ns, value in A) of holds."""
+    and reads value in each (start us, ns, value in A) of holds. mdac1 also carries the code's low-pass,
+    whose resistance into 1 pF sets its time constant."""
     current = f"{UNITS[leg] * 1.25e-6:g} * (1 + v(code_lp, VSS)) * {SUPPLY} * (1 - {OFF[leg]})"
     lines = []
     for number, (start, length, depth) in enumerate(dips):
@@ -267,7 +277,7 @@ def moded(leg, dips=(), holds=()):
         name = f"hold_{leg}_{number}"
         lines.append(window(name, start, length))
         current = f"({current}) * (1 - v({name}, VSS)) + {value:g} * {SUPPLY} * v({name}, VSS)"
-    return current, lines + (FILTERED_CODE if leg == "mdac1" else [])
+    return current, lines + (filtered_code(resistance) if leg == "mdac1" else [])
 
 
 def at_code(leg, code, factor=1.0):
@@ -291,8 +301,9 @@ MODE_CASES = {
                          "mdac3": {"holds": [(10, 100, at_code("mdac3", 0, 0.88))]}}),
     "modes_rise_above": ("mdac1 at 1.1 of its code 7 current for 100 ns from the step 7 to 0",
                          {"mdac1": {"holds": [(11, 100, at_code("mdac1", 7, 1.1))]}}),
-    # The slow ramps start at 20, 23 and 26 us and cross VDD / 2 half way along, so a hold from
-    # 0.2 us in still sees the old code and one from 1.8 us in sees the new code settled.
+    # The slow ramps start at 20, 23 and 26 us (9.5, 11.5 and 13.5 us in the short form) and cross
+    # VDD / 2 half way along, so a hold from 0.2 us in still sees the old code and one from 1.8 us
+    # in sees the new code settled.
     "modes_slow_9p5pct": ("mdac2 at 0.905 of its code 0 current for 100 ns during the slow step 0 to 7, mdac1 "
                           "at 0.93 of its code 0 current for 100 ns during the slow step 0 to 3",
                           {"mdac1": {"holds": [(26.2, 100, at_code("mdac1", 0, 0.93))]},
@@ -302,6 +313,38 @@ MODE_CASES = {
                            {"mdac1": {"holds": [(20.2, 100, at_code("mdac1", 0, 0.95))]},
                             "mdac3": {"holds": [(24.8, 100, at_code("mdac3", 0, 0.895))]}}),
 }
+# the same dips at the short form's edges and steps; the slow holds keep their offsets into each step
+MODE_CASES.update({
+    "modes_back_40ns_short": ("mdac2 5 % low for 20 ns after pd_mdac1 rises, mdac1 5 % low for 40 ns after "
+                              "pd_mdac3 falls, at the short form's edges",
+                              {"mdac1": {"dips": [(3, 40, 0.05)]}, "mdac2": {"dips": [(0.5, 20, 0.05)]}}),
+    "modes_back_60ns_short": ("mdac3 5 % low for 60 ns after pd_mdac1 falls and for 20 ns after cyclic falls, "
+                              "at the short form's edges",
+                              {"mdac3": {"dips": [(1, 60, 0.05), (4, 20, 0.05)]}}),
+    "modes_within_band_short": ("mdac2 0.8 % low for 300 ns after pd_mdac1 rises, at the short form's edges",
+                                {"mdac2": {"dips": [(0.5, 300, 0.008)]}}),
+    "modes_dip_8pct_short": ("mdac2 at 0.95 of its code 0 current for 100 ns from the step 0 to 7, mdac1 at 0.92 "
+                             "of its code 3 current for 100 ns from the step 3 to 4, at the short form's steps",
+                             {"mdac1": {"holds": [(7.5, 100, at_code("mdac1", 3, 0.92))]},
+                              "mdac2": {"holds": [(5.5, 100, at_code("mdac2", 0, 0.95))]}}),
+    "modes_dip_12pct_short": ("mdac3 at 0.88 of its code 0 current for 100 ns from the step 0 to 7, mdac1 at "
+                              "0.95 of its code 3 current for 100 ns from the step 4 to 3, at the short form's steps",
+                              {"mdac1": {"holds": [(8, 100, at_code("mdac1", 3, 0.95))]},
+                               "mdac3": {"holds": [(5.5, 100, at_code("mdac3", 0, 0.88))]}}),
+    "modes_rise_above_short": ("mdac1 at 1.1 of its code 7 current for 100 ns from the step 7 to 0, at the short "
+                               "form's steps",
+                               {"mdac1": {"holds": [(6, 100, at_code("mdac1", 7, 1.1))]}}),
+    "modes_slow_9p5pct_short": ("mdac2 at 0.905 of its code 0 current for 100 ns during the slow step 0 to 7, "
+                                "mdac1 at 0.93 of its code 0 current for 100 ns during the slow step 0 to 3, at "
+                                "the short form's steps",
+                                {"mdac1": {"holds": [(13.7, 100, at_code("mdac1", 0, 0.93))]},
+                                 "mdac2": {"holds": [(9.7, 100, at_code("mdac2", 0, 0.905))]}}),
+    "modes_slow_10p5pct_short": ("mdac1 at 0.95 of its code 0 current for 100 ns during the slow step 0 to 7, "
+                                 "mdac3 at 0.895 of its code 0 current for 100 ns after the slow step 7 to 0, at "
+                                 "the short form's steps",
+                                 {"mdac1": {"holds": [(9.7, 100, at_code("mdac1", 0, 0.95))]},
+                                  "mdac3": {"holds": [(13.3, 100, at_code("mdac3", 0, 0.895))]}}),
+})
 # tools/trim_sweep.py with --edges 100n --steps 0:7,7:0 starts its ramps at 2 and 4.1 us
 MODE_CASES.update({
     "sweep_dip_7_12": ("mdac2 at 0.93 of its code 0 current for 30 ns early in the ramp 0 to 7, mdac1 at 0.88 of "
@@ -313,8 +356,10 @@ MODE_CASES.update({
                        {"mdac1": {"holds": [(2.01, 30, at_code("mdac1", 0, 0.88))]},
                         "mdac2": {"holds": [(5.5, 50, at_code("mdac2", 0, 0.93))]}}),
 })
+# code low-pass of 50 ns for the short form, 100 ns for the others
 for name, (about, changes) in MODE_CASES.items():
-    CASES[name] = (about, *(moded(leg, **changes.get(leg, {})) for leg in UNITS))
+    resistance = "50k" if name.endswith("_short") else "100k"
+    CASES[name] = (about, *(moded(leg, resistance=resistance, **changes.get(leg, {})) for leg in UNITS))
 
 # input levels: each pin switches its leg smoothly, 20 mV wide, at its own threshold
 THRESHOLDS = {"pd_mdac1": 1.1, "pd_mdac2": 1.2, "pd_mdac3": 1.3, "cyclic": 1.4, "trim0": 1.5, "trim1": 1.6,

@@ -4,7 +4,7 @@ zebrabias draws the bias circuits of a switched-capacitor pipeline ADC on IHP SG
 
 This release holds the grid and the primitives: the common-centroid mirror array, the ABBA and cross pair, the cascode stack, the rppd string and the tap rings, with two layout checks of our own (common centroid with end dummies, and closed, contacted tap rings). The mirror cells `mirror_n124` (sg13_hv_nmos, 1:2:4, ptap ring) and `mirror_p2248` (sg13_hv_pmos, 2:2:4:8 in two rows, ntap ring) pass DRC, LVS and extraction, together with six more sizes of the same generator (doc/mirror.rst) and `pair_n_abba`, `pair_p_cross`, `cascode_n` and `rstring_8k` (doc/primitives.rst). Five pmos cells whose ntap ring corners used to break Cnt.b and M1.b (`corner_*`, doc/mirror.rst) pass too. Three more (`bus_pair_n6`, `bus_cascode_n3`, `rstring_w4`) hold the sizes at which a source bus or an rppd string used to break M1.b or Sal.b (doc/primitives.rst). Every cell passes our own checks (doc/checks.rst).
 
-The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The bias generator's schematic netlist is built, and its line, mismatch, trim, start-up, power-down leakage, supply rejection and mode-change benches run in the sign-off on it (doc/biasgen.rst). A core that never starts fails the binding row startup_reached, a leg that power-down leaves on fails pd_off, and a pd, cyclic or trim edge that upsets the running legs fails leg_switch or trim_step. Trim and power-down steer currents and never switch a gate. Each trim pin enters through a Schmitt trigger, and each trim group opens one path before it closes the other, so trim pins that move slowly do not collapse the legs (the row trim_slow). The OTA's netlist and both layouts are not built yet.
+The sizing has its specification files (`specs/mdac1.yaml`, `specs/biasgen.yaml`), the relations of Pipeline ADC Design Methodology in code, a gm/Id table of both HV devices at every kit corner that we make with ngspice, and the first sizes of the OTA and the bias generator, checked with quick ngspice decks of their cores (doc/sizing.rst). The bias generator is drawn from its netlist and passes DRC, LVS and extraction, and its line, mismatch, trim, start-up, power-down leakage, supply rejection and mode-change benches run in the sign-off on the extracted netlist (doc/biasgen.rst). A core that never starts fails the binding row startup_reached, a leg that power-down leaves on fails pd_off, and a pd, cyclic or trim edge that upsets the running legs fails leg_switch or trim_step. Trim and power-down steer currents and never switch a gate. Each trim pin enters through a Schmitt trigger, and each trim group opens one path before it closes the other, so trim pins that move slowly do not collapse the legs (the row trim_slow). The OTA's netlist and layout are not built yet.
 
 ## Set-up and use
 
@@ -56,7 +56,7 @@ The sizing relations and the gm/Id table, in Python:
     zebrabias block fcota --spec specs/mdac1.yaml --corners mos_tt,mos_ss,mos_ff
     zebrabias block biasgen --legs mdac1,mdac2,mdac3 --pd-mode cyclic
 
-`block biasgen` writes the bias generator's netlist and report into build/blocks (`--trim-bits` changes the trim width, `--mdac-spec` names the MDAC spec whose scaling the legs must follow). `block fcota` also runs the OTA sizing check deck (`benches/sizing/ota.cir`) at the corners of the named kit sections and prints its gains and supply beside the estimates (doc/sizing.rst). A spec is named (`mdac1` reads specs/mdac1.yaml) or given as the path of a YAML file, whose numbers are read as YAML 1.2 reads them, so 1e0, 1E3 and .5 are numbers. Both commands run up to `--jobs` ngspice decks at once, by default one on every core the process may use.
+`block biasgen` writes the bias generator's netlist and report into build/blocks (`--trim-bits` changes the trim width, `--mdac-spec` names the MDAC spec whose scaling the legs must follow), and with `--gds` its layout (`biasgen.gds`) and a layout report (`biasgen.layout.txt`) too. `block fcota` also runs the OTA sizing check deck (`benches/sizing/ota.cir`) at the corners of the named kit sections and prints its gains and supply beside the estimates (doc/sizing.rst). A spec is named (`mdac1` reads specs/mdac1.yaml) or given as the path of a YAML file, whose numbers are read as YAML 1.2 reads them, so 1e0, 1E3 and .5 are numbers. Both commands run up to `--jobs` ngspice decks at once, by default one on every core the process may use.
 
 A block command ends with a line that counts the targets its report marks UNMET (`2 targets unmet`, or `all targets met`), and its exit status tells a script the outcome:
 
@@ -83,9 +83,9 @@ Bad input gets a clear error and writes nothing: the command line prints `zebrab
 
 | Target | What it does |
 |---|---|
-| `make all` | every signed-off cell: GDS and report in build/gds, netlist in build/spice, and the bias generator's netlist |
+| `make all` | every signed-off cell and the bias generator: GDS and report in build/gds, netlist in build/spice |
 | `make views` | rewrites the committed netlists in views/spice from the generators |
-| `make check` | our centroid check on every mirror and pair drawn with end dummies, and our ring check on every cell |
+| `make check` | our centroid check on every mirror and pair drawn with end dummies, and our ring check on every cell, the bias generator's subcells included |
 | `make lvs`, `make drc` | `signoff run signoff/zebrabias.toml --only lvs` (or drc) |
 | `make pex` | `signoff extract signoff/zebrabias.toml` |
 | `make signoff` | the whole sign-off run |
@@ -94,6 +94,10 @@ Bad input gets a clear error and writes nothing: the command line prints `zebrab
 | `make mc N=500` | the bias generator's mismatch bench with N samples at trim codes 0 and 7 through `signoff sim` (`JOBS=` runs at once), histograms in build/mc; fails when a row is missed |
 | `python3 tools/plot_startup.py doc/figures/biasgen_startup_ss_cold.png` | reruns the start-up bench at ss_cold through `signoff sim` and redraws the figure of doc/biasgen.rst |
 | `python3 tools/trim_sweep.py build/trim_sweep --edges 10n,100n,1u` | runs the bias generator through code steps whose trim pins move on one ramp, at every corner, and prints the deepest leg dip of each (doc/biasgen.rst) |
+| `make characterise` | the long form of the mode-change bench on the extracted bias generator at codes 0 and 7 (`signoff sim benches/characterise.toml`) |
+| `make explain` | the figures that read devices by their schematic names (core current, cascode margins) on the schematic at tt (`signoff sim benches/explain.toml`) |
+| `make floorplan` | redraws the floorplan picture of doc/biasgen.rst from build/gds/biasgen.gds and prints the block's areas |
+| `python3 tools/extraction_table.py SCHEMATIC/values.csv EXTRACTED/values.csv` | every bias generator row on the schematic beside the same row after extraction, from two signoff runs' spec/values.csv |
 | `make gmid` | sweeps both HV devices with ngspice and rewrites the committed gm/Id table (`JOBS=` decks at once) |
 
 CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, the tests and the whole sign-off, and prints `signoff/pending`.
@@ -104,16 +108,17 @@ CI runs `.ci/run`, which installs what it uses, runs `make all`, `make check`, t
 |---|---|
 | `setup.py` | copies the files the commands read (the locked limits, the specs and the sizing and gm/Id decks) into the wheel |
 | `zebrabias/tech.py` | layers and rule values, each with its section of the SG13G2 layout rules |
-| `zebrabias/grid.py` | placement grid (0.48 x 0.42 um) and Metal2/Metal3 tracks (0.48 um) |
+| `zebrabias/grid.py` | placement grid (0.48 x 0.42 um), Metal2/Metal3 signal and Metal4/Metal5 supply tracks (0.48 um), and their laygo2 RoutingGrid objects |
+| `zebrabias/route.py` | the wires and via stacks of block layouts, on the tracks |
 | `zebrabias/devices.py` | the kit's PCells as unit templates, finger checks |
 | `zebrabias/backend/` | laygo2 and klayout.db placement, the GDS writer |
-| `zebrabias/prims/` | `Mirror`, `Pair`, `CascodeStack` (one row generator), `ResistorString`, `Ring` and the unit patterns |
+| `zebrabias/prims/` | `Mirror`, `Pair`, `CascodeStack` (one row generator), `ResistorString`, `Ring`, the unit patterns, and `DeviceRow` (single devices in a ring, for blocks) |
 | `zebrabias/checks/` | the centroid and ring checks on a GDS |
-| `zebrabias/blocks/` | `BiasGen`, the bias generator's netlist from the sizing and the primitives |
+| `zebrabias/blocks/` | `BiasGen`, the bias generator's netlist from the sizing and the primitives and its layout, and the floorplan of tiers and routing channels that block layouts use |
 | `zebrabias/sizing/` | the specification loader, the relations, the gm/Id sweep, table (`gmid_hv.csv`) and lookup |
 | `specs/` | the numbers the sizing starts from |
 | `benches/gmid/` | the ngspice decks of the gm/Id table |
-| `benches/` | the sign-off benches of the bias generator: line, mismatch, trim, startup, leak, psrr and modes, and levels for the pins' thresholds |
+| `benches/` | the sign-off benches of the bias generator: line, mismatch, trim, startup, leak, psrr and modes, and levels for the pins' thresholds; the explain decks and the long form of modes, run outside the sign-off |
 | `benches/sizing/` | the sizing check decks (never signed off): the OTA core, the bias generator's core and its PMOS probes, and the leg cascode's capacitance to VDD |
 | `views/spice/` | committed schematic netlists, held equal to the built ones by signoff |
 | `signoff/` | the configuration, the locked limits and `pending` |
