@@ -29,14 +29,32 @@ XD3 o3 o3 0 0 sg13_hv_nmos w=10u l=4u ng=1
 .options itl2=500
 
 .control
+* Each sweep starts from an operating point of its own, and on the extracted netlist at ss_cold
+* ngspice reached those only through its transient fallback, which read code 0 3.4 % low
+* (trim_error 3.26 % instead of 0.15 %). So the code is swept up and then down, and every code
+* is taken where it follows another code: code 0 from the way down, the others from the way up.
+dc vcode 7 0 -1
+let down = i(vm1)
+let code0 = down[7]
+let code1 = down[6]
+set down_code0 = $&code0
+set down_code1 = $&code1
 dc vcode 0 7 1
 let imdac1 = i(vm1)
+if abs(imdac1[1] / $down_code1 - 1) gt 1e-3
+  echo trim: the sweeps up and down disagree at code 1
+  let stop = sweeps_disagree[0]
+end
 let top_code = v(top)[0]
 let i_top = imdac1[top_code]
 let ideal = (v(code) + 1) / (v(top) + 1)
-let error = abs(imdac1 / i_top / ideal - 1) * 100
+let error = abs(imdac1 / i_top / ideal - 1) * 100 * (v(code) gt 0.5)
+let zero_error = abs($down_code0 / i_top * (v(top)[0] + 1) - 1) * 100
 let trim_error_pct = vecmax(error)
-let i_code0_ua = imdac1[0] * 1e6
+if zero_error gt trim_error_pct
+  let trim_error_pct = zero_error
+end
+let i_code0_ua = $down_code0 * 1e6
 let i_top_ua = i_top * 1e6
 print trim_error_pct i_code0_ua i_top_ua
 

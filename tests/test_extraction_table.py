@@ -24,7 +24,7 @@ def test_rows_side_by_side():
     # 47.5 ns of margin: 4.8 ns is over a tenth of it
     assert rows[("leg_switch", "tt trim=7")] == (2.5, 7.3, True)
     # 9 % of margin: 0.9 % moves it exactly a tenth, which is not more than a tenth
-    assert rows[("trim_step", "tt")] == (1.0, 1.9, False)
+    assert rows[("trim_step", "tt trim=7")] == (1.0, 1.9, False)
 
 
 @pytest.mark.parametrize("name", ["schematic.csv", "extracted.csv"])
@@ -51,6 +51,21 @@ def test_bad_input_fails(name, words):
         table.read(case(name), BOUNDS)
 
 
-def test_place_in_one_run_only_fails():
-    with pytest.raises(table.TableError, match="one run only"):
-        table.lines(table.read(case("schematic.csv"), BOUNDS), table.read(case("short.csv"), BOUNDS), BOUNDS)
+def test_place_with_no_schematic_figure_fails():
+    with pytest.raises(table.TableError, match="no schematic figure"):
+        table.lines(table.read(case("short.csv"), BOUNDS), table.read(case("extracted.csv"), BOUNDS), BOUNDS)
+
+
+@pytest.mark.parametrize("where, found", [
+    ("tt", "tt trim=7"),
+    ("ss_cold trim=0.0", "ss_cold trim=0"),
+    ("tt trim=7, 3sigma of 50 samples", "tt trim=7"),
+])
+def test_places_of_both_runs_read_alike(where, found):
+    assert table.place(where) == found
+
+
+@pytest.mark.parametrize("where", ["", "tt vdd=3.0", "tt trim=seven"])
+def test_garbled_place_fails(where):
+    with pytest.raises(table.TableError):
+        table.place(where)

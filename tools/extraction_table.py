@@ -2,9 +2,11 @@
 
     python3 tools/extraction_table.py SCHEMATIC/values.csv EXTRACTED/values.csv
 
-Both files are signoff's spec/values.csv (row, where, value, unit, netlist). A row with
-several values at one place (the two ends of a 3 sigma band) keeps the one nearest its
-limit. Each line flags a move by extraction of more than a tenth of the schematic's margin.
+Both files are signoff's spec/values.csv (row, where, value, unit, netlist), the schematic's
+perhaps from several `signoff sim --schematic` runs. A corner alone is its run at code 7. A
+row with several values at one place (the two ends of a 3 sigma band, or three legs) keeps
+the one nearest its limit. Each line flags a move by extraction of more than a tenth of the
+schematic's margin.
 """
 
 import csv
@@ -47,6 +49,22 @@ def margin(value, bounds):
     return min(room)
 
 
+def place(where):
+    """'ss_cold trim=0.0, 3sigma of 50 samples' -> 'ss_cold trim=0'; a corner alone runs at code 7."""
+    words = where.split(",")[0].split()
+    if not words:
+        raise TableError(f"an empty place in '{where}'")
+    code = 7
+    for word in words[1:]:
+        if not word.startswith("trim="):
+            raise TableError(f"'{where}' names a parameter other than trim")
+        try:
+            code = int(float(word[len("trim="):]))
+        except ValueError:
+            raise TableError(f"'{where}' gives no number for trim") from None
+    return f"{words[0]} trim={code}"
+
+
 def read(path, bounds):
     """{(row, where): (value, unit)} of one values.csv, the value nearest its limit at each place."""
     if not os.path.isfile(path):
@@ -67,7 +85,7 @@ def read(path, bounds):
                 value = float(text)
             except ValueError:
                 raise TableError(f"{path} line {number}: '{text}' is not a number") from None
-            key = (name, where.split(",")[0])
+            key = (name, place(where))
             if key not in found or margin(value, bounds[name]) < margin(found[key][0], bounds[name]):
                 found[key] = (value, unit)
     if not found:
@@ -76,13 +94,13 @@ def read(path, bounds):
 
 
 def lines(schematic, extracted, bounds):
-    """(row, where, schematic value, extracted value, unit, moved) for every place both runs give."""
-    missing = sorted(set(schematic) ^ set(extracted))
+    """(row, where, schematic value, extracted value, unit, moved) for every place of the extracted run."""
+    missing = sorted(set(extracted) - set(schematic))
     if missing:
-        raise TableError(f"places in one run only: {', '.join(f'{name} {where}' for name, where in missing)}")
+        raise TableError(f"places with no schematic figure: {', '.join(f'{name} {where}' for name, where in missing)}")
     out = []
     for name in ROWS:
-        for key in sorted(key for key in schematic if key[0] == name):
+        for key in sorted(key for key in extracted if key[0] == name):
             before, unit = schematic[key]
             after, _ = extracted[key]
             room = margin(before, bounds[name])

@@ -138,7 +138,7 @@ def floorplan(block):
             # the NMOS row and the PMOS row, so their shared nodes stay short
             own.sort(key=lambda device: _steers(device.name) != (polarity == "pmos"))
             if own:
-                spread = 2 if key in ("analog", "leg") else 1
+                spread = 2 if key in ("analog", "leg", "power") else 1
                 found += [Cell(row) for row in _rows(own, f"{block.name}_{key}_{polarity[0]}", net, spread)]
         return found
 
