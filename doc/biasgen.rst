@@ -62,7 +62,7 @@ Layout
 
 .. image:: figures/biasgen_floorplan.png
 
-The picture is ``make floorplan`` (``tools/plot_floorplan.py``), drawn from ``build/gds/biasgen.gds``. The cells stand in five tiers: the core and M2 at the bottom, then the copies of M1, the resistor and the NMOS cascodes and bias devices, then the steering logic of the trim bits with each group's cascode and switches, then the top pair and the PMOS cascodes of the core, and at the top the legs with their gate filter, their cascodes, the output switches and the cascode filter. The block is 312.48 x 219.12 um (68 471 um2). The subcells' boxes take 23.4 % of it, and the gate area of every transistor with the body area of every resistor, dummies included, is 3 252 um2 or 4.7 %. The rest is routing, and most of it is the shielding described below.
+The picture is ``make floorplan`` (``tools/plot_floorplan.py``), drawn from ``build/gds/biasgen.gds``. The cells stand in five tiers: the core and M2 at the bottom, then the copies of M1, the resistor and the NMOS cascodes and bias devices, then the steering logic of the trim bits with each group's cascode and switches, then the top pair and the PMOS cascodes of the core, and at the top the legs with their gate filter, their cascodes, the output switches and the cascode filter. The block is 339.84 x 219.12 um (74 466 um2). The subcells' boxes take 21.8 % of it, and the gate area of every transistor with the body area of every resistor, dummies included, is 3 252 um2 or 4.4 %. The rest is routing, and most of it is the shielding described below.
 
 Routing
 ~~~~~~~
@@ -87,16 +87,97 @@ No. Layout                                                         Worst figures
 5   the master's and legs' tracks at twice the pitch               trim 12.8 / 11.3 % at ss_hot
 6   an empty track between the stubs of a device in the analog     trim 6.9 / 4.4 % at ss_hot; switch_ns 51 ns at
     rows                                                           ss_cold, code 0
-7   the gate filter beside the legs, the output switches beside    trim 7.0 / 4.2 % at ss_hot; switch_ns 45 ns at
-    the leg cascodes                                               ss_cold, code 0
+7   the gate filter beside the legs, the output switches in the    trim 7.0 / 4.2 % at ss_hot; switch_ns 45 ns at
+    same tier as the leg cascodes                                  ss_cold, code 0
+8   an empty track between the stubs in the power-down rows        see the table below
 === ============================================================== ================================================
 
-Step 3 took a trim group's cascode drain (tg1c to tg3c) from 150 to 190 fF down to 22 to 25 fF. When a group switched from its dump to pm, that drain's charge went into pm and lifted the master and the legs. The VDD shields of step 4 matter only for supply rejection, because a bench's VDD and VSS are both ideal. Step 5 took the coupling of the master's drain into mdac1's from 23.4 to 8.0 fF, and of pm into pl from 37.5 to 22.3 fF, and step 6 that of vcll into mdac1_d from 31.8 to 11.9 fF. mdac1 dipped alone at step 3 (10.7 % at ss_hot, the other legs about 1 %), because its unit drains followed the master's drain through that coupling, faster than the leg cascodes' gate could follow vcl through its filter. Making vcl bare, with empty tracks instead of shields, halved its capacitance (407 to 197 fF), left switch_ns at 51 ns and raised the ss_hot trim figure, so it was not kept.
+Step 3 took a trim group's cascode drain (tg1c to tg3c) from 150 to 190 fF down to 22 to 25 fF. When a group switched from its dump to pm, that drain's charge went into pm and lifted the master and the legs. The VDD shields of step 4 matter only for supply rejection, because a bench's VDD and VSS are both ideal. Step 5 took the coupling of the master's drain into mdac1's from 23.4 to 8.0 fF, and of pm into pl from 37.5 to 22.3 fF, and step 6 that of vcll into mdac1_d from 31.8 to 11.9 fF. mdac1 dipped alone at step 3 (10.7 % at ss_hot, the other legs about 1 %), because its unit drains followed the master's drain through that coupling, faster than the leg cascodes' gate could follow vcl through its filter. Step 8 follows the review's finding B3: in the power-down row a pd pin's stub ran beside another leg's cascode drain, and pd_mdac2 coupled 1.87 fF into mdac1_c, which moved a running leg by up to 151 % for a few ns at ss_cold and code 0 (0.8 fF after the step). Making vcl bare, with empty tracks instead of shields, halved its capacitance (407 to 197 fF), left switch_ns at 51 ns and raised the ss_hot trim figure, so it was not kept.
 
 Checks
 ~~~~~~
 
 ``make check`` runs our centroid check on the core, the pair and the legs inside ``build/gds/biasgen.gds`` and our ring check on all 22 subcells. M2 and the bank of M1 copies get the ring check only. The centroid check judges groups against each other, so it cannot judge M2 (one group of 64 units), and the bank's replica groups of one unit each cannot share a centroid. signoff runs the kit's DRC and LVS on the flattened block and extracts it with Magic (wiring capacitance only, ``parasitics = "c"``).
+
+Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives every row of the bias generator on the schematic beside the same row on the extracted netlist, from ``python3 tools/extraction_table.py``. The schematic figures come from ``signoff sim signoff/zebrabias.toml BENCH --schematic --at trim=0,7`` for each bench (mismatch with ``--samples 50 --corner tt``, and modes once more at the corners' code 7 for the trim rows), the extracted ones from ``signoff run`` in the CI run of the commit that spread the power-down rows. Moved marks a move of more than a tenth of the schematic's margin to its limit. Extraction adds 7 946 fF of wiring capacitance (``biasgen.wiring_fF``).
+
+================ ================ =========== =========== ========== ======
+Row              Where            Schematic   Extracted   Unit       Moved
+================ ================ =========== =========== ========== ======
+line_reg         ff_hot code 0    0.03564     0.03553     %
+line_reg         ff_hot code 7    0.03996     0.03997     %
+line_reg         ss_cold code 0   0.06863     0.06863     %
+line_reg         ss_cold code 7   0.05528     0.05528     %
+line_reg         ss_hot code 0    0.03357     0.03464     %
+line_reg         ss_hot code 7    0.03458     0.03524     %
+line_reg         tt code 0        0.04915     0.05034     %
+line_reg         tt code 7        0.04044     0.04044     %
+leg_ratio_2_1    tt code 0        0.9431      -0.8154     %          yes
+leg_ratio_2_1    tt code 7        0.3636      -0.3498     %          yes
+leg_ratio_3_1    tt code 0        -1.183      -1.2        %
+leg_ratio_3_1    tt code 7        -0.4565     -0.5319     %
+leg_ratio_3_2    tt code 0        -1.252      -1.309      %
+leg_ratio_3_2    tt code 7        -0.4857     -0.5642     %
+trim_error       ff_hot code 7    0.04355     0.04348     %
+trim_error       ss_cold code 7   0.1505      0.1506      %
+trim_error       ss_hot code 7    0.05166     0.05165     %
+trim_error       tt code 7        0.09171     0.09179     %
+mdac1_spread     tt code 7        0.01209     0.00974     sigma/mean yes
+startup_reached  ff_hot code 0    0.0004743   0.003585    %
+startup_reached  ff_hot code 7    5.262e-05   0.0001257   %
+startup_reached  ss_cold code 0   0.005222    0.07982     %
+startup_reached  ss_cold code 7   0.0003508   4.566e-05   %
+startup_reached  ss_hot code 0    0.0003062   0.0006313   %
+startup_reached  ss_hot code 7    0.00015     0.03669     %
+startup_reached  tt code 0        0.0008189   0.03101     %
+startup_reached  tt code 7        0.0002221   0.0004297   %
+pd_off           ff_hot code 0    8.776e-06   6.368e-06   %
+pd_off           ff_hot code 7    8.187e-06   5.771e-06   %
+pd_off           ss_cold code 0   1.209e-10   1.198e-10   %
+pd_off           ss_cold code 7   1.215e-10   1.205e-10   %
+pd_off           ss_hot code 0    5.977e-06   5.953e-06   %
+pd_off           ss_hot code 7    5.309e-06   5.285e-06   %
+pd_off           tt code 0        2.613e-08   8.512e-09   %
+pd_off           tt code 7        2.622e-08   8.497e-09   %
+leg_switch       ff_hot code 0    5           26.5        ns         yes
+leg_switch       ff_hot code 7    2           7           ns         yes
+leg_switch       ss_cold code 0   7           44          ns         yes
+leg_switch       ss_cold code 7   2.5         13.5        ns         yes
+leg_switch       ss_hot code 0    6           35.5        ns         yes
+leg_switch       ss_hot code 7    2.5         10.5        ns         yes
+leg_switch       tt code 0        6           36          ns         yes
+leg_switch       tt code 7        2.5         10.5        ns         yes
+trim_step        ff_hot code 7    3.953       5.665       %          yes
+trim_step        ss_cold code 7   1.135       2.808       %          yes
+trim_step        ss_hot code 7    2.027       6.918       %          yes
+trim_step        tt code 7        1.148       2.04        %          yes
+trim_slow        ff_hot code 7    2.979       4.314       %          yes
+trim_slow        ss_cold code 7   2.459       1.348       %          yes
+trim_slow        ss_hot code 7    3.881       4.624       %          yes
+trim_slow        tt code 7        2.82        1.036       %          yes
+startup          ff_hot code 7    1.335       1.515       us         yes
+startup          ss_cold code 7   1.165       1.585       us         yes
+startup          ss_hot code 7    1.545       1.743       us         yes
+startup          tt code 7        1.245       1.135       us         yes
+leg_psrr         ff_hot code 7    23.11       14.08       dB         yes
+leg_psrr         ss_cold code 7   19.91       11.1        dB         yes
+leg_psrr         ss_hot code 7    21.32       13.79       dB         yes
+leg_psrr         tt code 7        21.53       12.4        dB         yes
+pd_leakage       ff_hot code 7    0.004201    0.002765    nA
+pd_leakage       ss_cold code 7   3.782e-08   3.75e-08    nA
+pd_leakage       ss_hot code 7    0.001857    0.001846    nA
+pd_leakage       tt code 7        1.059e-05   3.43e-06    nA
+================ ================ =========== =========== ========== ======
+
+The mode rows move most, as expected, because they charge the switched nodes and the bias nets that those nodes couple into, and those now carry their wiring and their shields. leg_switch keeps 6 ns at ss_cold and code 0, trim_step 3.1 % at ss_hot. trim_slow reads less than on the schematic at tt and ss_cold, and no run has shown why. The start-up stretch row moves by up to 0.42 us at ss_cold; the reviewer's runs tie the start-up's slowing to the wiring on pm and sug (438 and 135 fF, design review, B5). The leg PSRR stretch row loses 7 to 9 dB after extraction and stays missed; no run has split the causes. The leg ratio at code 0 moves 1.8 % between the ends of its band and mdac1_spread from 1.21 to 0.97 %, because the extracted netlist lists the devices in another order and each draws other mismatch samples; the mismatch itself does not depend on the wiring. No run has separated the couplings behind trim_step's move.
+
+Sign-off time
+~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of the layout commit, held to two cores (``taskset -c 0,1``), took 2 383 s: 6 s to install, 6 s for ``make all``, 11 s for ``make check``, 617 s for the tests and 1 743 s for ``signoff run``. In the sign-off, DRC took 19 s, LVS 17 s, extraction 17 s, the specification 1 330 s and the four faults 412 s. The benches' run times, summed over their runs, were 1 600 s for modes (12 runs), 462 s for mismatch (100), 248 s for trim (4), 107 s for line (8), 105 s for startup (12), 80 s for leak (12) and 29 s for psrr (4). The commit after it sweeps the trim code twice, which adds about a trim bench's time again. The mismatch rows keep their 50 samples at both codes on the extracted netlist, so nothing of the Monte Carlo was cut, and the long form of the modes bench runs with ``make characterise``.
 
 Benches
 -------
@@ -187,7 +268,7 @@ Mode changes
 
 The modes bench holds VDD steady, every leg into its OTA diode. From 0.5 us, pd_mdac1, pd_mdac2, pd_mdac3 and cyclic rise and fall in turn with 1 ns edges, 0.5 us apart, at the code of the run. For each edge it prints edge_ns, the time until every leg that stays powered is back within 1 % of its current before the edge for good, move_pct, the deepest move of such a leg, and released_ns, the released leg's own time to 1 % of its current before it was powered down. switch_ns is the worst edge_ns. A run at a code under 7 ends there, at 4.5 us. A run at code 7 goes on with the code steps 0 to 7 (at 5.5 us), 7 to 0, 3 to 4 (at 7.5 us) and 4 to 3, each read over 0.5 us. For each step it prints step_dip_pct, the deepest fall of a leg below the smaller of its currents before the step and 0.5 us after it, and vcn_low_v, the lowest vcn during the step. trim_dip_pct is the worst step_dip_pct. From 9.5 us every trim pin moves on one 1 us ramp for the steps 0 to 7, 7 to 0 and 0 to 3, and slow_dip_pct is the same dip read over the ramp and the 1 us after it. trim_slow_dip_pct is the worst of those three. Every step whose current rises starts 1 us after the code last moved, so its old current has settled. The bench reads times on a 0.5 ns grid and rounds them up to its next point, and it stops with an error when a pin edge or a code it expects is missing from the wave. It probes the ports, its own sources and the net vcn.
 
-This is the short form, which ``signoff run`` runs twelve times (four corners at codes 0 and 7, and at the corners' own code 7 for the trim rows). The long form, ``benches/modes_long.sp``, has 1 us windows, prints step_settle_ns, the time to 1 % of the new current, and adds 3 to 4 and 4 to 3 twice more with the bits 2 ns apart, the MSB first (through 7 and through 0) and the MSB last (through 0 and through 7). ``make characterise`` runs it on the extracted netlist at codes 0 and 7 (``signoff sim benches/characterise.toml modes_long --at trim=0,7``). On the extracted netlist the long form took 337 s for one run on one core, against 180 s for the short form at code 7 and about 50 s at code 0, and the twelve long runs alone would take about 35 minutes of CI's 60 on two cores. On the step 3's netlist of section Layout the two forms read the same trim_dip_pct and trim_slow_dip_pct at tt (5.32 and 6.02 %, one-off runs), and on the schematic at tt the short form reads 1.15, 2.82 and 2.5 ns against the long form's 1.17, 2.78 and 2.5 ns.
+This is the short form, which ``signoff run`` runs twelve times (four corners at codes 0 and 7, and at the corners' own code 7 for the trim rows). The long form, ``benches/modes_long.sp``, has 1 us windows, prints step_settle_ns, the time to 1 % of the new current, and adds 3 to 4 and 4 to 3 twice more with the bits 2 ns apart, the MSB first (through 7 and through 0) and the MSB last (through 0 and through 7). ``make characterise`` runs it on the extracted netlist at codes 0 and 7 (``signoff sim benches/characterise.toml modes_long --at trim=0,7``). On the extracted netlist the long form took 337 s for one run on one core (tt, a one-off run), and the twelve long runs would take about 35 minutes of CI's 60 on two cores. In the CI run of the layout commit on two cores the twelve short runs took 1 600 s of run time together, about 13 minutes of the sign-off's 29. On the step 3's netlist of section Layout the two forms read the same trim_dip_pct and trim_slow_dip_pct at tt (5.32 and 6.02 %, one-off runs), and on the schematic at tt the short form reads 1.15, 2.82 and 2.5 ns against the long form's 1.17, 2.78 and 2.5 ns.
 
 The bench integrates with first-order gear (backward Euler) and a step limit of 0.5 ns. With second-order gear ngspice stopped with "timestep too small" at the core drain of the largest trim group (tg3d) in one or two of the twelve runs, always at tt and just as the trim pins crossed a threshold together on a slow step, both on the old design and on the new one. rshunt, a lower gmin, trtol, reltol, abstol, itl4 and a 1 ns step limit each moved the stop to another run rather than removing it (one-off runs of the bench's decks at every corner and code). First-order gear ran all twelve to their end. It reads switch_ns 2.5 to 5 ns lower at code 0 than second-order gear did (7.5 to 12 ns before), and the stand-in tests hold its figures to their hand calculations with the 0.5 ns step.
 

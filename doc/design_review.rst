@@ -841,6 +841,111 @@ Both are covered now, by the runs below.
        doc/biasgen.rst, section Layout, from one-off ``signoff sim`` runs
      - built
 
+Review of the bias generator layout
+===================================
+
+One fresh reviewer read the layout issue, the plan and the layout code, and ran
+``signoff sim`` on a copy of the project taken before the last layout steps
+and the bench guards, at most two runs at a time. It confirmed that both
+layout faults are caught, that every array of the block passes our centroid
+check at 0.0 nm, and that both backends give the same GDS. It found the rows
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 20 13
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+     - Status
+
+   * - B1
+     - startup_reached failed on the extracted netlist at ss_cold (22.1 and 22.2 %), because the operating point fell back to ngspice's transient op and landed in the zero-current state.
+     - high
+     - The start-up and leak benches go straight to gmin stepping (``.options noopiter``).
+     - the startup bench in ``signoff run`` at every corner and code
+     - built
+
+   * - B2
+     - Line, trim, modes and psrr also reached their first operating point at ss_cold only through the transient fallback; trim_error read 3.26 % against 0.15 %.
+     - medium
+     - The line bench stops when its two operating points at 3.3 V disagree; the trim bench sweeps the code down and up and takes each code where it follows another. modes and psrr keep the fallback; their figures at ss_cold match the schematic's pattern but no guard checks them.
+     - ``tests/test_biasgen_benches.py`` (the line guard just past 0.1 % in both directions); the trim bench in ``signoff run``
+     - open for modes and psrr
+
+   * - B3
+     - A pd pin's stub ran beside another leg's cascode drain in the power-down row (1.87 fF), and a running leg moved up to 151 % for a few ns at ss_cold, code 0.
+     - high
+     - The power-down rows leave an empty track between stubs (0.8 fF).
+     - the modes bench in ``signoff run``; no row limits the move itself
+     - built
+
+   * - B4
+     - leg_switch keeps little margin after extraction (45 ns against 50 at ss_cold, code 0); the leg cascodes' drains run 71 to 77 um to their switches.
+     - medium
+     - None yet beyond steps 7 and 8 of doc/biasgen.rst, section Layout. Placing each leg's switches under its own cascodes would shorten them.
+     - the modes bench in ``signoff run``
+     - open
+
+   * - B5
+     - The start-up stretch row at code 0 reads 2.0 to 2.36 us after extraction (1.6 to 1.85 us on the schematic); signoff judges the row at code 7 only, where it is met.
+     - medium
+     - None yet. pm and sug carry 438 and 135 fF of wiring.
+     - the reviewer's ``signoff sim ... startup --at trim=0,7`` runs
+     - open
+
+   * - B6
+     - The pending entry of leg_psrr quoted the schematic's figures.
+     - low
+     - The entry gives the extracted ones.
+     - ``signoff/pending``
+     - built
+
+   * - B7
+     - M1 and M2 sit in separate arrays whose centroids are 123 um apart, and the replica groups are not common-centroid; no check sees a gradient between them.
+     - medium
+     - None yet. One array for M1, the trim groups and M2 needs rows on two source nets, which our centroid check does not read.
+     - ``make check`` (the banks get the ring check only)
+     - open
+
+   * - B8
+     - The short modes bench has no skewed steps and no settle time, and its 7 to 0 step starts 0.5 us after 0 to 7.
+     - low
+     - A falling step's dip is read against its new current, so the old one need not have settled. The long form keeps the rest (``make characterise``).
+     - ``make characterise``, outside CI
+     - open
+
+   * - B9
+     - The supply rails and columns on Metal4 and Metal5 lie off the track grid and no test covers them.
+     - low
+     - None yet; the supply RoutingGrid is built but the bands do not use it.
+     - none
+     - open
+
+   * - B10
+     - The documents lacked the layout figures and these rows.
+     - medium
+     - doc/biasgen.rst, section Layout, and this section.
+     - the documents
+     - built
+
+   * - B11
+     - The ports are labelled inside the block, on their channel tracks.
+     - low
+     - The LEF work brings them to the edge.
+     - the LEF issue
+     - open
+
+   * - B12
+     - trim_step keeps less margin after extraction (7.0 % at ss_hot against 2.1 % on the schematic).
+     - low
+     - None yet; the cause is not isolated.
+     - the modes bench in ``signoff run``
+     - open
+
 What has run so far
 ===================
 
@@ -855,7 +960,8 @@ because the rest of the specification is on the pending list. The faults
 the same run. The bias generator's line and trim benches run on its schematic
 at every corner in that run, with its start-up, power-down leakage and supply
 rejection benches, and its mismatch bench at tt with 50 samples. The fault
-``startup_removed`` fails ``startup_reached`` in the same run, and the modes bench judges leg_switch, trim_step and trim_slow at every corner. The OTA has been simulated only in its
-sizing check deck, with ideal bias, and no layout of a block exists yet. Every
+``startup_removed`` fails ``startup_reached`` in the same run, and the modes bench judges leg_switch, trim_step and trim_slow at every corner. The bias generator's layout passes DRC, LVS and
+extraction, and every one of its rows is judged on the extracted netlist. The
+OTA has been simulated only in its sizing check deck, with ideal bias. Every
 row marked "not built yet" stays on ``signoff/pending`` until its part exists
 and passes.

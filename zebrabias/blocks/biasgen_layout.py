@@ -154,7 +154,7 @@ def floorplan(block):
         tiers.append([cell for key in bits[first:first + 2] for cell in rows(key)])
     tiers[-1] += [pair] + [cell for cell in analog if cell.prim.ring == "ntap"]
     # the legs' gate filter sits beside the legs, and the leg cascodes' drains, which switch on
-    # every pd edge, have their switches right beside them
+    # every pd edge, have their switches in the same tier, next along the row
     power = rows("power")
     tiers.append([legs, gate_filter] + rows("leg") + power[:1]
                  + [Cell(DeviceRow(devices, f"{block.name}_w_{bulk}", bulk)) for bulk, devices in wells.items()]
