@@ -14,7 +14,6 @@ VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "
         ("Metal4", "Metal5"): "Via4"}
 WIRE = tech.rule("Mn.a")
 VIA = tech.rule("Vn.a")
-HALF_WIRE = WIRE // 2
 HALF_VIA = VIA // 2
 # wire past a via's centre: half the via and the end enclosure (Vn.c1)
 WIRE_END = HALF_VIA + tech.rule("Vn.c1")
