@@ -172,7 +172,7 @@ pd_leakage       ss_hot code 7    0.001857    0.001846    nA
 pd_leakage       tt code 7        1.059e-05   3.43e-06    nA
 ================ ================ =========== =========== ========== ======
 
-The mode rows move most, as expected, because they charge the switched nodes and the bias nets that those nodes couple into, and those now carry their wiring and their shields. leg_switch keeps 6 ns at ss_cold and code 0, trim_step 3.1 % at ss_hot. trim_slow reads less than on the schematic at tt and ss_cold, and no run has shown why. The start-up stretch row moves by up to 0.42 us at ss_cold; the reviewer's runs tie the start-up's slowing to the wiring on pm and sug (438 and 135 fF, design review, B5). The leg PSRR stretch row loses 7 to 9 dB after extraction and stays missed; no run has split the causes. The leg ratio at code 0 moves 1.8 % between the ends of its band and mdac1_spread from 1.21 to 0.97 %, because the extracted netlist lists the devices in another order and each draws other mismatch samples; the mismatch itself does not depend on the wiring. No run has separated the couplings behind trim_step's move.
+The mode rows move most, as expected, because they charge the switched nodes and the bias nets that those nodes couple into, and those now carry their wiring and their shields. leg_switch keeps 6 ns at ss_cold and code 0, trim_step 3.1 % at ss_hot. trim_slow reads less than on the schematic at tt and ss_cold, and no run has shown why. The start-up stretch row moves by up to 0.42 us at ss_cold at code 7. At code 0, which the table leaves out because ``signoff run`` judges the row at code 7 only, the extracted block misses the 2 us at ss_hot, tt and ss_cold (section Start-up gives the figures). The reviewer's runs tie the start-up's slowing to the wiring on pm and sug (438 and 135 fF, design review, B5). The leg PSRR stretch row loses 7 to 9 dB after extraction and stays missed; no run has split the causes. The leg ratio at code 0 moves 1.8 % between the ends of its band and mdac1_spread from 1.21 to 0.97 %, because the extracted netlist lists the devices in another order and each draws other mismatch samples; the mismatch itself does not depend on the wiring. No run has separated the couplings behind trim_step's move.
 
 Sign-off time
 ~~~~~~~~~~~~~
@@ -359,7 +359,7 @@ After the change the worst edge keeps 38 ns against leg_switch (ss_cold, code 0)
 Start-up
 --------
 
-``signoff run`` judges ``startup_reached`` at codes 0 and 7 and the stretch row ``startup`` at code 7. The figures at both codes come from ``signoff sim signoff/zebrabias.toml startup --schematic --at trim=0,7`` on the commit that made trim and power-down steer currents.
+``signoff run`` judges ``startup_reached`` at codes 0 and 7 and the stretch row ``startup`` at code 7. The table is the schematic's. Its figures at both codes come from ``signoff sim signoff/zebrabias.toml startup --schematic --at trim=0,7`` on the commit that made trim and power-down steer currents. Section Figures after extraction gives code 7 on the extracted netlist.
 
 ======== ===================== ===================== ============================= ==============================
 Corner   settle_us, code 0     settle_us, code 7     end_error_pct, code 0 / 7     injectors' Vsg at the end (mV)
@@ -370,7 +370,7 @@ ss_cold  1.605                 1.165                 0.0054 / 0.0003            
 ff_hot   1.595                 1.335                 0.0005 / 0.0001               97
 ======== ===================== ===================== ============================= ==============================
 
-The stretch row allows 2 us, so the worst case (ss_hot, code 0) keeps 0.155 us. The resized core alone read 1.545, 1.765, 1.705 and 1.505 us at code 0 and 1.105, 1.405, 1.001 and 1.215 us at code 7, and the first core 0.01 to 0.09 us less. The gate filter of the legs costs up to 0.14 us, and the start-up help on pm wins back what it can. Code 0 is the slow one because the mdac1 leg then carries only 5 uA into its diode. The end error is at most 0.0054 % (ss_cold, code 0), against the 1 % of ``startup_reached``. The injectors' Vsg at the end is VDD less sug, about 0.1 V, so they are off.
+After extraction, code 0 takes longer than the stretch row's 2 us at ss_hot, tt and ss_cold. The startup bench of ``signoff run`` in the CI run of c09b3db, on the extracted netlist at code 0, printed settle_us of 2.383 us at ss_hot, 2.065 us at tt, 2.195 us at ss_cold and 1.995 us at ff_hot. The stretch row is therefore missed at code 0 and met at code 7, where ``signoff run`` judges it (at most 1.743 us, at ss_hot, in the same run). On the schematic the resized core alone read 1.545, 1.765, 1.705 and 1.505 us at code 0 and 1.105, 1.405, 1.001 and 1.215 us at code 7, and the first core 0.01 to 0.09 us less. The gate filter of the legs costs up to 0.14 us, and the start-up help on pm wins back what it can. Code 0 is the slow one because the mdac1 leg then carries only 5 uA into its diode. On the schematic the end error is at most 0.0054 % (ss_cold, code 0), against the 1 % of ``startup_reached``. The injectors' Vsg at the end is VDD less sug, about 0.1 V, so they are off.
 
 The figure below is ``python3 tools/plot_startup.py doc/figures/biasgen_startup_ss_cold.png``, which reruns the bench at ss_cold through ``signoff sim`` and plots the waveform it writes.
 

@@ -567,7 +567,7 @@ case the modes bench does not cover, and it is open.
      - the start-up bench in ``signoff run`` (1.545 us at code 7) and ``signoff sim ... startup
        --at trim=0,7`` (1.845 us at ss_hot, code 0); the crossings are not run by the project
        yet
-     - stretch row met with 0.155 us
+     - missed at code 0 after extraction, met at code 7
    * - R3
      - After a code step the legs take 0.42 to 0.48 us (0 to 7) and 0.9 to 1.0 us (7 to 0) to
        come within 1 % of the new current, because pl follows pm through its filter. No row
